@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading the specification and the plan and working
+concrete cases through them by hand. A second reading added S1 to S3. Each finding below has the
+test or run that covers it. Status "covered" means that the test or run exists and was run; the
+result is in the README's results table or in the record named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R1
+     - zc_done judged at edges 1 to 9. Edge 1 follows the sample clock, where the detector never
+       fires, so the first conversion after reset saturated and transfer 9 was never judged.
+     - serious
+     - Edge k+1 judges transfer k. The start of each transfer clears zc_done, pd holds it low and
+       the sample clock ignores the detector.
+     - ``make test-rtl``: first conversion after reset gives its code with ovr low, an over-range
+       in transfer 9 alone sets ovr. Covered. The logic fault (zc_done judged one edge early) is
+       not built yet and is on the pending list.
+   * - R2
+     - Detector delay assumed 0.3 ns. With a 14 to 18 mV/ns summing-node slope a preamp and
+       inverter need 0.7 to 1 ns at ss, so the overshoot and offset exceeded 40 mV at ss_hot.
+     - serious
+     - Delay taken from a detector bench with the real slope and load, fixed compensation charge
+       on the MDAC top plates, only the spread budgeted.
+     - ``make zcd-delay`` (detector alone) and the overshoot bench (whole core, detector delay
+       printed). Offset row at every corner in CI. Covered at tt; other corners in CI.
+   * - R3
+     - A plain inverter on one preamp output trips where that output crosses its own threshold,
+       about 100 mV off at ss_cold.
+     - serious
+     - Second stage compares the two side currents, then an inverter.
+     - ``make zcd-trip``: DC sweep at tt, ss_cold, ss_hot, ff_hot, sf and fs at 1.08 and 1.32 V.
+       Covered.
+   * - R4
+     - The gain row left no room for systematic error, so 40 judged values failed with 98 %
+       probability.
+     - serious
+     - Systematic gain error held to 0.04 %, coupling and overshoot change bounded.
+     - ``make gain-nominal`` (gain without mismatch) and bank_gain with 20 samples in CI.
+       Open: the nominal gain is outside the budget, see the pending list.
+   * - R5
+     - A -0.47 V test input sat 30 mV from full scale, so a negative offset saturated it.
+     - serious
+     - Test inputs at -0.44 and +0.44 V, tracking lag budgeted.
+     - convert bench (six inputs) at every corner, offset bench prints the signed offset.
+       Covered.
+   * - R6
+     - The ramp span at 1.32 V with slow capacitors overran the deadline.
+     - serious
+     - Deadline 57 ns, ramp at least 35 mV/ns at every corner.
+     - Ramp rate from the ramp bench at every corner (``benches/records.toml``). The run of
+       convert at ss_cold with vdd = 1.32 V is not made yet.
+   * - R7
+     - After the lock, out slews three times faster until the ramp stops, which ate the
+       sub-ADC redundancy.
+     - moderate
+     - Ramp stop in parallel with the lock, lock-to-stop under 0.2 ns.
+     - The overshoot bench prints the lock delay. The core transient with residues near
+       +-Vr/4 at ss_cold and ff_hot is not made yet.
+   * - R8
+     - 1/beta was taken as 2.25 with 0.1 pF at the summing node, and the detector input charge
+       carried from bank to bank added 4 mV.
+     - moderate
+     - Cp budgeted at 0.25 pF, detector inputs reset to vcm before a bank connects.
+     - Detector reset is in the circuit. The read of the summing-node capacitance needs the
+       extracted core and is not made yet.
+   * - R9
+     - The wake-up bench took its settled code 1 us after the first, which hid a slow bias line.
+     - moderate
+     - See S2.
+     - wakeup bench. Covered.
+   * - R10
+     - CI time of the bench set was over the limit on two cores.
+     - moderate
+     - Offset split into a corner row and a mismatch row, gain on the core alone, convert in
+       one transient.
+     - Cost per clock and bench CPU times are in the README.
+   * - R11
+     - A sine at -0.2 dBFS with a +40 mV offset clips.
+     - moderate
+     - Model sine at -1 dBFS.
+     - The model and the sndr bench are not built yet.
+   * - S1
+     - At vin = -0.5 V with a -20 mV residue error, residues pass -1.2 V and the summing node is
+       already past the crossing when the ramp starts. No edge comes, zc_done stays low, and the
+       sequencer saturates the code high instead of low.
+     - serious
+     - zc_done is set by the detector level, not its edge, once the blanking after the preset
+       ends. A detector already high at that point sets zc_done, the sub-ADC then gives -1 and
+       the code ends at 0.
+     - ``make test-rtl`` converts beyond both ends (code 0 below, 1023 with ovr above). On
+       transistors, inputs beyond both ends are not in a bench yet.
+   * - S2
+     - With pd as the only reset, the wake-up bench compared two first codes after a release,
+       so a slow bias line moved both alike and passed.
+     - moderate
+     - The bench starts in power-down (the operating point with pd high is the settled
+       power-down state), releases pd, lets conversions run, and compares the first code with
+       the third.
+     - wakeup bench. Covered.
+   * - S3
+     - The convert row can pass on the schematic core, while the specification asks for the
+       extracted core. Top-plate coupling in the drawn array would lower the gain unseen.
+     - serious
+     - A configuration of kind analog for spazc_core, and convert, offset and gain on its
+       extracted netlist, failing when it is missing.
+     - Not built yet: the core is not drawn. On the pending list.

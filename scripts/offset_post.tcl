@@ -1,0 +1,35 @@
+# Input-referred offset of a conversion of 0 V.
+source [file join [file dirname [info script]] measure.tcl]
+
+set directory [expr {[llength $argv] > 0 ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
+set vdd [expr {[llength $argv] > 1 ? [lindex $argv 1] : $env(SIGNOFF_VDD)}]
+set period 62.5e-9
+
+set table [measure::read_table [file join $directory offset.dat]]
+set times [measure::column $table time]
+set starts [measure::crossings $times [measure::column $table v(win)] [expr {$vdd / 2}] rise]
+if {[llength $starts] == 0} {
+    error "no transfer in the record"
+}
+set first [lindex $starts 0]
+
+# DECISIONS
+# d_k is on the bank controls through transfer k, read at its middle.
+set decisions {}
+for {set k 0} {$k < 9} {incr k} {
+    set time [expr {$first + ($k + 0.5) * $period}]
+    set up [expr {[measure::bit_at $table v(a_p) $time $vdd] | [measure::bit_at $table v(b_p) $time $vdd]}]
+    set down [expr {[measure::bit_at $table v(a_n) $time $vdd] | [measure::bit_at $table v(b_n) $time $vdd]}]
+    if {$up && $down} {
+        error "transfer [expr {$k + 1}] has both reference choices"
+    }
+    lappend decisions [expr {$up - $down}]
+}
+
+# LAST RESIDUE
+# r9 on out, 2 ns before the edge that ends transfer 9.
+set r9 [measure::value_at $times [measure::column $table out] [expr {$first + 9 * $period - 2e-9}]]
+
+puts "decisions $decisions  r9 [format %.4f $r9] V"
+puts [format "offset_signed_mv = %.3f" [measure::input_referred_mv $decisions $r9]]
+puts [format "offset_mv = %.3f" [measure::offset_mv $decisions $r9]]
