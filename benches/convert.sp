@@ -49,7 +49,7 @@ xseq clkb pd hi lo zc_done sample arm win en ma mb a_out a_p a_n a_cm b_out b_p 
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(in_p) v(in_n) v(xadc.outp) v(xadc.outn)
 
 .control
-tran 1n 6030n
+tran 1n 6030n uic
 linearize
 set wr_singlescale
 set wr_vecnames

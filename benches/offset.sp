@@ -36,7 +36,7 @@ xseq clkb pd hi lo zc_done sample arm win en ma mb a_out a_p a_n a_cm b_out b_p 
 .save v(win) v(a_p) v(a_n) v(b_p) v(b_n) v(xadc.outp) v(xadc.outn) v(ready)
 
 .control
-tran 1n 1030n
+tran 1n 1030n uic
 linearize
 set wr_singlescale
 set wr_vecnames

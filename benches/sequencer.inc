@@ -12,7 +12,7 @@ abridge_in [clk pd hi lo zc_done] [dclk dpd dhi dlo dzc] bridge_in
 acosim [dclk dpd dhi dlo dzc]
 + [dsample darm dwin den dma dmb daout dap dan dacm dbout dbp dbn dbcm dready dovr
 +  dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/spazc_seq.vvp"]
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/spazc_seq.vvp"] delay=10p
 
 * OUTPUT BRIDGES
 abridge_out [dsample darm dwin den dma dmb daout dap dan dacm dbout dbp dbn dbcm]

@@ -17,9 +17,9 @@ iibias bench ibias 10u
 * CLOCK AND POWER-DOWN
 vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
 rclk clk_src clk 50
-* The operating point is taken with pd high, which is the settled power-down state with every
-* bias line clamped, so the release at 20 ns is a wake-up from a long power-down.
-vpd pd_src 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
+* The run starts from zero with pd high. The clamps settle every bias line to its power-down
+* level within a few ns, so the release at 100 ns is a wake-up from a settled power-down.
+vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 rpd pd_src pd 1k
 
 * INPUT AT +0.13 V
@@ -39,7 +39,7 @@ xseq clkb pd hi lo zc_done sample arm win en ma mb a_out a_p a_n a_cm b_out b_p 
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(in_p) v(in_n) v(pd_src)
 
 .control
-tran 1n 3040n
+tran 1n 3120n uic
 linearize
 set wr_singlescale
 set wr_vecnames

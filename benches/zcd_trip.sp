@@ -26,8 +26,8 @@ xload zc 0 cparasitic c=5f
 let half = vsupply/2
 
 * trip point
-dc vdiff -20m 20m 0.01m
-meas dc trip when v(zc)=$&half rise=1
+dc vdiff -30m 30m 0.01m
+meas dc trip when v(zc)=$&half rise=1 > /dev/null
 let tripmv = trip*1e3
 echo "trip_mv = $&tripmv"
 
@@ -44,19 +44,18 @@ echo "zcd_cin_ff = $&cin"
 
 * noise at the comparison node, referred by the low-frequency gain
 ac lin 1 1k 1k
-let gain = abs(v(xdut.cmp))
+let gain = abs(v(xdut.compare))
 set gainlf = "$&gain"
-noise v(xdut.cmp) vdiff dec 20 1k 100g
-setplot noise2
-let vnin = sqrt(onoise_total)/$gainlf*1e6
+noise v(xdut.compare) vdiff dec 20 1k 100g
+let vnin = onoise_total/$gainlf*1e6
 echo "zcd_noise_uv = $&vnin"
 
 * idle
 alter ven dc = 0
 op
-let ioff = -i(vddz)*1e6
-let zcoff = v(zc)
-echo "zcd_off_current_ua = $&ioff"
-echo "zcd_off_zc_v = $&zcoff"
+let iidle = -i(vddz)*1e6
+let zcidle = v(zc)
+echo "zcd_idle_current_ua = $&iidle"
+echo "zcd_idle_zc_v = $&zcidle"
 .endc
 .end

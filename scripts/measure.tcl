@@ -205,6 +205,16 @@ proc measure::offset_mv {decisions r9} {
     return [expr {abs([input_referred_mv $decisions $r9])}]
 }
 
+# Decision of one transfer from the bank controls at a time: +1 for a_p or b_p, -1 for a_n or b_n.
+proc measure::decision_at {table time vdd} {
+    set up [expr {[bit_at $table v(a_p) $time $vdd] | [bit_at $table v(b_p) $time $vdd]}]
+    set down [expr {[bit_at $table v(a_n) $time $vdd] | [bit_at $table v(b_n) $time $vdd]}]
+    if {$up && $down} {
+        error "both reference choices are set at $time s"
+    }
+    return [expr {$up - $down}]
+}
+
 proc measure::slope {x1 y1 x2 y2} {
     if {$x1 == $x2} {
         error "slope of two equal levels"

@@ -17,13 +17,7 @@ set first [lindex $starts 0]
 # d_k is on the bank controls through transfer k, read at its middle.
 set decisions {}
 for {set k 0} {$k < 9} {incr k} {
-    set time [expr {$first + ($k + 0.5) * $period}]
-    set up [expr {[measure::bit_at $table v(a_p) $time $vdd] | [measure::bit_at $table v(b_p) $time $vdd]}]
-    set down [expr {[measure::bit_at $table v(a_n) $time $vdd] | [measure::bit_at $table v(b_n) $time $vdd]}]
-    if {$up && $down} {
-        error "transfer [expr {$k + 1}] has both reference choices"
-    }
-    lappend decisions [expr {$up - $down}]
+    lappend decisions [measure::decision_at $table [expr {$first + ($k + 0.5) * $period}] $vdd]
 }
 
 # LAST RESIDUE

@@ -142,6 +142,21 @@ test offset-garbled {a decision of 2 fails} -body {
     measure::offset_mv {2 0 0 0 0 0 0 0 0} 0.0
 } -returnCodes error -match glob -result {*is not -1, 0 or +1}
 
+proc control_table {a_p a_n b_p b_n} {
+    dict create time {0 1} v(a_p) [list $a_p $a_p] v(a_n) [list $a_n $a_n] \
+        v(b_p) [list $b_p $b_p] v(b_n) [list $b_n $b_n]
+}
+
+test decision-each-bank {either bank's controls give the decision, with its sign} -body {
+    list [measure::decision_at [control_table 1.2 0 0 0] 0.5 1.2] \
+         [measure::decision_at [control_table 0 0 0 1.2] 0.5 1.2] \
+         [measure::decision_at [control_table 0 0 0 0] 0.5 1.2]
+} -result {1 -1 0}
+
+test decision-both {both choices at once fail} -body {
+    measure::decision_at [control_table 1.2 0 0 1.2] 0.5 1.2
+} -returnCodes error -match glob -result {both reference choices*}
+
 test slope-known {slope of two levels, in either order} -body {
     list [measure::slope 0.1 0.2 -0.1 -0.2] [measure::slope -0.1 -0.2 0.1 0.2]
 } -result {2.0 2.0}

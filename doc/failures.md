@@ -61,3 +61,11 @@ These were met while the ramp and its bias were designed alone.
   out into the reference branch. The cascode gate now has its own branch.
 - A single series steering switch made the cascode drain jump at the start, and the ramp then took
   15 ns to recover. Transmission gates with dumps to the rail each side starts from fixed it.
+
+## Sequencer outputs later than the preset
+The preset starts 0.7 ns after the clock edge so that the sequencer has switched the bank roles
+first. d_cosim's own output delay defaults to 1 ns, so in the first runs the roles switched about
+1.2 ns after the edge, after zc_done had been cleared, and the lock of the bank leaving sampling
+closed for a few hundred ps at the start of each transfer.
+Fix: the d_cosim delay is set to 10 ps, like every other bridge delay, and the sequencer's outputs
+now arrive about 0.25 ns after the edge.
