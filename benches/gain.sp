@@ -1,4 +1,4 @@
-spazc gain: two held levels through A to B and B to A with d = 0, controls from sources
+spazc gain: two held levels, each sampled twice, through A to B and B to A with d = 0
 .include cells/spazc.spice
 .include cells/spazc_core.spice
 .param period=62.5n lag=0.15n edge=0.1n
@@ -47,9 +47,10 @@ rbp zero b_p 2k
 rbn zero b_n 2k
 
 * INPUT
-* +0.1 V for the first sequence, -0.1 V for the second
-vinp in_p 0 pwl(0 {vdd/2+0.05} {4*period} {vdd/2+0.05} {4*period+0.2n} {vdd/2-0.05})
-vinn in_n 0 pwl(0 {vdd/2-0.05} {4*period} {vdd/2-0.05} {4*period+0.2n} {vdd/2+0.05})
+* +0.1 V for the first two sequences, -0.1 V for the last two. Only the second sequence of each
+* level is measured, so that each follows a sequence of its own level and not the operating point.
+vinp in_p 0 pwl(0 {vdd/2+0.05} {8*period} {vdd/2+0.05} {8*period+0.2n} {vdd/2-0.05})
+vinn in_n 0 pwl(0 {vdd/2-0.05} {8*period} {vdd/2-0.05} {8*period+0.2n} {vdd/2+0.05})
 rinp in_p inp 1k
 rinn in_n inn 1k
 
@@ -61,17 +62,25 @@ chi hi 0 5f
 clo lo 0 5f
 czc zc_done 0 5f
 
-.save v(in_p) v(in_n) v(xadc.outp) v(xadc.outn) v(xadc.lka) v(xadc.lkb)
+* The residues are read from the bank plates, so the top plates, the bottom plates and the
+* detector switch gates are saved besides out.
+.save v(in_p) v(in_n) v(xadc.outp) v(xadc.outn) v(xadc.zs_a) v(xadc.zs_b)
+.save v(xadc.xcore.xap) v(xadc.xcore.xan) v(xadc.xcore.xbp) v(xadc.xcore.xbn)
+.save v(xadc.xcore.xbanka.bp) v(xadc.xcore.xbanka.bn) v(xadc.xcore.xbankb.bp) v(xadc.xcore.xbankb.bn)
 
 .control
-tran 0.05n 510n
+tran 0.05n 1010n
 linearize
 set wr_singlescale
 set wr_vecnames
 let vin = v(in_p) - v(in_n)
 let out = v(xadc.outp) - v(xadc.outn)
-let lka = v(xadc.lka)
-let lkb = v(xadc.lkb)
-wrdata gain.dat vin out lka lkb
+let top_a = v(xadc.xcore.xap) - v(xadc.xcore.xan)
+let top_b = v(xadc.xcore.xbp) - v(xadc.xcore.xbn)
+let bottom_a = v(xadc.xcore.xbanka.bp) - v(xadc.xcore.xbanka.bn)
+let bottom_b = v(xadc.xcore.xbankb.bp) - v(xadc.xcore.xbankb.bn)
+let zs_a = v(xadc.zs_a)
+let zs_b = v(xadc.zs_b)
+wrdata gain.dat vin out top_a top_b bottom_a bottom_b zs_a zs_b
 .endc
 .end

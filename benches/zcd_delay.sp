@@ -47,7 +47,7 @@ sbankn topn zn connect 0 bankswitch
 .model bankswitch sw vt={vdd/2} vh=0 ron=200 roff=1e12
 
 * DETECTOR AND LOAD
-xdut zp zn zc rst en vbz vcm vddz 0 spazc_zcd
+xdut zp zn zc rst vddz en vbz vcm vddz 0 spazc_zcd
 xload zc 0 cparasitic c=5f
 
 .csparam vsupply={vdd}

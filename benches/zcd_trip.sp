@@ -18,7 +18,7 @@ ezp zp vcmsrc d 0 0.5
 ezn zn vcmsrc d 0 -0.5
 
 * DETECTOR AND LOAD
-xdut zp zn zc rst en vbz vcm vddz 0 spazc_zcd
+xdut zp zn zc rst vddz en vbz vcm vddz 0 spazc_zcd
 xload zc 0 cparasitic c=5f
 
 .csparam vsupply={vdd}

@@ -1,4 +1,4 @@
-.subckt spazc_timing clk arm win sample ma mb zc preset presetb park run runb zc_done strobe lka lkab lkb lkbb vdd vss
+.subckt spazc_timing clk arm win sample ma mb zc preset presetb park blankb run runb zc_done strobe lka lkab lkb lkbb vdd vss
 
 * CLOCK EDGE DELAYS
 * RC lines rather than gate chains, because rppd and MIM vary far less over corners than gate

@@ -1,4 +1,4 @@
-.subckt spazc_zcd zp zn zc rst en vbz vcm vdd vss
+.subckt spazc_zcd zp zn zc rst holdb en vbz vcm vdd vss
 * INPUT PAIR AND TAIL
 XM1 drainp zp source vss sg13_lv_nmos w=28u l=0.5u ng=8 ; 1.5 mV Vt sigma for the pair, 0.16 pF a side with Miller
 XM2 drainn zn source vss sg13_lv_nmos w=28u l=0.5u ng=8 ; matched to XM1
@@ -20,6 +20,9 @@ XM8 mirror drainp vdd vdd sg13_lv_pmos w=3u l=0.3u ng=3 ; 3 units of XM5
 XM9 mirror mirror vss vss sg13_lv_nmos w=1.5u l=0.75u ng=3 ; 0.75u length puts the mirror node at 0.54 to 0.61 V
 XM10 compare mirror vss vss sg13_lv_nmos w=1.5u l=0.75u ng=3 ; matched to XM9
 XM11 compare en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, only holds compare high while idle
+* The comparison node is also held high, so zc low, until the detector has settled on the new bank.
+* After a crossing and a reset it can otherwise still read crossed when the set window opens.
+XM20 compare holdb vdd vdd sg13_lv_pmos w=1u l=0.13u ; pulls compare up against the 30 uA copy
 
 * OUTPUT
 XM12 zc compare vdd vdd sg13_lv_pmos w=1u l=0.13u ; with XM13, threshold 0.56 to 0.71 V

@@ -96,8 +96,9 @@ result is in the README's results table or in the record named.
      - zc_done is set by the detector level, not its edge, once the blanking after the preset
        ends. A detector already high at that point sets zc_done, the sub-ADC then gives -1 and
        the code ends at 0.
-     - ``make test-rtl`` converts beyond both ends (code 0 below, 1023 with ovr above). On
-       transistors, inputs beyond both ends are not in a bench yet.
+     - ``make test-rtl`` converts beyond both ends (code 0 below, 1023 with ovr above). The range
+       bench converts -0.55 and +0.55 V on transistors at every corner, with goals of code 0 and
+       code 1023. Covered.
    * - S2
      - With pd as the only reset, the wake-up bench compared two first codes after a release,
        so a slow bias line moved both alike and passed.

@@ -1,33 +1,56 @@
-# Bank-to-bank gain from two held levels.
+# Bank-to-bank gain from the residues held on the bank plates.
 source [file join [file dirname [info script]] measure.tcl]
 
-set directory [expr {[llength $argv] > 0 ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
-set vdd [expr {[llength $argv] > 1 ? [lindex $argv 1] : $env(SIGNOFF_VDD)}]
+lassign [measure::arguments $argv] directory vdd
 set period 62.5e-9
 
 set table [measure::read_table [file join $directory gain.dat]]
 set times [measure::column $table time]
-set vin [measure::column $table vin]
-set out [measure::column $table out]
-
-# Sequence s samples in clock 4s + 1, transfers A to B in clock 4s + 2 and B to A in 4s + 3.
-# A residue is out at the moment the sampling bank's lock opens, because out moves on once the
-# bank has left it.
-set opens_b [measure::crossings $times [measure::column $table lkb] [expr {$vdd / 2}] fall]
-set opens_a [measure::crossings $times [measure::column $table lka] [expr {$vdd / 2}] fall]
-foreach sequence {0 1} {
-    set base [expr {4 * $sequence * $period}]
-    lappend inputs [measure::value_at $times $vin [expr {$base + 1.5 * $period}]]
-    lappend first [measure::value_at $times $out [measure::first_between $opens_b \
-        [expr {$base + 2 * $period}] [expr {$base + 3 * $period}]]]
-    lappend second [measure::value_at $times $out [measure::first_between $opens_a \
-        [expr {$base + 3 * $period}] [expr {$base + 4 * $period}]]]
+foreach name {out top_a top_b bottom_a bottom_b zs_a zs_b} {
+    set column($name) [measure::column $table $name]
 }
-set gain_ab [measure::slope {*}[list [lindex $inputs 0] [lindex $first 0] [lindex $inputs 1] [lindex $first 1]]]
-set gain_ba [measure::slope {*}[list [lindex $first 0] [lindex $second 0] [lindex $first 1] [lindex $second 1]]]
+set vin [measure::column $table vin]
 
-puts [format "levels %+.4f %+.4f V  after A to B %+.4f %+.4f V  after B to A %+.4f %+.4f V" \
-    {*}$inputs {*}$first {*}$second]
+# PLATE CHARGE
+proc reading {bank time} {
+    global times column
+    list [measure::value_at $times $column(out) $time] [measure::value_at $times $column(top_$bank) $time] \
+        [measure::value_at $times $column(bottom_$bank) $time]
+}
+
+# The preset swings out to the rails while the bank that becomes the MDAC floats, so its top plates
+# move by several 100 mV at constant charge, which gives k. The second reading ends before the bank
+# reaches the detector, and the detector switch glitches at the clock edge are skipped.
+proc parasitic {bank clock} {
+    global times column vdd period
+    set rises [measure::crossings $times $column(zs_$bank) [expr {$vdd / 2}] rise]
+    set connect [measure::first_between $rises [expr {$clock + 2e-9}] [expr {$clock + $period}]]
+    measure::parasitic_share {*}[reading $bank [expr {$clock - 2e-9}]] {*}[reading $bank [expr {$connect - 0.3e-9}]]
+}
+
+proc residue {bank time k} {
+    measure::held_residue {*}[reading $bank $time] $k
+}
+
+# RESIDUES
+# Sequences 1 and 3 are measured. Sequence s samples in clock 4s + 1, transfers A to B in
+# clock 4s + 2 and B to A in clock 4s + 3. Each residue is read 2 ns before the next clock edge.
+foreach sequence {1 3} {
+    set base [expr {4 * $sequence * $period}]
+    set k_a [parasitic a [expr {$base + 2 * $period}]]
+    set k_b [parasitic b [expr {$base + 3 * $period}]]
+    lappend factors $k_a $k_b
+    lappend inputs [measure::value_at $times $vin [expr {$base + 1.5 * $period}]]
+    lappend sampled [residue a [expr {$base + 2 * $period - 2e-9}] $k_a]
+    lappend first [residue b [expr {$base + 3 * $period - 2e-9}] $k_b]
+    lappend second [residue a [expr {$base + 4 * $period - 2e-9}] $k_a]
+}
+set gain_ab [measure::slope [lindex $sampled 0] [lindex $first 0] [lindex $sampled 1] [lindex $first 1]]
+set gain_ba [measure::slope [lindex $first 0] [lindex $second 0] [lindex $first 1] [lindex $second 1]]
+
+puts [format "levels %+.4f %+.4f V  held on A %+.5f %+.5f V  on B %+.5f %+.5f V  on A %+.5f %+.5f V" \
+    {*}$inputs {*}$sampled {*}$first {*}$second]
+puts [format "top-plate parasitic share %.4f %.4f %.4f %.4f" {*}$factors]
 puts [format "gain_ab = %.5f" $gain_ab]
 puts [format "gain_ba = %.5f" $gain_ba]
 puts [format "gain = %.5f" $gain_ab]

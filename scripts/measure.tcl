@@ -5,6 +5,22 @@ namespace eval measure {
     variable vr 0.5
 }
 
+# ARGUMENTS
+
+# Run folder and supply of a post script: from its arguments when given, else from signoff.
+proc measure::arguments {argv} {
+    global env
+    if {[llength $argv] >= 2} {
+        return [lrange $argv 0 1]
+    }
+    foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists env($name)]} {
+            error "give a run folder and a supply, or run under signoff ($name is not set)"
+        }
+    }
+    return [list $env(SIGNOFF_DIR) $env(SIGNOFF_VDD)]
+}
+
 # TABLES
 
 # Reads a table written by wrdata with wr_singlescale and wr_vecnames.
@@ -129,27 +145,28 @@ proc measure::code_at {table time vdd} {
     return $code
 }
 
-# One {vin code ovr} for every conversion: the input at the falling edge of sample, the code
-# 20 ns after the next rising edge of ready.
+# One {vin code ovr} for every rising edge of ready: the input at the last falling edge of sample
+# before it, the code 20 ns after it. A ready with no sample edge since the previous ready fails.
 proc measure::conversions {table vdd {vin_column vin}} {
     set times [column $table time]
     set samples [crossings $times [column $table v(sample)] [expr {$vdd / 2}] fall]
     set readies [crossings $times [column $table v(ready)] [expr {$vdd / 2}] rise]
     set result {}
-    foreach sampled $samples {
-        set ready ""
-        foreach candidate $readies {
-            if {$candidate > $sampled} {
-                set ready $candidate
-                break
+    set previous -1.0
+    foreach ready $readies {
+        set sampled ""
+        foreach candidate $samples {
+            if {$candidate > $previous && $candidate < $ready} {
+                set sampled $candidate
             }
         }
-        if {$ready eq ""} {
-            break
+        if {$sampled eq ""} {
+            error "ready at $ready s has no sample edge before it"
         }
         set vin [value_at $times [column $table $vin_column] $sampled]
         set read_time [expr {$ready + 20e-9}]
         lappend result [list $vin [code_at $table $read_time $vdd] [bit_at $table v(ovr) $read_time $vdd]]
+        set previous $ready
     }
     if {[llength $result] == 0} {
         error "no conversion completed in the record"
@@ -213,6 +230,22 @@ proc measure::decision_at {table time vdd} {
         error "both reference choices are set at $time s"
     }
     return [expr {$up - $down}]
+}
+
+# Residue held by a floating bank, in volts of differential out. With Cs = Cf the top-plate charge
+# is (out + bottom) / 2 - top, less the share k top held by the top-plate parasitics.
+proc measure::held_residue {out top bottom k} {
+    return [expr {($out + $bottom) / 2.0 - $top - $k * $top}]
+}
+
+# Parasitic share k from two readings of a floating bank whose top plates moved at constant charge.
+proc measure::parasitic_share {out1 top1 bottom1 out2 top2 bottom2} {
+    if {$top1 == $top2} {
+        error "the top plates did not move between the two readings"
+    }
+    set charge1 [expr {($out1 + $bottom1) / 2.0 - $top1}]
+    set charge2 [expr {($out2 + $bottom2) / 2.0 - $top2}]
+    return [expr {($charge2 - $charge1) / double($top2 - $top1)}]
 }
 
 proc measure::slope {x1 y1 x2 y2} {

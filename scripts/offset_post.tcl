@@ -1,8 +1,7 @@
 # Input-referred offset of a conversion of 0 V.
 source [file join [file dirname [info script]] measure.tcl]
 
-set directory [expr {[llength $argv] > 0 ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
-set vdd [expr {[llength $argv] > 1 ? [lindex $argv 1] : $env(SIGNOFF_VDD)}]
+lassign [measure::arguments $argv] directory vdd
 set period 62.5e-9
 
 set table [measure::read_table [file join $directory offset.dat]]

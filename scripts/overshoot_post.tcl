@@ -1,8 +1,7 @@
 # Detector delay, ramp rate and overshoot in each transfer of the overshoot bench.
 source [file join [file dirname [info script]] measure.tcl]
 
-set directory [expr {[llength $argv] > 0 ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
-set vdd [expr {[llength $argv] > 1 ? [lindex $argv 1] : $env(SIGNOFF_VDD)}]
+lassign [measure::arguments $argv] directory vdd
 
 set table [measure::read_table [file join $directory overshoot.dat]]
 set times [measure::column $table time]

@@ -1,8 +1,7 @@
 # Codes of the two conversions beyond full scale.
 source [file join [file dirname [info script]] measure.tcl]
 
-set directory [expr {[llength $argv] > 0 ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
-set vdd [expr {[llength $argv] > 1 ? [lindex $argv 1] : $env(SIGNOFF_VDD)}]
+lassign [measure::arguments $argv] directory vdd
 
 set conversions [measure::conversions [measure::read_table [file join $directory range.dat]] $vdd]
 if {[llength $conversions] != 2} {

@@ -4,6 +4,21 @@ source [file join [file dirname [info script]] .. .. scripts measure.tcl]
 
 set cases [file join [file dirname [info script]] .. cases]
 
+# ARGUMENTS
+
+test arguments-given {a run folder and a supply on the command line come first} -body {
+    measure::arguments {run 1.08}
+} -result {run 1.08}
+
+test arguments-missing {without arguments or signoff's variables there is no run} -setup {
+    set saved [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] { unset env($name) }
+} -body {
+    measure::arguments {}
+} -cleanup {
+    array set env $saved
+} -returnCodes error -match glob -result {*is not set*}
+
 # TABLES
 
 test read-good {a well-formed table reads into columns} -body {
@@ -73,8 +88,16 @@ proc conversion_record {with_ready} {
     }
     lappend names vin
     set lines [list [join $names]]
-    foreach time {0 99e-9 101e-9 699e-9 701e-9 900e-9 1099e-9 1101e-9 1699e-9 1701e-9 1800e-9} {
+    foreach time {0 1e-9 50e-9 99e-9 101e-9 699e-9 701e-9 900e-9 1099e-9 1101e-9 1699e-9 1701e-9 1800e-9} {
+        # A start-up glitch falls through vdd/2 at 0.5 ns, before the first real sample edge.
         set sample [expr {($time < 100e-9 || ($time >= 900e-9 && $time < 1100e-9)) ? 1.2 : 0.0}]
+        if {$time == 0} {
+            set sample 1.0
+        } elseif {$time == 1e-9} {
+            set sample 0.0
+        } elseif {$time == 50e-9} {
+            set sample 1.2
+        }
         set ready [expr {$with_ready && (($time >= 700e-9 && $time < 760e-9) || $time >= 1700e-9) ? 1.2 : 0.0}]
         set code [expr {$time < 700e-9 ? 0 : ($time < 1700e-9 ? 307 : 645)}]
         set vin [expr {$time < 900e-9 ? -0.2 : 0.13}]
@@ -91,6 +114,11 @@ proc conversion_record {with_ready} {
 test conversions-pairs {each sample edge pairs with the next ready, the input at the sample edge} -body {
     measure::conversions [measure::read_table [makeFile [conversion_record 1] conversions_two.dat]] 1.2
 } -result {{-0.2 307 0} {0.13 645 0}}
+
+test conversions-lost-sample {a second ready with no sample edge since the first fails} -body {
+    set table [dict create time {0 1 2 3 4} v(sample) {1.2 0 0 0 0} v(ready) {0 1.2 0 1.2 0}]
+    measure::conversions $table 1.2
+} -returnCodes error -match glob -result {*has no sample edge before it}
 
 test conversions-none {a record with no ready fails} -body {
     measure::conversions [measure::read_table [makeFile [conversion_record 0] conversions_none.dat]] 1.2
@@ -156,6 +184,24 @@ test decision-each-bank {either bank's controls give the decision, with its sign
 test decision-both {both choices at once fail} -body {
     measure::decision_at [control_table 1.2 0 0 1.2] 0.5 1.2
 } -returnCodes error -match glob -result {both reference choices*}
+
+test held-residue-known {plate charge with and without the parasitic share} -body {
+    # out 0.3 V, bottom 0.1 V, top 0.02 V: 0.2 - 0.02 = 0.18 V, less 0.05 * 0.02 with k = 0.05.
+    list [format %.4f [measure::held_residue 0.3 0.02 0.1 0.0]] [format %.4f [measure::held_residue 0.3 0.02 0.1 0.05]]
+} -result {0.1800 0.1790}
+
+test parasitic-share-known {k from a move at constant charge, in either order} -body {
+    # Charge q = (out + bottom) / 2 - top = k top + r: top from 0.02 to 0.42 V with k = 0.04.
+    set r 0.1
+    set first [list [expr {2 * ($r + 1.04 * 0.02)}] 0.02 0.0]
+    set second [list [expr {2 * ($r + 1.04 * 0.42)}] 0.42 0.0]
+    list [format %.4f [measure::parasitic_share {*}$first {*}$second]] \
+         [format %.4f [measure::parasitic_share {*}$second {*}$first]]
+} -result {0.0400 0.0400}
+
+test parasitic-share-still {top plates that did not move give no answer} -body {
+    measure::parasitic_share 0.3 0.02 0.1 0.4 0.02 0.1
+} -returnCodes error -match glob -result {*did not move*}
 
 test slope-known {slope of two levels, in either order} -body {
     list [measure::slope 0.1 0.2 -0.1 -0.2] [measure::slope -0.1 -0.2 0.1 0.2]

@@ -34,26 +34,52 @@ d_cosim.
                                     controls, code[9:0], ready, ovr out
 ```
 
-The hard macro is `spazc` plus the synthesised sequencer, with pins vdd, vss, inp, inn, vrefp,
-vrefn, vcm, ibias, clk, pd, code[9:0], ready and ovr. Conversions run continuously while pd is
-low, one every 16 clocks of 16 MHz.
+The hard macro is `spazc` plus the synthesised sequencer. Conversions run continuously while pd
+is low, one every 16 clocks of 16 MHz: clock 0 samples, clocks 1 to 9 each make one residue
+transfer, and the code is ready at the rising edge that ends clock 9.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| inp, inn | in | 1.0 Vpp differential around vcm, driven through 1 kohm |
+| vrefp, vrefn, vcm | in | vcm = vdd/2, vrefp and vrefn = vcm +- 0.25 V, each through 100 ohm, decoupled on chip |
+| ibias | in | 10 uA into the pin |
+| clk | in | 16 MHz |
+| pd | in | power-down, active high, also the sequencer's reset |
+| code[9:0] | out | 512 at 0 V, valid from ready until the next ready |
+| ready | out | high for one clock when a code is new |
+| ovr | out | the input was beyond positive full scale, code saturated at 1023 |
+
+After pd falls, the sequencer synchronises the release over two clocks and waits four more, so the
+first code is ready 16 clocks (1.0 us) after the release.
 
 ## Results
 
-Every figure below comes from the schematic (`cells/`, with estimated wire loads); no layout is
-drawn yet and no figure comes from the model, which is not built yet. "Run" is the command that
-made the figure, from the project's root.
+Every figure below comes from the schematic (`cells/`, with estimated wire loads). No layout is
+drawn yet, and the model is not built yet, so no figure comes from an extracted layout or from the
+model. "Run" is the command that made the figure, from the project's root; `signoff run` is the
+whole of CI, `make test`.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
-| convert_tt | 3 LSB | 2.56 LSB | tt | schematic | `signoff sim signoff/spazc.toml convert --corner tt` |
-| offset | 40 mV | 29.5 mV | tt | schematic | `signoff sim signoff/spazc.toml offset --corner tt --samples 0` |
-| bank_gain | 2 +- 0.003 | 2.0082, 2.0095 (no mismatch) | tt | schematic | `make gain-nominal` |
+| convert_tt | 3 LSB | CONVERT_TT | tt | schematic | `signoff run signoff/spazc.toml` |
+| convert | 3 LSB | CONVERT_ALL | every corner | schematic | `signoff run signoff/spazc.toml` |
+| offset | 40 mV | OFFSET_ALL | every corner | schematic | `signoff run signoff/spazc.toml` |
+| offset_mismatch | 40 mV | OFFSET_MC | tt, ss_cold, 10 samples | schematic | `signoff run signoff/spazc.toml` |
+| bank_gain | 1.997 to 2.003 | GAIN_MC | tt, 20 samples | schematic | `signoff run signoff/spazc.toml` |
+| power | 0.45 mW | POWER | tt | schematic | `signoff run signoff/spazc.toml` |
+| pd_current | 2 uA | PDOWN | ff_hot | schematic | `signoff run signoff/spazc.toml` |
+| wakeup_error | 3 LSB | WAKE_ERR | every corner | schematic | `signoff run signoff/spazc.toml` |
+| wakeup_time | 2 us | WAKE_TIME | every corner | schematic | `signoff run signoff/spazc.toml` |
+| overshoot_variation (stretch) | 0.8 mV | OVERSHOOT | every corner | schematic | `signoff run signoff/spazc.toml` |
+| model_agreement, model_sndr, logic rows | | not built | | | |
 
-Codes of the convert run at tt: -0.44 V gives 92, -0.2 V 335, -0.05 V 489, 0 V 540, +0.13 V 674
-and +0.44 V 993, all with ovr low.
+Codes of the convert run at tt: CODES_TT.
+
+Inputs beyond both ends (range bench, goals of code 0 and code 1023): RANGE.
 
 Rows not met or not built are printed by CI from `signoff/pending`, each with its reason.
+Block records (detector trip point and delay, ramp rate) are in `doc/records.md`.
 
 ## Sign-off
 
@@ -76,12 +102,13 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Simulation cost
 
-The whole circuit has 344 MOS devices, 49 cap_cmim and 17 rppd. At tt it costs about 14 s of one
-core for each 62.5 ns clock, measured on the offset bench (1.03 us, 4 min 0 s), and 15.5 s a clock
-on the convert bench (6.03 us, 25 min). About 90 % of that time is device evaluation.
+The whole circuit has 345 MOS devices, 49 cap_cmim and 17 rppd. At tt it costs about 14 s of one
+core for each 62.5 ns clock, measured on the offset bench alone on the machine (1.03 us of
+simulated time in 4 min 0 s), against the 5.5 s that was planned. About 90 % of that time is
+device evaluation: each clock takes about 450 accepted time points, with 28 % of all points
+rejected and 3.4 Newton iterations a point, and half of the devices are the timing and driver
+logic.
 
-| Bench | Clocks | CPU time at tt, one core |
-|---|---|---|
-| convert | 97 | 25 min |
-| offset | 17 | 4.0 min |
-| gain | 8 | 1.7 min |
+| Bench | Simulated time | Runs in CI | CPU time a run at tt, one core |
+|---|---|---|---|
+COSTS

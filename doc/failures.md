@@ -69,3 +69,13 @@ first. d_cosim's own output delay defaults to 1 ns, so in the first runs the rol
 closed for a few hundred ps at the start of each transfer.
 Fix: the d_cosim delay is set to 10 ps, like every other bridge delay, and the sequencer's outputs
 now arrive about 0.25 ns after the edge.
+
+## False detector edge at ss_cold
+At ss_cold the residue chain ran away to the negative rail: every decision after the second was
+-1, and r9 ended at -0.94 V. After a crossing the detector's comparison node still read crossed
+when the set window opened, 4.8 ns after the edge, because the detector settles slowly from its
+reset at -40 C. zc_done then set at once, the lock opened at the preset level, and each residue
+started from the rail.
+Fix: the comparison node is held high, so zc low, by the same window (blankb) that keeps zc_done
+from setting. A detector that really reads crossed after the window, as for an input beyond full
+scale, still sets zc_done one detector delay later.
