@@ -36,7 +36,7 @@ xseq clkb pd hi lo zc_done sample arm win en ma mb a_out a_p a_n a_cm b_out b_p 
 .save i(vvdd) v(vdd)
 
 .control
-tran 1n 2380n
+tran 1n 2380n uic
 * Conversion 2 runs from its clock 0 at 1375 ns to the next clock 0 at 2375 ns.
 meas tran idd avg i(vvdd) from=1375n to=2375n
 meas tran supply avg v(vdd) from=1375n to=2375n

@@ -55,9 +55,9 @@ XMZP xp zs zp vss sg13_lv_nmos w=2u l=0.13u ng=1       ; carries only the detect
 XMZN xn zs zn vss sg13_lv_nmos w=2u l=0.13u ng=1       ; equal to XMZP
 
 * WIRE LOADS
-XCWXP xp vss cparasitic c=5f
-XCWXN xn vss cparasitic c=5f
-XCWBP bp vss cparasitic c=5f
-XCWBN bn vss cparasitic c=5f
+XCWXP xp vss cparasitic c=5f   ; estimated wire load
+XCWXN xn vss cparasitic c=5f   ; estimated wire load
+XCWBP bp vss cparasitic c=5f   ; estimated wire load
+XCWBN bn vss cparasitic c=5f   ; estimated wire load
 
 .ends spazc_bank

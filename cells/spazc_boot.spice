@@ -23,6 +23,6 @@ XMX1 pgate trk bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; turns XMT2 on with
 XMX2 pgate gate top top sg13_lv_pmos w=0.5u l=0.13u ng=1    ; holds XMT2 off in hold
 
 * WIRE LOAD
-XCW1 gate vss cparasitic c=2f
+XCW1 gate vss cparasitic c=2f   ; estimated wire load
 
 .ends spazc_boot

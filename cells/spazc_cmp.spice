@@ -49,7 +49,7 @@ XMBN1 qb setl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; sets q through qb
 XMBN2 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds qb low
 
 * WIRING
-XCWL outl vss cparasitic c=1f
-XCWR outr vss cparasitic c=1f
+XCWL outl vss cparasitic c=1f   ; estimated wire load
+XCWR outr vss cparasitic c=1f   ; estimated wire load
 
 .ends spazc_cmp

@@ -14,9 +14,9 @@ xzcd zp zn zc preset blankb zen vbz vcm vdd vss spazc_zcd
 xramp outp outn run runb preset presetb vbp vbpc vbn vbnc vdd vss spazc_ramp
 
 * WIRE LOADS
-XCWOP outp vss cparasitic c=20f
-XCWON outn vss cparasitic c=20f
-XCWZP zp vss cparasitic c=5f
-XCWZN zn vss cparasitic c=5f
+XCWOP outp vss cparasitic c=20f   ; estimated wire load
+XCWON outn vss cparasitic c=20f   ; estimated wire load
+XCWZP zp vss cparasitic c=5f   ; estimated wire load
+XCWZN zn vss cparasitic c=5f   ; estimated wire load
 
 .ends spazc_core

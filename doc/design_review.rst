@@ -44,8 +44,10 @@ result is in the README's results table or in the record named.
        probability.
      - serious
      - Systematic gain error held to 0.04 %, coupling and overshoot change bounded.
-     - ``make gain-nominal`` (gain without mismatch) and bank_gain with 20 samples in CI.
-       Open: the nominal gain is outside the budget, see the pending list.
+     - ``make gain-nominal`` (gain without mismatch, read from the charge held on the bank
+       plates): 1.9997 from A to B and 2.0015 from B to A at tt, so the systematic part is
+       0.07 % against the 0.04 % budget. bank_gain with 20 samples runs in CI. Open on the
+       budget.
    * - R5
      - A -0.47 V test input sat 30 mV from full scale, so a negative offset saturated it.
      - serious
@@ -97,8 +99,9 @@ result is in the README's results table or in the record named.
        ends. A detector already high at that point sets zc_done, the sub-ADC then gives -1 and
        the code ends at 0.
      - ``make test-rtl`` converts beyond both ends (code 0 below, 1023 with ovr above). The range
-       bench converts -0.55 and +0.55 V on transistors at every corner, with goals of code 0 and
-       code 1023. Covered.
+       bench converts -0.55 and +0.55 V on transistors at every corner (rows range_low and
+       range_high): code 0 and 1023 except at ss_hot, where the 65 mV offset leaves -0.55 V at
+       code 13. Open at ss_hot, on the pending list.
    * - S2
      - With pd as the only reset, the wake-up bench compared two first codes after a release,
        so a slow bias line moved both alike and passed.

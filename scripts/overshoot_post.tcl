@@ -12,7 +12,8 @@ if {[llength $starts] == 0 || [llength $starts] != [llength $ends]} {
     error "transfer windows are incomplete"
 }
 
-# The inputs are reset to balance until about 3 ns into a transfer, so crossings are taken after 4 ns.
+# The inputs are reset to balance and then reach the bank about 4 ns into a transfer, so crossings
+# are taken after 8 ns.
 set overshoots {}
 set rates {}
 set delays {}
@@ -24,7 +25,7 @@ foreach start $starts end $ends {
     set window_lock {}
     foreach time $times summing [measure::column $table summing] zc [measure::column $table zc] \
             lock [measure::column $table lock] {
-        if {$time >= $start + 4e-9 && $time <= $end} {
+        if {$time >= $start + 8e-9 && $time <= $end} {
             lappend window_times $time
             lappend window_summing $summing
             lappend window_zc $zc

@@ -62,21 +62,23 @@ whole of CI, `make test`.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
-| convert_tt | 3 LSB | CONVERT_TT | tt | schematic | `signoff run signoff/spazc.toml` |
-| convert | 3 LSB | CONVERT_ALL | every corner | schematic | `signoff run signoff/spazc.toml` |
-| offset | 40 mV | OFFSET_ALL | every corner | schematic | `signoff run signoff/spazc.toml` |
-| offset_mismatch | 40 mV | OFFSET_MC | tt, ss_cold, 10 samples | schematic | `signoff run signoff/spazc.toml` |
-| bank_gain | 1.997 to 2.003 | GAIN_MC | tt, 20 samples | schematic | `signoff run signoff/spazc.toml` |
-| power | 0.45 mW | POWER | tt | schematic | `signoff run signoff/spazc.toml` |
-| pd_current | 2 uA | PDOWN | ff_hot | schematic | `signoff run signoff/spazc.toml` |
-| wakeup_error | 3 LSB | WAKE_ERR | every corner | schematic | `signoff run signoff/spazc.toml` |
-| wakeup_time | 2 us | WAKE_TIME | every corner | schematic | `signoff run signoff/spazc.toml` |
-| overshoot_variation (stretch) | 0.8 mV | OVERSHOOT | every corner | schematic | `signoff run signoff/spazc.toml` |
+| convert_tt | 3 LSB | 3.44 LSB, not met | tt | schematic | `signoff run signoff/spazc.toml` |
+| convert | 3 LSB | 3.44 (tt), 313.9 (ss_cold), 7.88 (ss_hot), 3.44 (ff_hot) LSB, not met | every corner | schematic | `signoff run signoff/spazc.toml` |
+| offset | 40 mV | 19.2 (tt), 91.3 (ss_cold), 64.8 (ss_hot), 6.3 (ff_hot) mV, not met | every corner | schematic | `signoff run signoff/spazc.toml` |
+| offset_mismatch | 40 mV | 9.2 to 28.1 mV at tt, 0.9 to 97.2 mV at ss_cold, not met | tt, ss_cold, 10 samples | schematic | `signoff run signoff/spazc.toml` |
+| bank_gain | 1.997 to 2.003 | 1.9973 to 2.0046 (A to B), 2.0010 to 2.0031 (B to A), 2 runs without an operating point, not met | tt, 20 samples | schematic | `signoff run signoff/spazc.toml` |
+| power | 0.45 mW | 0.285 mW (238 uA) | tt | schematic | `signoff sim signoff/spazc.toml power --corner tt` |
+| pd_current | 2 uA | 0.93 uA | ff_hot | schematic | `signoff run signoff/spazc.toml` |
+| wakeup_error | 3 LSB | 2 (tt), 293 (ss_cold), 6 (ss_hot), 0 (ff_hot) LSB, not met | every corner | schematic | `signoff run signoff/spazc.toml` |
+| wakeup_time | 2 us | 0.96 us at every corner | every corner | schematic | `signoff run signoff/spazc.toml` |
+| overshoot_variation (stretch) | 0.8 mV | 2.4 mV at tt, 11.4 mV at ff_hot, not met (read again from the same runs after a fix of the post script) | every corner | schematic | `signoff run signoff/spazc.toml` |
 | model_agreement, model_sndr, logic rows | | not built | | | |
 
-Codes of the convert run at tt: CODES_TT.
+Codes of the convert run at tt: -0.44 V gives 81, -0.2 V 325, -0.05 V 479, 0 V 530, +0.13 V 664 and +0.44 V 984, all with ovr low.
 
-Inputs beyond both ends (range bench, goals of code 0 and code 1023): RANGE.
+Inputs beyond both ends (range bench, rows range_low and range_high of the project): -0.55 V gives
+code 0 at tt, ss_cold and ff_hot but 13 at ss_hot, and +0.55 V gives 1023 with ovr at every corner
+(`signoff sim signoff/spazc.toml range --corner C`).
 
 Rows not met or not built are printed by CI from `signoff/pending`, each with its reason.
 Block records (detector trip point and delay, ramp rate) are in `doc/records.md`.
@@ -111,4 +113,16 @@ logic.
 
 | Bench | Simulated time | Runs in CI | CPU time a run at tt, one core |
 |---|---|---|---|
-COSTS
+| convert | 6.03 us (97 clocks) | 4 | 23.6 min |
+| offset | 1.03 us (17 clocks) | 24 | 4.0 min |
+| gain | 1.01 us (16 clocks, no sequencer) | 20 | about 5 min |
+| wakeup | 3.12 us (50 clocks) | 4 | about 12 min |
+| range | 2.03 us (33 clocks) | 4 | about 8 min |
+| power | 2.38 us (38 clocks) | 1 | about 9 min |
+| pdown | 0.5 us, in power-down | 1 | 0.4 min (ff_hot) |
+| overshoot | 0.94 us (15 clocks, no sequencer) | 4 | about 4 min |
+
+The whole of CI took 47 min 29 s on 8 cores, with 345 CPU-minutes in the sign-off run. The CPU
+times were read from the ngspice processes of that run; the ones marked about are from runs that
+shared the machine with others.
+

@@ -76,6 +76,14 @@ At ss_cold the residue chain ran away to the negative rail: every decision after
 when the set window opened, 4.8 ns after the edge, because the detector settles slowly from its
 reset at -40 C. zc_done then set at once, the lock opened at the preset level, and each residue
 started from the rail.
-Fix: the comparison node is held high, so zc low, by the same window (blankb) that keeps zc_done
-from setting. A detector that really reads crossed after the window, as for an input beyond full
-scale, still sets zc_done one detector delay later.
+Fix, in part: the comparison node is held high, so zc low, by the same window (blankb) that keeps
+zc_done from setting. A detector that really reads crossed after the window, as for an input beyond
+full scale, still sets zc_done one detector delay later. The ss_cold offset run now resolves nine
+decisions (0 1 -1 1 0 0 0 -1 0) instead of running to the rail, but with 91 mV of offset, and the
+convert run at ss_cold still reads +0.13 V as over-range, so ss_cold is still open. The clamp's load
+on the comparison node also moved the +0.44 V code at tt up by 1 LSB, from 2.44 to 3.44 LSB of error.
+
+## Power bench operating point
+With the detector clamp in place the power bench's operating point failed at tt, as the offset,
+convert and wakeup benches had before at ss_cold. Fix: the power bench starts with uic like the
+other benches that run the sequencer; it measures the second conversion, long after the start.
