@@ -3,20 +3,9 @@ spazc gain: two held levels, each sampled twice, through A to B and B to A with 
 .include cells/spazc_core.spice
 .param period=62.5n lag=0.15n edge=0.1n
 
-* SUPPLY AND REFERENCES
-vvdd vdd 0 {vdd}
-vbench bench 0 {vdd}
-vrefp_src refp_src 0 {vdd/2+0.25}
-vrefn_src refn_src 0 {vdd/2-0.25}
-vcm_src cm_src 0 {vdd/2}
-rrefp refp_src vrefp 100
-rrefn refn_src vrefn 100
-rcm cm_src vcm 100
-iibias bench ibias 10u
+.include benches/supply.inc
 
-* CLOCK
-vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n {period})
-rclk clk_src clk 50
+* POWER-DOWN
 vpd pd 0 0
 
 * CONTROLS
@@ -36,37 +25,37 @@ rwin c_win win 2k
 ren c_en en 2k
 rma c_ma ma 2k
 rmb c_mb mb 2k
-racm c_ma a_cm 2k
-rbcm c_mb b_cm 2k
+rap1 c_ma a_p1 2k
+ran2 c_ma a_n2 2k
+rbp1 c_mb b_p1 2k
+rbn2 c_mb b_n2 2k
 raout c_aout a_out 2k
 rbout c_bout b_out 2k
 vzero zero 0 0
-rap zero a_p 2k
-ran zero a_n 2k
-rbp zero b_p 2k
-rbn zero b_n 2k
+ran1 zero a_n1 2k
+rap2 zero a_p2 2k
+rbn1 zero b_n1 2k
+rbp2 zero b_p2 2k
 
 * INPUT
 * +0.1 V for the first two sequences, -0.1 V for the last two. Only the second sequence of each
 * level is measured, so that each follows a sequence of its own level and not the operating point.
 vinp in_p 0 pwl(0 {vdd/2+0.05} {8*period} {vdd/2+0.05} {8*period+0.2n} {vdd/2-0.05})
 vinn in_n 0 pwl(0 {vdd/2-0.05} {8*period} {vdd/2-0.05} {8*period+0.2n} {vdd/2+0.05})
-rinp in_p inp 1k
-rinn in_n inn 1k
 
 * DEVICE UNDER TEST
 xadc inp inn vrefp vrefn vcm ibias clk pd
-+ sample arm win en ma mb a_out a_p a_n a_cm b_out b_p b_n b_cm
++ sample arm win en ma mb a_out a_p1 a_n1 a_p2 a_n2 b_out b_p1 b_n1 b_p2 b_n2
 + clkb hi lo zc_done vdd 0 spazc
 chi hi 0 5f
 clo lo 0 5f
 czc zc_done 0 5f
 
-* The residues are read from the bank plates, so the top plates, the bottom plates and the
-* detector switch gates are saved besides out.
-.save v(in_p) v(in_n) v(xadc.outp) v(xadc.outn) v(xadc.zs_a) v(xadc.zs_b)
+* The residues are read from the bank plates, so the top and bottom plates are saved besides out.
+.save v(in_p) v(in_n) v(xadc.outp) v(xadc.outn)
 .save v(xadc.xcore.xap) v(xadc.xcore.xan) v(xadc.xcore.xbp) v(xadc.xcore.xbn)
-.save v(xadc.xcore.xbanka.bp) v(xadc.xcore.xbanka.bn) v(xadc.xcore.xbankb.bp) v(xadc.xcore.xbankb.bn)
+.save v(xadc.xcore.xbanka.bp1) v(xadc.xcore.xbanka.bp2) v(xadc.xcore.xbanka.bn1) v(xadc.xcore.xbanka.bn2)
+.save v(xadc.xcore.xbankb.bp1) v(xadc.xcore.xbankb.bp2) v(xadc.xcore.xbankb.bn1) v(xadc.xcore.xbankb.bn2)
 
 .control
 tran 0.05n 1010n
@@ -77,10 +66,8 @@ let vin = v(in_p) - v(in_n)
 let out = v(xadc.outp) - v(xadc.outn)
 let top_a = v(xadc.xcore.xap) - v(xadc.xcore.xan)
 let top_b = v(xadc.xcore.xbp) - v(xadc.xcore.xbn)
-let bottom_a = v(xadc.xcore.xbanka.bp) - v(xadc.xcore.xbanka.bn)
-let bottom_b = v(xadc.xcore.xbankb.bp) - v(xadc.xcore.xbankb.bn)
-let zs_a = v(xadc.zs_a)
-let zs_b = v(xadc.zs_b)
-wrdata gain.dat vin out top_a top_b bottom_a bottom_b zs_a zs_b
+let bottom_a = (v(xadc.xcore.xbanka.bp1) + v(xadc.xcore.xbanka.bp2) - v(xadc.xcore.xbanka.bn1) - v(xadc.xcore.xbanka.bn2)) / 2
+let bottom_b = (v(xadc.xcore.xbankb.bp1) + v(xadc.xcore.xbankb.bp2) - v(xadc.xcore.xbankb.bn1) - v(xadc.xcore.xbankb.bn2)) / 2
+wrdata gain.dat vin out top_a top_b bottom_a bottom_b
 .endc
 .end

@@ -1,39 +1,14 @@
 spazc offset: one conversion of 0 V from reset, decisions and the last residue
-.include cells/spazc.spice
-.include cells/spazc_core.spice
-.include benches/sequencer.inc
+.include benches/adc.inc
 
-* SUPPLY AND REFERENCES
-vvdd vdd 0 {vdd}
-vbench bench 0 {vdd}
-vrefp_src refp_src 0 {vdd/2+0.25}
-vrefn_src refn_src 0 {vdd/2-0.25}
-vcm_src cm_src 0 {vdd/2}
-rrefp refp_src vrefp 100
-rrefn refn_src vrefn 100
-rcm cm_src vcm 100
-iibias bench ibias 10u
-
-* CLOCK AND POWER-DOWN
-vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
-rclk clk_src clk 50
+* POWER-DOWN
 vpd pd_src 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
-rpd pd_src pd 1k
 
 * INPUT AT 0 V
 vinp in_p 0 {vdd/2}
 vinn in_n 0 {vdd/2}
-rinp in_p inp 1k
-rinn in_n inn 1k
 
-* DEVICE UNDER TEST
-xadc inp inn vrefp vrefn vcm ibias clk pd
-+ sample arm win en ma mb a_out a_p a_n a_cm b_out b_p b_n b_cm
-+ clkb hi lo zc_done vdd 0 spazc
-xseq clkb pd hi lo zc_done sample arm win en ma mb a_out a_p a_n a_cm b_out b_p b_n b_cm
-+ ready ovr code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vdd 0 spazc_sequencer
-
-.save v(win) v(a_p) v(a_n) v(b_p) v(b_n) v(xadc.outp) v(xadc.outn) v(ready)
+.save v(win) v(a_p2) v(a_n1) v(b_p2) v(b_n1) v(xadc.outp) v(xadc.outn) v(ready)
 
 .control
 tran 1n 1030n uic
@@ -41,6 +16,6 @@ linearize
 set wr_singlescale
 set wr_vecnames
 let out = v(xadc.outp) - v(xadc.outn)
-wrdata offset.dat v(win) v(a_p) v(a_n) v(b_p) v(b_n) out
+wrdata offset.dat v(win) v(a_p2) v(a_n1) v(b_p2) v(b_n1) out
 .endc
 .end

@@ -1,22 +1,11 @@
-spazc overshoot: detector delay, ramp rate and overshoot against the residue level
+spazc overshoot: per-transfer error split by event, against the residue level
 .include cells/spazc.spice
 .include cells/spazc_core.spice
 .param period=62.5n lag=0.15n edge=0.1n
 
-* SUPPLY AND REFERENCES
-vvdd vdd 0 {vdd}
-vbench bench 0 {vdd}
-vrefp_src refp_src 0 {vdd/2+0.25}
-vrefn_src refn_src 0 {vdd/2-0.25}
-vcm_src cm_src 0 {vdd/2}
-rrefp refp_src vrefp 100
-rrefn refn_src vrefn 100
-rcm cm_src vcm 100
-iibias bench ibias 10u
+.include benches/supply.inc
 
-* CLOCK
-vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n {period})
-rclk clk_src clk 50
+* POWER-DOWN
 vpd pd 0 0
 
 * CONTROLS
@@ -32,17 +21,19 @@ rarm c_arm arm 2k
 rwin c_win win 2k
 ren c_en en 2k
 rma c_ma ma 2k
-racm c_ma a_cm 2k
+rap1 c_ma a_p1 2k
+ran2 c_ma a_n2 2k
 raout c_aout a_out 2k
 vone one 0 {vdd}
 rbout one b_out 2k
 vzero zero 0 0
 rmb zero mb 2k
-rbcm zero b_cm 2k
-rap zero a_p 2k
-ran zero a_n 2k
-rbp zero b_p 2k
-rbn zero b_n 2k
+ran1 zero a_n1 2k
+rap2 zero a_p2 2k
+rbp1 zero b_p1 2k
+rbn1 zero b_n1 2k
+rbp2 zero b_p2 2k
+rbn2 zero b_n2 2k
 
 * INPUT
 * -0.2, -0.1, 0, +0.1 and +0.2 V, so the residue covers -0.4 to +0.4 V
@@ -52,18 +43,19 @@ vinp in_p 0 pwl(0 {vdd/2-0.1} {3*period} {vdd/2-0.1} {3*period+0.2n} {vdd/2-0.05
 vinn in_n 0 pwl(0 {vdd/2+0.1} {3*period} {vdd/2+0.1} {3*period+0.2n} {vdd/2+0.05}
 + {6*period} {vdd/2+0.05} {6*period+0.2n} {vdd/2} {9*period} {vdd/2} {9*period+0.2n} {vdd/2-0.05}
 + {12*period} {vdd/2-0.05} {12*period+0.2n} {vdd/2-0.1})
-rinp in_p inp 1k
-rinn in_n inn 1k
 
 * DEVICE UNDER TEST
 xadc inp inn vrefp vrefn vcm ibias clk pd
-+ sample arm win en ma mb a_out a_p a_n a_cm b_out b_p b_n b_cm
++ sample arm win en ma mb a_out a_p1 a_n1 a_p2 a_n2 b_out b_p1 b_n1 b_p2 b_n2
 + clkb hi lo zc_done vdd 0 spazc
 chi hi 0 5f
 clo lo 0 5f
 czc zc_done 0 5f
 
-.save v(xadc.outp) v(xadc.outn) v(xadc.xcore.zp) v(xadc.xcore.zn) v(xadc.zc) v(xadc.lkb) v(win)
+.save v(xadc.outp) v(xadc.outn) v(xadc.zc) v(xadc.lkb) v(win)
+.save v(xadc.xcore.xap) v(xadc.xcore.xan) v(xadc.xcore.xbp) v(xadc.xcore.xbn)
+.save v(xadc.xcore.xbanka.bp1) v(xadc.xcore.xbanka.bp2) v(xadc.xcore.xbanka.bn1) v(xadc.xcore.xbanka.bn2)
+.save v(xadc.xcore.xbankb.bp1) v(xadc.xcore.xbankb.bp2) v(xadc.xcore.xbankb.bn1) v(xadc.xcore.xbankb.bn2)
 
 .control
 tran 0.05n 940n
@@ -71,9 +63,12 @@ linearize
 set wr_singlescale
 set wr_vecnames
 let out = v(xadc.outp) - v(xadc.outn)
-let summing = v(xadc.xcore.zp) - v(xadc.xcore.zn)
+let top_a = v(xadc.xcore.xap) - v(xadc.xcore.xan)
+let top_b = v(xadc.xcore.xbp) - v(xadc.xcore.xbn)
+let bottom_a = (v(xadc.xcore.xbanka.bp1) + v(xadc.xcore.xbanka.bp2) - v(xadc.xcore.xbanka.bn1) - v(xadc.xcore.xbanka.bn2)) / 2
+let bottom_b = (v(xadc.xcore.xbankb.bp1) + v(xadc.xcore.xbankb.bp2) - v(xadc.xcore.xbankb.bn1) - v(xadc.xcore.xbankb.bn2)) / 2
 let zc = v(xadc.zc)
 let lock = v(xadc.lkb)
-wrdata overshoot.dat out summing zc lock v(win)
+wrdata overshoot.dat out top_a top_b bottom_a bottom_b zc lock v(win)
 .endc
 .end

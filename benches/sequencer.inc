@@ -1,6 +1,6 @@
 * Synthesised sequencer, simulated by Icarus inside ngspice
 .subckt spazc_sequencer clk pd hi lo zc_done
-+ sample arm win en ma mb a_out a_p a_n a_cm b_out b_p b_n b_cm ready ovr
++ sample arm win en ma mb a_out a_p1 a_n1 a_p2 a_n2 b_out b_p1 b_n1 b_p2 b_n2 ready ovr
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vdd vss
 
 * INPUT BRIDGES
@@ -10,13 +10,13 @@ abridge_in [clk pd hi lo zc_done] [dclk dpd dhi dlo dzc] bridge_in
 
 * LOGIC
 acosim [dclk dpd dhi dlo dzc]
-+ [dsample darm dwin den dma dmb daout dap dan dacm dbout dbp dbn dbcm dready dovr
++ [dsample darm dwin den dma dmb daout dap1 dan1 dap2 dan2 dbout dbp1 dbn1 dbp2 dbn2 dready dovr
 +  dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/spazc_seq.vvp"] delay=10p
 
 * OUTPUT BRIDGES
-abridge_out [dsample darm dwin den dma dmb daout dap dan dacm dbout dbp dbn dbcm]
-+ [qsample qarm qwin qen qma qmb qaout qap qan qacm qbout qbp qbn qbcm] bridge_out
+abridge_out [dsample darm dwin den dma dmb daout dap1 dan1 dap2 dan2 dbout dbp1 dbn1 dbp2 dbn2]
++ [qsample qarm qwin qen qma qmb qaout qap1 qan1 qap2 qan2 qbout qbp1 qbn1 qbp2 qbn2] bridge_out
 abridge_code [dready dovr dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 + [ready ovr code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] bridge_out
 .model bridge_out dac_bridge (out_low=0 out_high={vdd} out_undef=0 input_load=1f
@@ -30,11 +30,13 @@ ren qen en 2k
 rma qma ma 2k
 rmb qmb mb 2k
 raout qaout a_out 2k
-rap qap a_p 2k
-ran qan a_n 2k
-racm qacm a_cm 2k
+rap1 qap1 a_p1 2k
+ran1 qan1 a_n1 2k
+rap2 qap2 a_p2 2k
+ran2 qan2 a_n2 2k
 rbout qbout b_out 2k
-rbp qbp b_p 2k
-rbn qbn b_n 2k
-rbcm qbcm b_cm 2k
+rbp1 qbp1 b_p1 2k
+rbn1 qbn1 b_n1 2k
+rbp2 qbp2 b_p2 2k
+rbn2 qbn2 b_n2 2k
 .ends spazc_sequencer

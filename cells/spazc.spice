@@ -1,28 +1,38 @@
 .subckt spazc inp inn vrefp vrefn vcm ibias clk pd
-+ sample arm win en ma mb a_out a_p a_n a_cm b_out b_p b_n b_cm
++ sample arm win en ma mb a_out a_p1 a_n1 a_p2 a_n2 b_out b_p1 b_n1 b_p2 b_n2
 + clkb hi lo zc_done vdd vss
 
 * CONTROL
-xdrive clk pd sample en ma mb a_out a_p a_n a_cm b_out b_p b_n b_cm park
-+ clkb trk zen
-+ so_a sob_a sp_a spb_a sn_a snb_a sc_a scb_a zs_a zsb_a
-+ so_b sob_b sp_b spb_b sn_b snb_b sc_b scb_b zs_b zsb_b vdd vss spazc_drive
-xtiming clkb arm win sample ma mb zc preset presetb park blankb run runb zc_done strobe lka lkab lkb lkbb vdd vss
-+ spazc_timing
+xdrive clk pd sample en ma mb a_out a_p1 a_n1 a_p2 a_n2 b_out b_p1 b_n1 b_p2 b_n2
++ clkb trk zena zenb
++ so_a sob_a r1p_a r1pb_a r1n_a r1nb_a r2p_a r2pb_a r2n_a r2nb_a cc_a ccb_a
++ so_b sob_b r1p_b r1pb_b r1n_b r1nb_b r2p_b r2pb_b r2n_b r2nb_b cc_b ccb_b vdd vss spazc_drive
+xtiming clkb arm win sample ma mb pd zc preset presetb blankb run runb zc_done strobe lka lkab lkb lkbb
++ vdd vss spazc_timing
 
 * SIGNAL PATH
 xbootp inp outp trk vdd vss spazc_boot
 xbootn inn outn trk vdd vss spazc_boot
 xcore outp outn zc
-+ so_a sob_a sp_a spb_a sn_a snb_a sc_a scb_a lka lkab zs_a zsb_a
-+ so_b sob_b sp_b spb_b sn_b snb_b sc_b scb_b lkb lkbb zs_b zsb_b
-+ preset presetb blankb run runb zen vbz vbp vbpc vbn vbnc vrefp vrefn vcm vdd vss spazc_core
++ so_a sob_a lka lkab r1p_a r1pb_a r1n_a r1nb_a r2p_a r2pb_a r2n_a r2nb_a cc_a ccb_a
++ so_b sob_b lkb lkbb r1p_b r1pb_b r1n_b r1nb_b r2p_b r2pb_b r2n_b r2nb_b cc_b ccb_b
++ zena zenb blankb preset presetb run runb vbz vbp vbpc vbn vbnc vrefp vrefn vtop vdd vss spazc_core
 xsubadc outp outn strobe hi lo vrefp vrefn vdd vss spazc_subadc
 xbias ibias pd vbz vbp vbpc vbn vbnc vdd vss spazc_bias
+
+* TOP-PLATE LEVEL
+* vtop = vcm + 0.15 V keeps the detector tail saturated at 1.08 V and -40 C. The tap carries only
+* the difference of the p and n lock currents, so the decoupling sets its ripple.
+XRT1 vrefp vtopr vss rppd w=0.5u l=15u   ; 7.8 kohm unit, 6.4 uA from the bench references
+XRT2 vtopr vtop vss rppd w=0.5u l=15u    ; two units above the tap
+XRT3 vtop vcmr1 vss rppd w=0.5u l=15u    ; three units below the tap, 0.6 of vrefp - vcm
+XRT4 vcmr1 vcmr2 vss rppd w=0.5u l=15u   ; equal unit
+XRT5 vcmr2 vcm vss rppd w=0.5u l=15u     ; equal unit
+XCDT vtop vss cap_cmim w=36u l=36u       ; 2 pF, holds the tap against the difference of the lock currents
 
 * REFERENCE DECOUPLING
 XCDP vrefp vss cap_cmim w=36u l=36u     ; 2 pF, settles each bank switching within 1 ns through the 100 ohm feed
 XCDN vrefn vss cap_cmim w=36u l=36u     ; as XCDP
-XCDC vcm vss cap_cmim w=36u l=36u       ; as XCDP, takes the lock current of the sampling bank
+XCDC vcm vss cap_cmim w=36u l=36u       ; as XCDP
 
 .ends spazc

@@ -1,7 +1,7 @@
-.subckt spazc_drive clk pd sample en ma mb a_out a_p a_n a_cm b_out b_p b_n b_cm park
-+ clkb trk zen
-+ so_a sob_a sp_a spb_a sn_a snb_a sc_a scb_a zs_a zsb_a
-+ so_b sob_b sp_b spb_b sn_b snb_b sc_b scb_b zs_b zsb_b vdd vss
+.subckt spazc_drive clk pd sample en ma mb a_out a_p1 a_n1 a_p2 a_n2 b_out b_p1 b_n1 b_p2 b_n2
++ clkb trk zena zenb
++ so_a sob_a r1p_a r1pb_a r1n_a r1nb_a r2p_a r2pb_a r2n_a r2nb_a cc_a ccb_a
++ so_b sob_b r1p_b r1pb_b r1n_b r1nb_b r2p_b r2pb_b r2n_b r2nb_b cc_b ccb_b vdd vss
 
 * CLOCK INPUT
 * Gated by pd, so that nothing toggles in power-down.
@@ -27,64 +27,69 @@ XMT3P t3 t2 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, a delay stage
 XMT4N trk t3 vss vss sg13_lv_nmos w=1u l=0.13u         ; drives both bootstrap switches
 XMT4P trk t3 vdd vdd sg13_lv_pmos w=2u l=0.13u   ; twice the NMOS for equal edges
 
-* DETECTOR ENABLE
-XME1N enb en vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, one gate load
-XME1P enb en vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, one gate load
-XME2N zen enb vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, one gate load
-XME2P zen enb vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, one gate load
+* DETECTOR TAIL STEERING
+* The tail follows the MDAC bank: pair B while mb is high, pair A otherwise, and off with en.
+XME1N enx en vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, two gate loads
+XME1P enx en vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, two gate loads
+XMEA1N zena enx vss vss sg13_lv_nmos w=0.5u l=0.13u   ; zena = !(enx | mb), parallel pull-down
+XMEA2N zena mb vss vss sg13_lv_nmos w=0.5u l=0.13u   ; parallel pull-down
+XMEA1P zena enx ea1 vdd sg13_lv_pmos w=2u l=0.13u   ; series pull-up, doubled
+XMEA2P ea1 mb vdd vdd sg13_lv_pmos w=2u l=0.13u   ; series pull-up, doubled
+XMEB1N zenb enx vss vss sg13_lv_nmos w=0.5u l=0.13u   ; zenb = !(enx | !mb), parallel pull-down
+XMEB2N zenb ccb_b vss vss sg13_lv_nmos w=0.5u l=0.13u   ; parallel pull-down
+XMEB1P zenb enx eb1 vdd sg13_lv_pmos w=2u l=0.13u   ; series pull-up, doubled
+XMEB2P eb1 ccb_b vdd vdd sg13_lv_pmos w=2u l=0.13u   ; series pull-up, doubled
 
 * BANK A SWITCH GATES
-XMAO1N sob_a a_out vss vss sg13_lv_nmos w=2u l=0.13u   ; out switch, 60 um of gate
-XMAO1P sob_a a_out vdd vdd sg13_lv_pmos w=4u l=0.13u   ; twice the NMOS for equal edges
-XMAO2N so_a sob_a vss vss sg13_lv_nmos w=2u l=0.13u   ; out switch gates, 20 um of NMOS
-XMAO2P so_a sob_a vdd vdd sg13_lv_pmos w=4u l=0.13u   ; twice the NMOS for equal edges
-XMAP1N spb_a a_p vss vss sg13_lv_nmos w=1u l=0.13u     ; d = +1 pair
-XMAP1P spb_a a_p vdd vdd sg13_lv_pmos w=2u l=0.13u   ; twice the NMOS, drives the 8 um PMOS switch gates
-XMAP2N sp_a spb_a vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, one 2 um switch gate
-XMAP2P sp_a spb_a vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, one 2 um switch gate
-XMAN1N snb_a a_n vss vss sg13_lv_nmos w=1u l=0.13u     ; d = -1 pair
-XMAN1P snb_a a_n vdd vdd sg13_lv_pmos w=2u l=0.13u   ; twice the NMOS, drives the 8 um PMOS switch gates
-XMAN2N sn_a snb_a vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, one 2 um switch gate
-XMAN2P sn_a snb_a vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, one 2 um switch gate
-XMAC1N scb_a a_cm vss vss sg13_lv_nmos w=1u l=0.13u     ; d = 0 pair
-XMAC1P scb_a a_cm vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, one gate load
-XMAC2N sc_a scb_a vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, 12 um of switch gate
-XMAC2P sc_a scb_a vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, 12 um of switch gate
-* zs = m & !park, so a bank reaches the detector only after its reset has let go
-XMAZ1N mab ma vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, one gate load
-XMAZ1P mab ma vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, one gate load
-XMAZ2N zs_a mab vss vss sg13_lv_nmos w=0.5u l=0.13u   ; parallel pull-down of the NOR, minimum
-XMAZ3N zs_a park vss vss sg13_lv_nmos w=0.5u l=0.13u   ; parallel pull-down of the NOR, minimum
-XMAZ2P zs_a mab za1 vdd sg13_lv_pmos w=2u l=0.13u   ; series pull-up of the NOR, doubled
-XMAZ3P za1 park vdd vdd sg13_lv_pmos w=2u l=0.13u   ; series pull-up of the NOR, doubled
-XMAZ4N zsb_a zs_a vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, the compensation capacitor only
-XMAZ4P zsb_a zs_a vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, the compensation capacitor only
+XMAO1N sob_a a_out vss vss sg13_lv_nmos w=1u l=0.13u   ; one bootstrap control per side
+XMAO1P sob_a a_out vdd vdd sg13_lv_pmos w=2u l=0.13u   ; twice the NMOS for equal edges
+XMAO2N so_a sob_a vss vss sg13_lv_nmos w=1u l=0.13u   ; one bootstrap control per side
+XMAO2P so_a sob_a vdd vdd sg13_lv_pmos w=2u l=0.13u   ; twice the NMOS for equal edges
+XMA1p1N r1pb_a a_p1 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; group 1 positive, minimum
+XMA1p1P r1pb_a a_p1 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; one PMOS switch gate and the next inverter
+XMA1p2N r1p_a r1pb_a vss vss sg13_lv_nmos w=0.5u l=0.13u   ; one NMOS switch gate
+XMA1p2P r1p_a r1pb_a vdd vdd sg13_lv_pmos w=1u l=0.13u   ; one NMOS switch gate
+XMA1n1N r1nb_a a_n1 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; group 1 negative, minimum
+XMA1n1P r1nb_a a_n1 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; one PMOS switch gate and the next inverter
+XMA1n2N r1n_a r1nb_a vss vss sg13_lv_nmos w=0.5u l=0.13u   ; one NMOS switch gate
+XMA1n2P r1n_a r1nb_a vdd vdd sg13_lv_pmos w=1u l=0.13u   ; one NMOS switch gate
+XMA2p1N r2pb_a a_p2 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; group 2 positive, minimum
+XMA2p1P r2pb_a a_p2 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; one PMOS switch gate and the next inverter
+XMA2p2N r2p_a r2pb_a vss vss sg13_lv_nmos w=0.5u l=0.13u   ; one NMOS switch gate
+XMA2p2P r2p_a r2pb_a vdd vdd sg13_lv_pmos w=1u l=0.13u   ; one NMOS switch gate
+XMA2n1N r2nb_a a_n2 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; group 2 negative, minimum
+XMA2n1P r2nb_a a_n2 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; one PMOS switch gate and the next inverter
+XMA2n2N r2n_a r2nb_a vss vss sg13_lv_nmos w=0.5u l=0.13u   ; one NMOS switch gate
+XMA2n2P r2n_a r2nb_a vdd vdd sg13_lv_pmos w=1u l=0.13u   ; one NMOS switch gate
+XMAC1N ccb_a ma vss vss sg13_lv_nmos w=0.5u l=0.13u   ; compensation inverter input, minimum
+XMAC1P ccb_a ma vdd vdd sg13_lv_pmos w=1u l=0.13u   ; compensation inverter input, minimum
+XMAC2N cc_a ccb_a vss vss sg13_lv_nmos w=0.5u l=0.13u   ; compensation inverter input, minimum
+XMAC2P cc_a ccb_a vdd vdd sg13_lv_pmos w=1u l=0.13u   ; compensation inverter input, minimum
 
 * BANK B SWITCH GATES
-XMBO1N sob_b b_out vss vss sg13_lv_nmos w=2u l=0.13u   ; out switch, 60 um of gate
-XMBO1P sob_b b_out vdd vdd sg13_lv_pmos w=4u l=0.13u   ; twice the NMOS for equal edges
-XMBO2N so_b sob_b vss vss sg13_lv_nmos w=2u l=0.13u   ; out switch gates, 20 um of NMOS
-XMBO2P so_b sob_b vdd vdd sg13_lv_pmos w=4u l=0.13u   ; twice the NMOS for equal edges
-XMBP1N spb_b b_p vss vss sg13_lv_nmos w=1u l=0.13u     ; d = +1 pair
-XMBP1P spb_b b_p vdd vdd sg13_lv_pmos w=2u l=0.13u   ; twice the NMOS, drives the 8 um PMOS switch gates
-XMBP2N sp_b spb_b vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, one 2 um switch gate
-XMBP2P sp_b spb_b vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, one 2 um switch gate
-XMBN1N snb_b b_n vss vss sg13_lv_nmos w=1u l=0.13u     ; d = -1 pair
-XMBN1P snb_b b_n vdd vdd sg13_lv_pmos w=2u l=0.13u   ; twice the NMOS, drives the 8 um PMOS switch gates
-XMBN2N sn_b snb_b vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, one 2 um switch gate
-XMBN2P sn_b snb_b vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, one 2 um switch gate
-XMBC1N scb_b b_cm vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, one gate load
-XMBC1P scb_b b_cm vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, one gate load
-XMBC2N sc_b scb_b vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, 12 um of switch gate
-XMBC2P sc_b scb_b vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, 12 um of switch gate
-* zs = m & !park, so a bank reaches the detector only after its reset has let go
-XMBZ1N mbb mb vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, one gate load
-XMBZ1P mbb mb vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, one gate load
-XMBZ2N zs_b mbb vss vss sg13_lv_nmos w=0.5u l=0.13u   ; parallel pull-down of the NOR, minimum
-XMBZ3N zs_b park vss vss sg13_lv_nmos w=0.5u l=0.13u   ; parallel pull-down of the NOR, minimum
-XMBZ2P zs_b mbb zb1 vdd sg13_lv_pmos w=2u l=0.13u   ; series pull-up of the NOR, doubled
-XMBZ3P zb1 park vdd vdd sg13_lv_pmos w=2u l=0.13u   ; series pull-up of the NOR, doubled
-XMBZ4N zsb_b zs_b vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, the compensation capacitor only
-XMBZ4P zsb_b zs_b vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, the compensation capacitor only
+XMBO1N sob_b b_out vss vss sg13_lv_nmos w=1u l=0.13u   ; one bootstrap control per side
+XMBO1P sob_b b_out vdd vdd sg13_lv_pmos w=2u l=0.13u   ; twice the NMOS for equal edges
+XMBO2N so_b sob_b vss vss sg13_lv_nmos w=1u l=0.13u   ; one bootstrap control per side
+XMBO2P so_b sob_b vdd vdd sg13_lv_pmos w=2u l=0.13u   ; twice the NMOS for equal edges
+XMB1p1N r1pb_b b_p1 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; group 1 positive, minimum
+XMB1p1P r1pb_b b_p1 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; one PMOS switch gate and the next inverter
+XMB1p2N r1p_b r1pb_b vss vss sg13_lv_nmos w=0.5u l=0.13u   ; one NMOS switch gate
+XMB1p2P r1p_b r1pb_b vdd vdd sg13_lv_pmos w=1u l=0.13u   ; one NMOS switch gate
+XMB1n1N r1nb_b b_n1 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; group 1 negative, minimum
+XMB1n1P r1nb_b b_n1 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; one PMOS switch gate and the next inverter
+XMB1n2N r1n_b r1nb_b vss vss sg13_lv_nmos w=0.5u l=0.13u   ; one NMOS switch gate
+XMB1n2P r1n_b r1nb_b vdd vdd sg13_lv_pmos w=1u l=0.13u   ; one NMOS switch gate
+XMB2p1N r2pb_b b_p2 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; group 2 positive, minimum
+XMB2p1P r2pb_b b_p2 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; one PMOS switch gate and the next inverter
+XMB2p2N r2p_b r2pb_b vss vss sg13_lv_nmos w=0.5u l=0.13u   ; one NMOS switch gate
+XMB2p2P r2p_b r2pb_b vdd vdd sg13_lv_pmos w=1u l=0.13u   ; one NMOS switch gate
+XMB2n1N r2nb_b b_n2 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; group 2 negative, minimum
+XMB2n1P r2nb_b b_n2 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; one PMOS switch gate and the next inverter
+XMB2n2N r2n_b r2nb_b vss vss sg13_lv_nmos w=0.5u l=0.13u   ; one NMOS switch gate
+XMB2n2P r2n_b r2nb_b vdd vdd sg13_lv_pmos w=1u l=0.13u   ; one NMOS switch gate
+XMBC1N ccb_b mb vss vss sg13_lv_nmos w=0.5u l=0.13u   ; compensation inverter input, minimum
+XMBC1P ccb_b mb vdd vdd sg13_lv_pmos w=1u l=0.13u   ; compensation inverter input, minimum
+XMBC2N cc_b ccb_b vss vss sg13_lv_nmos w=0.5u l=0.13u   ; compensation inverter input, minimum
+XMBC2P cc_b ccb_b vdd vdd sg13_lv_pmos w=1u l=0.13u   ; compensation inverter input, minimum
 
 .ends spazc_drive

@@ -1,15 +1,23 @@
-.subckt spazc_timing clk arm win sample ma mb zc preset presetb park blankb run runb zc_done strobe lka lkab lkb lkbb vdd vss
+.subckt spazc_timing clk arm win sample ma mb pd zc preset presetb blankb run runb zc_done strobe lka lkab lkb lkbb vdd vss
+
+* TRANSFER CLOCK
+* tclk = clk & arm carries only clocks 1 to 9. arm changes on falling clock edges, so no glitch
+* passes, and the delay lines stay still in the sample and idle clocks.
+XMCK1N tclkb clk ck1 vss sg13_lv_nmos w=1u l=0.13u   ; series pair, doubled
+XMCK2N ck1 arm vss vss sg13_lv_nmos w=1u l=0.13u   ; series pair, doubled
+XMCK1P tclkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum pull-up
+XMCK2P tclkb arm vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum pull-up
+XMCK3N tclk tclkb vss vss sg13_lv_nmos w=2u l=0.13u   ; drives three delay lines and two gates
+XMCK3P tclk tclkb vdd vdd sg13_lv_pmos w=4u l=0.13u   ; twice the NMOS for equal edges
 
 * CLOCK EDGE DELAYS
 * RC lines rather than gate chains, because rppd and MIM vary far less over corners than gate
 * delay. Each line crosses vdd/2 at about 0.69 RC after the clock edge.
-XRD0 clk d0 vss rppd w=0.5u l=19u          ; 10 kohm, 0.7 ns: preset start, after the sequencer has switched roles
+XRD0 tclk d0 vss rppd w=0.5u l=19u          ; 10 kohm, 0.7 ns: preset start, after the sequencer has switched roles
 XCD0 d0 vss cap_cmim w=8.16u l=8.16u       ; 100 fF
-XRD1 clk d1 vss rppd w=0.5u l=77u          ; 40 kohm, 2.8 ns: preset end
+XRD1 tclk d1 vss rppd w=0.5u l=77u          ; 40 kohm, 2.8 ns: preset end
 XCD1 d1 vss cap_cmim w=8.16u l=8.16u       ; 100 fF
-XRD2 clk d2 vss rppd w=0.5u l=106u         ; 55 kohm, 3.8 ns: a bank may reach the detector
-XCD2 d2 vss cap_cmim w=8.16u l=8.16u       ; 100 fF
-XRD3 clk d3 vss rppd w=0.5u l=135u         ; 70 kohm, 4.8 ns: detector settled on the bank, may set
+XRD3 tclk d3 vss rppd w=0.5u l=135u         ; 70 kohm, 4.8 ns: detector settled on the bank, may set
 XCD3 d3 vss cap_cmim w=8.16u l=8.16u       ; 100 fF
 XMD0N d0b d0 vss vss sg13_lv_nmos w=0.5u l=0.5u   ; long channel limits crowbar current on the slow edge
 XMD0P d0b d0 vdd vdd sg13_lv_pmos w=1.5u l=0.5u   ; threshold near vdd/2
@@ -17,8 +25,6 @@ XMD0BN d0d d0b vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, one gate load
 XMD0BP d0d d0b vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, one gate load
 XMD1N d1b d1 vss vss sg13_lv_nmos w=0.5u l=0.5u   ; as XMD0N
 XMD1P d1b d1 vdd vdd sg13_lv_pmos w=1.5u l=0.5u   ; as XMD0P
-XMD2N d2b d2 vss vss sg13_lv_nmos w=0.5u l=0.5u   ; as XMD0N
-XMD2P d2b d2 vdd vdd sg13_lv_pmos w=1.5u l=0.5u   ; as XMD0P
 XMD3N d3b d3 vss vss sg13_lv_nmos w=0.5u l=0.5u   ; as XMD0N
 XMD3P d3b d3 vdd vdd sg13_lv_pmos w=1.5u l=0.5u   ; as XMD0P
 
@@ -35,20 +41,11 @@ XMP4P preset presetb_int vdd vdd sg13_lv_pmos w=4u l=0.13u   ; twice the NMOS fo
 XMP5N presetb preset vss vss sg13_lv_nmos w=3u l=0.13u       ; drives the ramp's preset PMOS
 XMP5P presetb preset vdd vdd sg13_lv_pmos w=6u l=0.13u   ; twice the NMOS for equal edges
 
-* DETECTOR PARKED
-* park = clk & !d2, from the clock edge until the detector reset has let go
-XMQ1N parkb clk q1 vss sg13_lv_nmos w=1u l=0.13u   ; series pair, doubled
-XMQ2N q1 d2b vss vss sg13_lv_nmos w=1u l=0.13u   ; series pair, doubled
-XMQ1P parkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum pull-up
-XMQ2P parkb d2b vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum pull-up
-XMQ3N park parkb vss vss sg13_lv_nmos w=1u l=0.13u           ; drives four gates in the drivers
-XMQ3P park parkb vdd vdd sg13_lv_pmos w=2u l=0.13u   ; twice the NMOS for equal edges
-
 * BLANKING
-* blankb = !(clk & d3b), low until the detector has settled on the new bank
-XMB1N blankb clk b1 vss sg13_lv_nmos w=1u l=0.13u   ; series pair, doubled
+* blankb = !(tclk & d3b), low until the detector has settled on the new pair
+XMB1N blankb tclk b1 vss sg13_lv_nmos w=1u l=0.13u   ; series pair, doubled
 XMB2N b1 d3b vss vss sg13_lv_nmos w=1u l=0.13u   ; series pair, doubled
-XMB1P blankb clk vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum pull-up
+XMB1P blankb tclk vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum pull-up
 XMB2P blankb d3b vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum pull-up
 
 * SET FROM THE DETECTOR
@@ -90,7 +87,7 @@ XMU3N runb run vss vss sg13_lv_nmos w=1u l=0.13u   ; one steering gate load
 XMU3P runb run vdd vdd sg13_lv_pmos w=2u l=0.13u   ; one steering gate load
 
 * LOCK GATES
-* lka = !zc_done & (mb | sample), lkb = !zc_done & (ma | !win). zc_done is cleared by the preset,
+* lka = !zc_done & (mb | sample), lkb = !zc_done & (ma | !win) & !pd. zc_done is cleared by the preset,
 * which starts after the sequencer has switched roles, so a bank that leaves sampling never
 * closes its lock again. Bank B stays locked outside transfers to hold out after sampling.
 XMA1N offa mb vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, off the fast path
@@ -112,8 +109,10 @@ XMK4P k4 ma vdd vdd sg13_lv_pmos w=2u l=0.13u   ; series pull-up, off the fast p
 XMK5P offb winb k4 vdd sg13_lv_pmos w=2u l=0.13u   ; series pull-up, off the fast path
 XMK6N lkb zc_done vss vss sg13_lv_nmos w=4u l=0.13u   ; as XMA4N
 XMK7N lkb offb vss vss sg13_lv_nmos w=1u l=0.13u   ; parallel pull-down, slow input
+XMK9N lkb pd vss vss sg13_lv_nmos w=0.5u l=0.13u   ; releases the boosted lock gate in power-down
 XMK6P lkb zc_done k5 vdd sg13_lv_pmos w=6u l=0.13u   ; series pull-up, doubled against XMK6N
-XMK7P k5 offb vdd vdd sg13_lv_pmos w=6u l=0.13u   ; series pull-up, doubled against XMK6N
+XMK7P k5 offb k6 vdd sg13_lv_pmos w=6u l=0.13u   ; series pull-up, doubled against XMK6N
+XMK9P k6 pd vdd vdd sg13_lv_pmos w=6u l=0.13u   ; series pull-up, as XMK7P
 XMK8N lkbb lkb vss vss sg13_lv_nmos w=3u l=0.13u   ; as XMA6N
 XMK8P lkbb lkb vdd vdd sg13_lv_pmos w=6u l=0.13u   ; twice the NMOS for equal edges
 

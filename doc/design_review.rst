@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification and the plan and working
-concrete cases through them by hand. A second reading added S1 to S3. Each finding below has the
-test or run that covers it. Status "covered" means that the test or run exists and was run; the
-result is in the README's results table or in the record named.
+Before design work, concrete cases were worked through the specification and the plan by reading
+(headroom, range, timing and budgets at the worst corner). A second reading added S1 to S3. R12 to
+R16 come from the first cut's own simulations at tt and ss_cold, and R17 to R20 from one more
+reading of the plan as revised after them. Each finding below has the test or run that covers it.
+Status "covered" means that the test or run exists and was run; the result is in the README's
+results table or in the record named.
 
 .. list-table::
    :header-rows: 1
@@ -71,9 +73,9 @@ result is in the README's results table or in the record named.
      - 1/beta was taken as 2.25 with 0.1 pF at the summing node, and the detector input charge
        carried from bank to bank added 4 mV.
      - moderate
-     - Cp budgeted at 0.25 pF, detector inputs reset to vcm before a bank connects.
-     - Detector reset is in the circuit. The read of the summing-node capacitance needs the
-       extracted core and is not made yet.
+     - Cp budgeted at 0.25 pF. Since R12 each bank has its own detector input pair, so no
+       detector charge is carried from bank to bank and the input reset is gone.
+     - The read of the summing-node capacitance needs the extracted core and is not made yet.
    * - R9
      - The wake-up bench took its settled code 1 us after the first, which hid a slow bias line.
      - moderate
@@ -90,6 +92,65 @@ result is in the README's results table or in the record named.
      - moderate
      - Model sine at -1 dBFS.
      - The model and the sndr bench are not built yet.
+   * - R12
+     - First cut at ss_cold: the 2 um switch between the MDAC top plates and the detector measured
+       81 kohm, so the detector saw each crossing 7 to 10 ns late (+294 mV of a 91 mV offset) and
+       the lag grew with the residue.
+     - serious
+     - No switch between a summing node and the detector. Each bank drives its own input pair,
+       and the tail is steered to the MDAC bank's pair.
+     - Offset row at every corner in CI. The overshoot bench prints each transfer's error split
+       into crossing, detector, lock path and sampling terms. STATUS12
+   * - R13
+     - The lock transmission gate at vcm measured 5.2 kohm and Cs to out 8.8 kohm at ss_cold, so
+       the sampling bank's top plates sat 118 mV off vcm during the ramp.
+     - serious
+     - Lock NMOS to vtop with its gate boosted to about vtop + vdd. Cs to out through an NMOS
+       whose gate is boosted by a fixed level above out.
+     - ``make switches`` prints each switch's resistance at its node level at every corner.
+       STATUS13
+   * - R14
+     - The d = 0 switch to vcm measured 16.5 kohm at ss_cold, so the MDAC bottom plates sat 96 mV
+       apart at the crossing of d = 0 transfers.
+     - serious
+     - d = 0 puts two Cs units on vrefp and two on vrefn. The switch to vcm is gone.
+     - convert and offset at every corner in CI. STATUS14
+   * - R15
+     - The detector tail sat at 93 mV at ss, 1.08 V, -40 C and lost 20 % of its current.
+     - moderate
+     - Tail sized to stay saturated with its inputs at vtop.
+     - ``make zcd-delay`` prints the tail drain voltage and current. STATUS15
+   * - R16
+     - The whole circuit cost 14 s of one core a clock at tt, and CI took 47 min on 8 cores.
+     - moderate
+     - trap integration with KLU, fewer switching devices, a transfer clock for the timing logic
+       that stops in the sample and idle clocks.
+     - Cost a clock and CI time in the README. STATUS16
+   * - R17
+     - Cs to out with a boost of vdd would put about 2.5 V on its gate with outn at vdd at ff_hot,
+       and 1.6 V across the cascode of its pull-down.
+     - serious
+     - The boost is a fixed level charged from a reference, not vdd.
+     - ``make stress`` at ff_hot prints the largest terminal voltage of every bank device.
+       STATUS17
+   * - R18
+     - With both input pairs' gates at vcm the pair's source sits near 60 mV at ss_cold, so no
+       tail stays saturated.
+     - serious
+     - Top plates lock to vtop, an rppd tap 0.15 V above vcm, decoupled.
+     - ``make zcd-delay`` at ss_cold (tail drain), bank_gain. STATUS18
+   * - R19
+     - A compensation step of vdd shrinks at 1.08 V where the overshoot grows, and the MDAC
+       reference switches had no budget row.
+     - moderate
+     - The compensation capacitor steps between vrefn and vrefp. Reference switches budgeted at
+       1 mV.
+     - Offset at every corner, with its split into terms in the README. STATUS19
+   * - R20
+     - A negative overload whose residue lies below the preset gives no detector edge.
+     - serious
+     - zc_done is set by the detector level after the blanking window (as S1).
+     - Range bench at every corner, ``make test-rtl``. STATUS20
    * - S1
      - At vin = -0.5 V with a -20 mV residue error, residues pass -1.2 V and the summing node is
        already past the crossing when the ramp starts. No edge comes, zc_done stays low, and the

@@ -14,13 +14,15 @@ module spazc_seq (
   output logic       ma,          // bank A is the MDAC
   output logic       mb,          // bank B is the MDAC
   output logic       a_out,       // bank A Cs on out
-  output logic       a_p,         // bank A Cs on the references for d = +1
-  output logic       a_n,         // bank A Cs on the references for d = -1
-  output logic       a_cm,        // bank A Cs on vcm for d = 0
+  output logic       a_p1,        // bank A Cs group 1 on the references, positive (d >= 0)
+  output logic       a_n1,        // bank A Cs group 1 on the references, negative (d = -1)
+  output logic       a_p2,        // bank A Cs group 2 on the references, positive (d = +1)
+  output logic       a_n2,        // bank A Cs group 2 on the references, negative (d <= 0)
   output logic       b_out,
-  output logic       b_p,
-  output logic       b_n,
-  output logic       b_cm,
+  output logic       b_p1,
+  output logic       b_n1,
+  output logic       b_p2,
+  output logic       b_n2,
   output logic       ready,
   output logic       ovr,
   output logic [9:0] code
@@ -99,6 +101,8 @@ module spazc_seq (
 
   // PHASE AND BANK CONTROLS ON THE RISING EDGE
   // Transfer k uses d_k, latched at its own starting edge. Bank A is the MDAC in odd transfers.
+  // d = 0 puts Cs group 1 on the positive and group 2 on the negative reference. Both banks
+  // keep Cs off out in reset, so that no boosted switch gate is high in power-down.
   logic transfer_next, a_next, b_next, up, down;
 
   assign transfer_next = running && count <= 4'd8;
@@ -113,27 +117,31 @@ module spazc_seq (
       en    <= 1'b0;
       ma    <= 1'b0;
       mb    <= 1'b0;
-      a_out <= 1'b1;
-      a_p   <= 1'b0;
-      a_n   <= 1'b0;
-      a_cm  <= 1'b0;
-      b_out <= 1'b1;
-      b_p   <= 1'b0;
-      b_n   <= 1'b0;
-      b_cm  <= 1'b0;
+      a_out <= 1'b0;
+      a_p1  <= 1'b0;
+      a_n1  <= 1'b0;
+      a_p2  <= 1'b0;
+      a_n2  <= 1'b0;
+      b_out <= 1'b0;
+      b_p1  <= 1'b0;
+      b_n1  <= 1'b0;
+      b_p2  <= 1'b0;
+      b_n2  <= 1'b0;
     end else begin
       win   <= transfer_next;
       en    <= start || (running && (count <= 4'd8 || count == 4'd15));
       ma    <= a_next;
       mb    <= b_next;
       a_out <= !a_next;
-      a_p   <= a_next && up;
-      a_n   <= a_next && down;
-      a_cm  <= a_next && !up && !down;
+      a_p1  <= a_next && !down;
+      a_n1  <= a_next && down;
+      a_p2  <= a_next && up;
+      a_n2  <= a_next && !up;
       b_out <= !b_next;
-      b_p   <= b_next && up;
-      b_n   <= b_next && down;
-      b_cm  <= b_next && !up && !down;
+      b_p1  <= b_next && !down;
+      b_n1  <= b_next && down;
+      b_p2  <= b_next && up;
+      b_n2  <= b_next && !up;
     end
 
   // PHASE CONTROLS ON THE FALLING EDGE

@@ -1,4 +1,3 @@
-# Codes of the convert bench and their worst error.
 source [file join [file dirname [info script]] measure.tcl]
 
 lassign [measure::arguments $argv] directory vdd

@@ -1,4 +1,3 @@
-# Bank-to-bank gain from the residues held on the bank plates.
 source [file join [file dirname [info script]] measure.tcl]
 
 lassign [measure::arguments $argv] directory vdd
@@ -6,7 +5,7 @@ set period 62.5e-9
 
 set table [measure::read_table [file join $directory gain.dat]]
 set times [measure::column $table time]
-foreach name {out top_a top_b bottom_a bottom_b zs_a zs_b} {
+foreach name {out top_a top_b bottom_a bottom_b} {
     set column($name) [measure::column $table $name]
 }
 set vin [measure::column $table vin]
@@ -18,14 +17,10 @@ proc reading {bank time} {
         [measure::value_at $times $column(bottom_$bank) $time]
 }
 
-# The preset swings out to the rails while the bank that becomes the MDAC floats, so its top plates
-# move by several 100 mV at constant charge, which gives k. The second reading ends before the bank
-# reaches the detector, and the detector switch glitches at the clock edge are skipped.
+# While a bank is the MDAC and the ramp runs, only out moves, so its top plates move at constant
+# charge, which gives k. Both readings fall after the preset and well before the crossing.
 proc parasitic {bank clock} {
-    global times column vdd period
-    set rises [measure::crossings $times $column(zs_$bank) [expr {$vdd / 2}] rise]
-    set connect [measure::first_between $rises [expr {$clock + 2e-9}] [expr {$clock + $period}]]
-    measure::parasitic_share {*}[reading $bank [expr {$clock - 2e-9}]] {*}[reading $bank [expr {$connect - 0.3e-9}]]
+    measure::parasitic_share {*}[reading $bank [expr {$clock + 4e-9}]] {*}[reading $bank [expr {$clock + 14e-9}]]
 }
 
 proc residue {bank time k} {

@@ -1,5 +1,3 @@
-# Measurements on ngspice waveform tables, shared by the bench post scripts.
-
 namespace eval measure {
     variable lsb [expr {1.0 / 1024}]
     variable vr 0.5
@@ -222,10 +220,11 @@ proc measure::offset_mv {decisions r9} {
     return [expr {abs([input_referred_mv $decisions $r9])}]
 }
 
-# Decision of one transfer from the bank controls at a time: +1 for a_p or b_p, -1 for a_n or b_n.
+# Decision of one transfer from the bank controls at a time: +1 when Cs group 2 of the MDAC bank is
+# on the positive references (a_p2 or b_p2), -1 when group 1 is on the negative ones (a_n1 or b_n1).
 proc measure::decision_at {table time vdd} {
-    set up [expr {[bit_at $table v(a_p) $time $vdd] | [bit_at $table v(b_p) $time $vdd]}]
-    set down [expr {[bit_at $table v(a_n) $time $vdd] | [bit_at $table v(b_n) $time $vdd]}]
+    set up [expr {[bit_at $table v(a_p2) $time $vdd] | [bit_at $table v(b_p2) $time $vdd]}]
+    set down [expr {[bit_at $table v(a_n1) $time $vdd] | [bit_at $table v(b_n1) $time $vdd]}]
     if {$up && $down} {
         error "both reference choices are set at $time s"
     }
@@ -246,6 +245,23 @@ proc measure::parasitic_share {out1 top1 bottom1 out2 top2 bottom2} {
     set charge1 [expr {($out1 + $bottom1) / 2.0 - $top1}]
     set charge2 [expr {($out2 + $bottom2) / 2.0 - $top2}]
     return [expr {($charge2 - $charge1) / double($top2 - $top1)}]
+}
+
+# Per-transfer error split by event, in mV: each term is where out stood at one event against
+# the one before, from the ideal residue through the true crossing, the detector edge and the
+# lock edge to the residue that the sampling bank holds. The last element is their sum.
+proc measure::transfer_split {ideal at_cross at_fire at_lock held} {
+    foreach value [list $ideal $at_cross $at_fire $at_lock $held] {
+        if {![string is double -strict $value]} {
+            error "level \"$value\" is not a number"
+        }
+    }
+    set terms {}
+    foreach from [list $ideal $at_cross $at_fire $at_lock] to [list $at_cross $at_fire $at_lock $held] {
+        lappend terms [expr {1000.0 * ($to - $from)}]
+    }
+    lappend terms [expr {1000.0 * ($held - $ideal)}]
+    return $terms
 }
 
 proc measure::slope {x1 y1 x2 y2} {

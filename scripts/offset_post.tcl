@@ -1,4 +1,3 @@
-# Input-referred offset of a conversion of 0 V.
 source [file join [file dirname [info script]] measure.tcl]
 
 lassign [measure::arguments $argv] directory vdd

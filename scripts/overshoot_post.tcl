@@ -1,59 +1,79 @@
-# Detector delay, ramp rate and overshoot in each transfer of the overshoot bench.
 source [file join [file dirname [info script]] measure.tcl]
 
 lassign [measure::arguments $argv] directory vdd
 
 set table [measure::read_table [file join $directory overshoot.dat]]
 set times [measure::column $table time]
-set out [measure::column $table out]
-set starts [measure::crossings $times [measure::column $table v(win)] [expr {$vdd / 2}] rise]
-set ends [measure::crossings $times [measure::column $table v(win)] [expr {$vdd / 2}] fall]
+foreach name {out top_a top_b bottom_a bottom_b zc lock} {
+    set column($name) [measure::column $table $name]
+}
+set window [measure::column $table v(win)]
+set starts [measure::crossings $times $window [expr {$vdd / 2}] rise]
+set ends [measure::crossings $times $window [expr {$vdd / 2}] fall]
 if {[llength $starts] == 0 || [llength $starts] != [llength $ends]} {
     error "transfer windows are incomplete"
 }
 
-# The inputs are reset to balance and then reach the bank about 4 ns into a transfer, so crossings
-# are taken after 8 ns.
-set overshoots {}
+proc reading {bank time} {
+    global times column
+    list [measure::value_at $times $column(out) $time] [measure::value_at $times $column(top_$bank) $time] \
+        [measure::value_at $times $column(bottom_$bank) $time]
+}
+
+proc window {start end name} {
+    global times column
+    set window_times {}
+    set window_values {}
+    foreach time $times value $column($name) {
+        if {$time >= $start && $time <= $end} {
+            lappend window_times $time
+            lappend window_values $value
+        }
+    }
+    list $window_times $window_values
+}
+
+# TRANSFERS
+# Bank A samples the level in the clock before each transfer and is the MDAC with d = 0, so the
+# ideal residue is twice what A holds. Bank B samples out and holds the result. The top-plate
+# parasitic share comes from A's plates during the ramp, before its crossing, when only out moves.
+set errors {}
 set rates {}
 set delays {}
 set locks {}
 foreach start $starts end $ends {
-    set window_times {}
-    set window_summing {}
-    set window_zc {}
-    set window_lock {}
-    foreach time $times summing [measure::column $table summing] zc [measure::column $table zc] \
-            lock [measure::column $table lock] {
-        if {$time >= $start + 8e-9 && $time <= $end} {
-            lappend window_times $time
-            lappend window_summing $summing
-            lappend window_zc $zc
-            lappend window_lock $lock
-        }
-    }
+    set share [measure::parasitic_share {*}[reading a [expr {$start + 4e-9}]] {*}[reading a [expr {$start + 14e-9}]]]
+    set sampled [measure::held_residue {*}[reading a [expr {$start - 2e-9}]] $share]
+    set held [measure::held_residue {*}[reading b [expr {$end - 2e-9}]] $share]
+
+    lassign [window [expr {$start + 8e-9}] $end top_a] window_times window_summing
+    lassign [window [expr {$start + 8e-9}] $end zc] - window_zc
+    lassign [window [expr {$start + 8e-9}] $end lock] - window_lock
     set cross [lindex [measure::crossings $window_times $window_summing 0.0 rise] 0]
     set fire [lindex [measure::crossings $window_times $window_zc [expr {$vdd / 2}] rise] 0]
     set open [lindex [measure::crossings $window_times $window_lock [expr {$vdd / 2}] fall] 0]
     if {$cross eq "" || $fire eq "" || $open eq ""} {
         error "transfer at [format %.1f [expr {$start * 1e9}]] ns has no crossing, detector edge or lock edge"
     }
-    set at_cross [measure::value_at $times $out $cross]
-    set before [measure::value_at $times $out [expr {$cross - 2e-9}]]
-    set at_lock [measure::value_at $times $out $open]
+    set at_cross [measure::value_at $times $column(out) $cross]
+    set before [measure::value_at $times $column(out) [expr {$cross - 2e-9}]]
+    set at_fire [measure::value_at $times $column(out) $fire]
+    set at_lock [measure::value_at $times $column(out) $open]
+    set split [measure::transfer_split [expr {2.0 * $sampled}] $at_cross $at_fire $at_lock $held]
     set rate [expr {($at_cross - $before) / 2e-9 * 1e-6}]
-    set overshoot [expr {1000.0 * ($at_lock - $at_cross)}]
-    puts [format "residue %+.4f V  rate %.2f mV/ns  detector %.3f ns  lock %.3f ns  overshoot %.2f mV" \
-        $at_cross $rate [expr {($fire - $cross) * 1e9}] [expr {($open - $cross) * 1e9}] $overshoot]
-    lappend overshoots $overshoot
+    puts [format "residue %+.4f V  rate %.2f mV/ns  detector %.3f ns  lock %.3f ns  share %.3f" \
+        $held $rate [expr {($fire - $cross) * 1e9}] [expr {($open - $cross) * 1e9}] $share]
+    puts [format "  error %+.2f mV = crossing %+.2f + detector %+.2f + lock path %+.2f + sampling %+.2f" \
+        {*}[lrange $split end end] {*}[lrange $split 0 end-1]]
+    lappend errors [lindex $split end]
     lappend rates $rate
     lappend delays [expr {($fire - $cross) * 1e9}]
     lappend locks [expr {($open - $cross) * 1e9}]
 }
 
-set sorted [lsort -real $overshoots]
+set sorted [lsort -real $errors]
 puts [format "rate_mv_ns = %.3f" [lindex [lsort -real $rates] 0]]
 puts [format "zcd_delay_ns = %.3f" [lindex [lsort -real $delays] end]]
 puts [format "lock_delay_ns = %.3f" [lindex [lsort -real $locks] end]]
-puts [format "overshoot_mv = %.3f" [lindex $sorted end]]
+puts [format "transfer_error_mv = %.3f" [measure::worst $errors]]
 puts [format "variation_mv = %.3f" [expr {[lindex $sorted end] - [lindex $sorted 0]}]]

@@ -1,4 +1,3 @@
-# Codes of the two conversions beyond full scale.
 source [file join [file dirname [info script]] measure.tcl]
 
 lassign [measure::arguments $argv] directory vdd

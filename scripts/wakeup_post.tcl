@@ -1,4 +1,3 @@
-# First code after power-down against the third one.
 source [file join [file dirname [info script]] measure.tcl]
 
 lassign [measure::arguments $argv] directory vdd

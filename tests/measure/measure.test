@@ -171,8 +171,8 @@ test offset-garbled {a decision of 2 fails} -body {
 } -returnCodes error -match glob -result {*is not -1, 0 or +1}
 
 proc control_table {a_p a_n b_p b_n} {
-    dict create time {0 1} v(a_p) [list $a_p $a_p] v(a_n) [list $a_n $a_n] \
-        v(b_p) [list $b_p $b_p] v(b_n) [list $b_n $b_n]
+    dict create time {0 1} v(a_p2) [list $a_p $a_p] v(a_n1) [list $a_n $a_n] \
+        v(b_p2) [list $b_p $b_p] v(b_n1) [list $b_n $b_n]
 }
 
 test decision-each-bank {either bank's controls give the decision, with its sign} -body {
@@ -214,5 +214,17 @@ test slope-equal {equal levels fail} -body {
 test worst-order {the largest magnitude is found in either order} -body {
     list [measure::worst {1.0 -3.0 2.0}] [measure::worst {2.0 -3.0 1.0}]
 } -result {-3.0 -3.0}
+
+test transfer-split-known {each term is the move of out between two events, and they sum} -body {
+    lmap term [measure::transfer_split 0.200 0.185 0.210 0.222 0.2195] {format %.1f $term}
+} -result {-15.0 25.0 12.0 -2.5 19.5}
+
+test transfer-split-sign {a residue held below the ideal gives a negative error} -body {
+    format %.1f [lindex [measure::transfer_split -0.200 -0.230 -0.215 -0.210 -0.212] end]
+} -result {-12.0}
+
+test transfer-split-garbled {a level that is not a number fails} -body {
+    measure::transfer_split 0.2 0.19 nan-ish 0.21 0.2
+} -returnCodes error -match glob -result {*is not a number}
 
 cleanupTests

@@ -9,14 +9,16 @@ module seq_tb;
   logic clk = 1'b0;
   logic pd = 1'b1;
   logic hi, lo, zc_done;
-  logic sample, arm, win, en, ma, mb, a_out, a_p, a_n, a_cm, b_out, b_p, b_n, b_cm, ready, ovr;
+  logic sample, arm, win, en, ma, mb, ready, ovr;
+  logic a_out, a_p1, a_n1, a_p2, a_n2, b_out, b_p1, b_n1, b_p2, b_n2;
   logic dp, dn;
   logic [9:0] code;
 
   spazc_seq dut (.*);
 
-  assign dp = a_p | b_p;
-  assign dn = a_n | b_n;
+  // Each group is half of Cs, so the step is Vr/2 for each group on the positive side.
+  assign dp = a_p2 | b_p2;
+  assign dn = a_n1 | b_n1;
 
   always #31.25 clk = ~clk;
 
@@ -58,15 +60,15 @@ module seq_tb;
   int failed = 0;
   int role_errors = 0;
 
-  // One MDAC bank in every transfer, with exactly one reference choice
+  // One MDAC bank in every transfer, each Cs group on exactly one reference
   always @(posedge clk) begin
     #1;
     if (win) begin
       if (ma == mb || a_out == ma || b_out == mb) role_errors++;
-      if (int'(a_p) + int'(a_n) + int'(a_cm) != int'(ma)) role_errors++;
-      if (int'(b_p) + int'(b_n) + int'(b_cm) != int'(mb)) role_errors++;
+      if (int'(a_p1) + int'(a_n1) != int'(ma) || int'(a_p2) + int'(a_n2) != int'(ma)) role_errors++;
+      if (int'(b_p1) + int'(b_n1) != int'(mb) || int'(b_p2) + int'(b_n2) != int'(mb)) role_errors++;
     end
-    if (!win && (ma || mb || !a_out || !b_out))
+    if (!win && dut.running && (ma || mb || !a_out || !b_out))
       role_errors++;
   end
 
@@ -143,6 +145,7 @@ module seq_tb;
     pd = 1'b1;
     #100;
     check("power-down clears the controls", {sample, arm, win, en, ready} == 5'b0);
+    check("power-down takes Cs off out", {a_out, b_out} == 2'b0);
 
     check("bank roles in every clock", role_errors == 0);
     $display("first ready after %0d clocks", first_ready_clocks);
