@@ -6,7 +6,8 @@ RECORDS := benches/records.toml
 CORNER  ?= tt
 VVP     := build/spazc_seq.vvp
 
-.PHONY: all rtl test test-rtl test-measure signoff convert zcd-delay zcd-trip gain-nominal overshoot clean
+.PHONY: all rtl test test-rtl test-measure test-stress signoff convert zcd-delay zcd-trip gain-nominal overshoot \
+	switches sampling stress clean
 
 all: rtl
 
@@ -22,7 +23,7 @@ build/seq_tb.vvp: tests/rtl/seq_tb.sv rtl/spazc_seq.sv
 	iverilog -g2012 -o $@ tests/rtl/seq_tb.sv rtl/spazc_seq.sv
 
 # TESTS
-test: test-rtl test-measure signoff
+test: test-rtl test-measure test-stress signoff
 
 test-rtl: build/seq_tb.vvp
 	vvp -n build/seq_tb.vvp | tee build/seq_tb.log
@@ -31,6 +32,11 @@ test-rtl: build/seq_tb.vvp
 test-measure:
 	cd tests/measure && tclsh measure.test | tee ../../build/measure_test.log
 	grep -q 'Failed	0$$' build/measure_test.log
+
+test-stress:
+	mkdir -p build
+	cd tests/stress && tclsh stress.test | tee ../../build/stress_test.log
+	grep -q 'Failed	0$$' build/stress_test.log
 
 signoff: rtl
 	@for config in signoff/*.toml; do \
@@ -52,6 +58,15 @@ zcd-delay:
 zcd-trip:
 	for corner in tt ss_cold ss_hot ff_hot sf fs; do \
 	  $(SIGNOFF) sim $(RECORDS) zcd_trip --corner $$corner --at vdd=1.08,1.32; done
+
+switches:
+	for corner in tt ss_cold ss_hot ff_hot; do $(SIGNOFF) sim $(RECORDS) switches --corner $$corner; done
+
+sampling:
+	for corner in tt ss_cold ss_hot ff_hot; do $(SIGNOFF) sim $(RECORDS) sampling --corner $$corner; done
+
+stress:
+	$(SIGNOFF) sim $(RECORDS) stress --corner ff_hot
 
 gain-nominal: rtl
 	$(SIGNOFF) sim $(CONFIG) gain --corner $(CORNER) --samples 0

@@ -1,15 +1,16 @@
-.subckt spazc_bank outp outn xp xn zp zn so sob sp spb sn snb sc scb lk lkb zs zsb vrefp vrefn vcm vdd vss
+.subckt spazc_bank outp outn xp xn so sob lk lkb r1p r1pb r1n r1nb r2p r2pb r2n r2nb cc ccb
++ vrefp vrefn vtop vdd vss
 
 * SAMPLING CAPACITORS
 * Separate 100 fF units so that each draws its own mismatch. Top plates face the summing node.
-XCSP0 xp bp cap_cmim w=8.16u l=8.16u    ; 100 fF unit, 0.12 % sigma
-XCSP1 xp bp cap_cmim w=8.16u l=8.16u    ; equal unit
-XCSP2 xp bp cap_cmim w=8.16u l=8.16u    ; equal unit
-XCSP3 xp bp cap_cmim w=8.16u l=8.16u    ; equal unit
-XCSN0 xn bn cap_cmim w=8.16u l=8.16u    ; 100 fF unit, 0.12 % sigma
-XCSN1 xn bn cap_cmim w=8.16u l=8.16u    ; equal unit
-XCSN2 xn bn cap_cmim w=8.16u l=8.16u    ; equal unit
-XCSN3 xn bn cap_cmim w=8.16u l=8.16u    ; equal unit
+XCSP0 xp bp1 cap_cmim w=8.16u l=8.16u    ; 100 fF unit, 0.12 % sigma
+XCSP1 xp bp1 cap_cmim w=8.16u l=8.16u    ; equal unit
+XCSP2 xp bp2 cap_cmim w=8.16u l=8.16u    ; equal unit
+XCSP3 xp bp2 cap_cmim w=8.16u l=8.16u    ; equal unit
+XCSN0 xn bn1 cap_cmim w=8.16u l=8.16u    ; 100 fF unit, 0.12 % sigma
+XCSN1 xn bn1 cap_cmim w=8.16u l=8.16u    ; equal unit
+XCSN2 xn bn2 cap_cmim w=8.16u l=8.16u    ; equal unit
+XCSN3 xn bn2 cap_cmim w=8.16u l=8.16u    ; equal unit
 
 * FEEDBACK CAPACITORS
 XCFP0 xp outp cap_cmim w=8.16u l=8.16u    ; 100 fF unit, Cs = Cf for a gain of 2
@@ -22,42 +23,76 @@ XCFN2 xn outn cap_cmim w=8.16u l=8.16u    ; equal unit
 XCFN3 xn outn cap_cmim w=8.16u l=8.16u    ; equal unit
 
 * OVERSHOOT COMPENSATION
-* zs steps up once the bank is the MDAC, so the crossing comes early by Cc vdd / Cf a side.
-XCCP xp zs cap_cmim w=1.6u l=1.6u       ; 4 fF, about 24 mV differential at 1.2 V
-XCCN xn zsb cap_cmim w=1.6u l=1.6u      ; mirror of XCCP
+* The bottom plates swing between vrefn and vrefp, so the step does not follow vdd.
+XCCP xp ccp cap_cmim w=2.55u l=2.55u     ; 10 fF, starting value until centred on the whole circuit
+XCCN xn ccn cap_cmim w=2.55u l=2.55u     ; mirror of XCCP
+XMCCPP ccp ccb vrefp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; moves 10 fF by 0.5 V well inside a ns
+XMCCPN ccp ccb vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; as XMCCPP
+XMCCNP ccn cc vrefp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    ; mirror of XMCCPP
+XMCCNN ccn cc vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; mirror of XMCCPN
 
-* BOTTOM PLATE TO OUT
-XMOP bp so outp vss sg13_lv_nmos w=10u l=0.13u ng=4    ; about 300 ohm mid-rail with the PMOS, so Cs lags out by 0.12 ns
-XMOPP bp sob outp vdd sg13_lv_pmos w=20u l=0.13u ng=4  ; twice the NMOS for mobility
-XMON bn so outn vss sg13_lv_nmos w=10u l=0.13u ng=4    ; mirror of XMOP
-XMONP bn sob outn vdd sg13_lv_pmos w=20u l=0.13u ng=4  ; mirror of XMOPP
+* BOTTOM PLATES TO OUT
+XMOP1 bp1 gop outp vss sg13_lv_nmos w=14u l=0.13u ng=4   ; 260 to 510 ohm at ss_cold over vcm +- 0.3 V, lag spread 0.05 ns
+XMOP2 bp2 gop outp vss sg13_lv_nmos w=14u l=0.13u ng=4   ; equal to XMOP1
+XMON1 bn1 gon outn vss sg13_lv_nmos w=14u l=0.13u ng=4   ; mirror of XMOP1
+XMON2 bn2 gon outn vss sg13_lv_nmos w=14u l=0.13u ng=4   ; mirror of XMOP1
 
-* BOTTOM PLATE TO REFERENCES
-XMRPP bp spb vrefp vdd sg13_lv_pmos w=4u l=0.13u ng=2  ; d = +1, settles 400 fF in a few ns
-XMRPN bn sp vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1   ; d = +1
-XMRNP bp sn vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1   ; d = -1
-XMRNN bn snb vrefp vdd sg13_lv_pmos w=4u l=0.13u ng=2  ; d = -1
-XMRCP bp sc vcm vss sg13_lv_nmos w=6u l=0.13u ng=2     ; d = 0, gate with the PMOS below, since vcm leaves little overdrive
-XMRCPP bp scb vcm vdd sg13_lv_pmos w=6u l=0.13u ng=2   ; holds bp within a few mV of vcm against the Cs current
-XMRCN bn sc vcm vss sg13_lv_nmos w=6u l=0.13u ng=2     ; as XMRCP
-XMRCNP bn scb vcm vdd sg13_lv_pmos w=6u l=0.13u ng=2   ; as XMRCPP
+* BOTTOM PLATES TO REFERENCES
+XMR1PP bp1 r1pb vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=2   ; group 1, d = +1 or 0, 790 ohm or 0.16 ns at ss_cold
+XMR1PN bn1 r1p vrefn vss sg13_lv_nmos w=4u l=0.13u ng=2    ; group 1, d = +1 or 0, 710 ohm or 0.14 ns at ss_cold
+XMR1NN bp1 r1n vrefn vss sg13_lv_nmos w=4u l=0.13u ng=2    ; group 1, d = -1
+XMR1NP bn1 r1nb vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=2   ; group 1, d = -1
+XMR2PP bp2 r2pb vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=2   ; group 2, d = +1
+XMR2PN bn2 r2p vrefn vss sg13_lv_nmos w=4u l=0.13u ng=2    ; group 2, d = +1
+XMR2NN bp2 r2n vrefn vss sg13_lv_nmos w=4u l=0.13u ng=2    ; group 2, d = -1 or 0
+XMR2NP bn2 r2nb vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=2   ; group 2, d = -1 or 0
+
+* OUT SWITCH BOOSTS
+* Each side boosts by vrefp times the capacitive ratio above its own out. A boost of vdd would
+* put the gate near 2.5 V while out sits at vdd in the preset.
+XCBOP topp bottomp cap_cmim w=18u l=18u                      ; 490 fF, boost of 0.9 vrefp at ss_cold over two 14 um gates
+XMOCP1 topp gop vrefp topp sg13_lv_pmos w=1u l=0.13u ng=1    ; refills from empty within 21 ns at ss_cold, bulk on the boosted node
+XMOCP2 bottomp sob vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; same charge path to vss
+XMODP1 gop vdd guardp vss sg13_lv_nmos w=3u l=0.13u ng=1     ; cascode, 1.33 V gate to drain while a preset edge pulls gop 10 mV below vss
+XMODP2 guardp sob vss vss sg13_lv_nmos w=3u l=0.13u ng=1     ; holds the gate against the off switches' overlap as out swings
+XMOTP1 bottomp gop outp vss sg13_lv_nmos w=1u l=0.13u ng=1   ; puts out on the bottom plate
+XMOTP2 gop passp topp topp sg13_lv_pmos w=2u l=0.13u ng=1    ; 90 % of the boost 2.1 ns after so at ss_cold, well before the ramp
+XMOXP1 passp so bottomp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; turns XMOTP2 on with only the boost across its oxide
+XMOXP2 passp gop topp topp sg13_lv_pmos w=0.5u l=0.13u ng=1  ; holds XMOTP2 off while so is low
+
+XCBON topn bottomn cap_cmim w=18u l=18u                      ; mirror of XCBOP
+XMOCN1 topn gon vrefp topn sg13_lv_pmos w=1u l=0.13u ng=1    ; mirror of XMOCP1
+XMOCN2 bottomn sob vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; mirror of XMOCP2
+XMODN1 gon vdd guardn vss sg13_lv_nmos w=3u l=0.13u ng=1     ; mirror of XMODP1
+XMODN2 guardn sob vss vss sg13_lv_nmos w=3u l=0.13u ng=1     ; mirror of XMODP2
+XMOTN1 bottomn gon outn vss sg13_lv_nmos w=1u l=0.13u ng=1   ; mirror of XMOTP1
+XMOTN2 gon passn topn topn sg13_lv_pmos w=2u l=0.13u ng=1    ; mirror of XMOTP2
+XMOXN1 passn so bottomn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; mirror of XMOXP1
+XMOXN2 passn gon topn topn sg13_lv_pmos w=0.5u l=0.13u ng=1  ; mirror of XMOXP2
 
 * TOP PLATE LOCK
-* A gate drive of vdd leaves only about 0.15 V of overdrive at vcm, so the lock is a wide
-* transmission gate. Its 0.8 pF then lags out by about 0.2 ns while the bank samples.
-XMLP xp lk vcm vss sg13_lv_nmos w=16u l=0.13u ng=4     ; about 250 ohm at vcm with the PMOS
-XMLPP xp lkb vcm vdd sg13_lv_pmos w=16u l=0.13u ng=4   ; PMOS half, equal width, so its injection offsets the NMOS
-XMLN xn lk vcm vss sg13_lv_nmos w=16u l=0.13u ng=4     ; equal to XMLP, so injection cancels
-XMLNP xn lkb vcm vdd sg13_lv_pmos w=16u l=0.13u ng=4   ; equal to XMLPP
+XMLP xp gl vtop vss sg13_lv_nmos w=16u l=0.13u ng=4   ; 88 ohm at vtop at ss_cold with the gate at vtop + 0.88 vdd
+XMLN xn gl vtop vss sg13_lv_nmos w=16u l=0.13u ng=4   ; equal to XMLP, so injection cancels
 
-* TOP PLATE TO DETECTOR
-XMZP xp zs zp vss sg13_lv_nmos w=2u l=0.13u ng=1       ; carries only the detector input charge
-XMZN xn zs zn vss sg13_lv_nmos w=2u l=0.13u ng=1       ; equal to XMZP
+* LOCK BOOST
+* lkb opens the lock without a gate in between. It pulls the gate down through the cascode and
+* drags the capacitor's bottom plate to vss at once, which takes the boost off the gate.
+XCBL topl bottoml cap_cmim w=20u l=20u                       ; 600 fF, boost of 0.88 vdd at ss_cold over two 16 um gates
+XMLC1 topl gl vdd topl sg13_lv_pmos w=1u l=0.13u ng=1        ; refills from empty within 21 ns at ss_cold, bulk on the boosted node
+XMLC2 bottoml lkb vss vss sg13_lv_nmos w=4u l=0.13u ng=1     ; overpowers XMLT1, so the boost leaves the gate at once
+XMLD1 gl vdd guardl vss sg13_lv_nmos w=6u l=0.13u ng=2       ; cascode, the lock opens 0.05 ns after lkb at ss_cold
+XMLD2 guardl lkb vss vss sg13_lv_nmos w=6u l=0.13u ng=2      ; equal to XMLD1, a fair load on the 3 um inverter
+XMLT1 bottoml gl vtop vss sg13_lv_nmos w=2u l=0.13u ng=1     ; puts vtop on the bottom plate, weaker than XMLC2
+XMLT2 gl passl topl topl sg13_lv_pmos w=4u l=0.13u ng=1      ; 90 % of the boost 0.6 ns after lk at ss_cold
+XMLX1 passl lk bottoml vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; turns XMLT2 on with only vdd across its oxide
+XMLX2 passl gl topl topl sg13_lv_pmos w=0.5u l=0.13u ng=1    ; holds XMLT2 off while lk is low
 
 * WIRE LOADS
-XCWXP xp vss cparasitic c=5f   ; estimated wire load
-XCWXN xn vss cparasitic c=5f   ; estimated wire load
-XCWBP bp vss cparasitic c=5f   ; estimated wire load
-XCWBN bn vss cparasitic c=5f   ; estimated wire load
+XCWXP xp vss cparasitic c=5f    ; estimated wire load
+XCWXN xn vss cparasitic c=5f    ; estimated wire load
+XCWBP1 bp1 vss cparasitic c=5f  ; estimated wire load
+XCWBP2 bp2 vss cparasitic c=5f  ; estimated wire load
+XCWBN1 bn1 vss cparasitic c=5f  ; estimated wire load
+XCWBN2 bn2 vss cparasitic c=5f  ; estimated wire load
 
 .ends spazc_bank

@@ -55,3 +55,66 @@ load diodes carry little current there. The random trip offset is 1.9 mV sigma i
 The rate holds 35 to 44 mV/ns at every corner. The rate change at ss_cold (3.1 %, budget 1 %) and
 the stop delay at the 1.08 V corners (budget 0.2 ns) are open. Both come from the series steering
 switches, which are weak at mid-rail at 1.08 V and -40 C.
+
+## Bank switches
+
+`make switches`, that is `signoff sim benches/records.toml switches --corner C` for each corner.
+The bank starts powered down, so every boost is charged from the operating point. Each switch then
+carries a small current step (20 uA, 80 uA for a lock) at its real node level, and the resistance
+is the voltage step across it over the current. The out switch boost is its gate above out. The
+four groups and both sides give equal figures, so one of each is listed.
+
+| Corner | Lock at vtop (ohm) | Out switch at vcm - 0.3, vcm, vcm + 0.3 V (ohm) | To vrefp, PMOS (ohm) | To vrefn, NMOS (ohm) | Lock boost (V) | Out boost (V) |
+|---|---|---|---|---|---|---|
+| tt | 62 | 151, 184, 223 | 496 | 402 | 1.04 | 0.75 |
+| ss_cold | 88 | 263, 372, 511 | 784 | 707 | 0.95 | 0.71 |
+| ss_hot | 90 | 211, 303, 388 | 743 | 622 | 0.95 | 0.70 |
+| ff_hot | 55 | 113, 128, 145 | 349 | 309 | 1.12 | 0.78 |
+
+The lock stays under 150 ohm at every corner, with the plate 7 mV from vtop at ss_cold. A
+reference switch settles a group of 200 fF with a time constant of 0.16 ns at ss_cold.
+
+## Bank sampling lag and lock
+
+`make sampling`, that is `signoff sim benches/records.toml sampling --corner C`. The boost
+capacitors start empty. After one clock the bank samples, outp is preset to vss and outn to vdd
+in 0.4 ns, then both ramp at 20 mV/ns a side and lk falls as they cross vcm. Each top plate carries
+160 fF for the detector. Once the lock is open the top plates follow out with the ratio k, so two
+points on the free ramp give the level that the held charge stands for. The lag is the time from
+that level on the ramp to lkb at vdd/2. The lock opening runs from lkb at vdd/2 to the lock
+channel resistance at ten times its value during the ramp.
+
+| Corner | Sampling lag (ns) | Lock opening (ns) | Lock closing (ns) | Out switch closing (ns) | Boost refill from empty (ns) | Lock current in the preset (mA) | Boost dip in the preset (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.047 | 0.037 | 0.35 | 1.56 | 11.0 | 1.19 | 0.3 |
+| ss_cold | 0.090 | 0.045 | 0.57 | 2.08 | 20.4 | 1.17 | 0.4 |
+| ss_hot | 0.086 | 0.048 | 0.56 | 1.64 | 18.6 | 1.23 | 0.1 |
+| ff_hot | 0.036 | 0.030 | 0.27 | 0.96 | 7.0 | 1.19 | 0.4 |
+
+The lag changes by 0.054 ns over the corners, inside the 0.1 ns of the offset budget, and the lock
+opens within 0.05 ns at every corner. The closing times run to 90 % of the settled boost. The
+boost holds through the preset, while the p-side plate moves up to 95 mV off vtop. The lag was
+run with out crossing vcm only. Away from vcm the out switch resistance changes by about
++-130 ohm at ss_cold, but the p and n sides move in opposite directions.
+
+## Bank terminal voltages
+
+`make stress`, that is `signoff sim benches/records.toml stress --corner ff_hot`. The bank samples,
+takes a preset edge through its locks, then serves as the MDAC for d = +1, -1 and 0, and is powered
+down, with out held at vss and at vdd in each state. A post script reads every node of the bank
+and prints the largest gate-source, gate-drain and drain-source voltage over its 42 MOS devices.
+The held figures leave out the 1.5 ns after each control edge but keep the preset edges.
+
+| Figure | Held states and preset edges | Whole record |
+|---|---|---|
+| Gate-source (V) | 1.325 (XMODP1) | 1.783 (XMLX1) |
+| Gate-drain (V) | 1.330 (XMODP1) | 1.725 (XMOXP1) |
+| Drain-source (V) | 1.321 (XMOTP1) | 1.713 (XMOTN1) |
+
+While held, the worst case is the cascode of the out switch pull-down. A preset edge couples
+through the overlap of the off switches and pulls its drain 10 mV below vss for a few 100 ps.
+The whole record is not within 1.32 V. When a boost switches on, the bottom plate of its capacitor
+floats between lkb (or sob) falling and the gate reaching the bottom-plate switch, and it dips to
+about -0.46 V for about 0.1 ns. That puts 1.7 to 1.8 V across the pass devices. The input switch
+uses the same boost and has the same turn-on. A control order in which lk rises before lkb falls
+would remove the dip, and we have not yet fixed that in the cell.
