@@ -94,8 +94,8 @@ channel resistance at ten times its value during the ramp.
 The lag changes by 0.054 ns over the corners, inside the 0.1 ns of the offset budget, and the lock
 opens within 0.05 ns at every corner. The closing times run to 90 % of the settled boost. The
 boost holds through the preset, while the p-side plate moves up to 95 mV off vtop. The lag was
-run with out crossing vcm only. Away from vcm the out switch resistance changes by about
-+-130 ohm at ss_cold, but the p and n sides move in opposite directions.
+run with out crossing vcm only. Away from vcm the out switch resistance changes by 110 to 140 ohm
+at ss_cold, in opposite directions on the p and n sides.
 
 ## Bank terminal voltages
 
@@ -115,6 +115,7 @@ While held, the worst case is the cascode of the out switch pull-down. A preset 
 through the overlap of the off switches and pulls its drain 10 mV below vss for a few 100 ps.
 The whole record is not within 1.32 V. When a boost switches on, the bottom plate of its capacitor
 floats between lkb (or sob) falling and the gate reaching the bottom-plate switch, and it dips to
-about -0.46 V for about 0.1 ns. That puts 1.7 to 1.8 V across the pass devices. The input switch
-uses the same boost and has the same turn-on. A control order in which lk rises before lkb falls
-would remove the dip, and we have not yet fixed that in the cell.
+about -0.46 V for about 0.1 ns. That puts 1.7 to 1.8 V across the pass devices. A control order
+in which lk rises before lkb falls would remove the dip. A helper NMOS from the bottom plate to
+vtop, gated by lk, was tried and removed, because it lifted the plate before the gate had charged
+and left the n-side out boost stuck off at ff_hot. The dip is not fixed yet.
