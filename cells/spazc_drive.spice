@@ -41,10 +41,13 @@ XMEB1P zenb enx eb1 vdd sg13_lv_pmos w=2u l=0.13u   ; series pull-up, doubled
 XMEB2P eb1 ccb_b vdd vdd sg13_lv_pmos w=2u l=0.13u   ; series pull-up, doubled
 
 * BANK A SWITCH GATES
-XMAO1N sob_a a_out vss vss sg13_lv_nmos w=1u l=0.13u   ; one bootstrap control per side
-XMAO1P sob_a a_out vdd vdd sg13_lv_pmos w=2u l=0.13u   ; twice the NMOS for equal edges
-XMAO2N so_a sob_a vss vss sg13_lv_nmos w=1u l=0.13u   ; one bootstrap control per side
-XMAO2P so_a sob_a vdd vdd sg13_lv_pmos w=2u l=0.13u   ; twice the NMOS for equal edges
+* sob follows so, so that the boost capacitors' bottom plates never float as the switches close.
+XMAO1N soi_a a_out vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, one gate load
+XMAO1P soi_a a_out vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, one gate load
+XMAO2N so_a soi_a vss vss sg13_lv_nmos w=1u l=0.13u   ; two boost gates and the next inverter
+XMAO2P so_a soi_a vdd vdd sg13_lv_pmos w=2u l=0.13u   ; twice the NMOS for equal edges
+XMAO3N sob_a so_a vss vss sg13_lv_nmos w=1u l=0.13u   ; two 3 um pull-downs and their charge switches
+XMAO3P sob_a so_a vdd vdd sg13_lv_pmos w=2u l=0.13u   ; twice the NMOS for equal edges
 XMA1p1N r1pb_a a_p1 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; group 1 positive, minimum
 XMA1p1P r1pb_a a_p1 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; one PMOS switch gate and the next inverter
 XMA1p2N r1p_a r1pb_a vss vss sg13_lv_nmos w=0.5u l=0.13u   ; one NMOS switch gate
@@ -67,10 +70,13 @@ XMAC2N cc_a ccb_a vss vss sg13_lv_nmos w=0.5u l=0.13u   ; compensation inverter 
 XMAC2P cc_a ccb_a vdd vdd sg13_lv_pmos w=1u l=0.13u   ; compensation inverter input, minimum
 
 * BANK B SWITCH GATES
-XMBO1N sob_b b_out vss vss sg13_lv_nmos w=1u l=0.13u   ; one bootstrap control per side
-XMBO1P sob_b b_out vdd vdd sg13_lv_pmos w=2u l=0.13u   ; twice the NMOS for equal edges
-XMBO2N so_b sob_b vss vss sg13_lv_nmos w=1u l=0.13u   ; one bootstrap control per side
-XMBO2P so_b sob_b vdd vdd sg13_lv_pmos w=2u l=0.13u   ; twice the NMOS for equal edges
+* sob follows so, so that the boost capacitors' bottom plates never float as the switches close.
+XMBO1N soi_b b_out vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, one gate load
+XMBO1P soi_b b_out vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, one gate load
+XMBO2N so_b soi_b vss vss sg13_lv_nmos w=1u l=0.13u   ; two boost gates and the next inverter
+XMBO2P so_b soi_b vdd vdd sg13_lv_pmos w=2u l=0.13u   ; twice the NMOS for equal edges
+XMBO3N sob_b so_b vss vss sg13_lv_nmos w=1u l=0.13u   ; two 3 um pull-downs and their charge switches
+XMBO3P sob_b so_b vdd vdd sg13_lv_pmos w=2u l=0.13u   ; twice the NMOS for equal edges
 XMB1p1N r1pb_b b_p1 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; group 1 positive, minimum
 XMB1p1P r1pb_b b_p1 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; one PMOS switch gate and the next inverter
 XMB1p2N r1p_b r1pb_b vss vss sg13_lv_nmos w=0.5u l=0.13u   ; one NMOS switch gate
