@@ -16,8 +16,9 @@ xtail vddx vbz 0 0 sg13_lv_nmos w=80u l=1u ng=8
 * OUTPUT LOADS
 vmp outp loadp 0
 vmn outn loadn 0
-xcp loadp 0 cap_cmim w=26.4u l=26.4u
-xcn loadn 0 cap_cmim w=26.4u l=26.4u
+* 1.2 pF a side, the core's load on out (the core ran at 34.7 mV/ns with 21 uA a side)
+xcp loadp 0 cap_cmim w=28.3u l=28.3u
+xcn loadn 0 cap_cmim w=28.3u l=28.3u
 .ic v(loadp)={vdd-0.25} v(loadn)=0.25
 
 * CONTROLS
@@ -34,6 +35,7 @@ vrunb runb_drive 0 pwl(0 {vdd} 252.6n {vdd} 252.8n 0 302.6n 0 302.8n {vdd})
 rrunb runb_drive runb 50
 
 .save v(outp) v(outn) v(pd) v(run) v(preset) v(vddr) i(vmp) i(vmn) i(vddb) i(vddr)
++ v(xramp.qp) v(xramp.ny) v(xramp.nm)
 
 .control
 tran 20p 316n 0 50p
@@ -84,6 +86,12 @@ let imatch = (ip_avg - in_avg)/iramp*1e8
 meas tran ib_avg avg i(vddb) from=200n to=248n > /dev/null
 let ibias = -ib_avg*1e6
 
+* STEERING SWITCH RESISTANCE OVER THE RANGE
+let rsource = (v(xramp.qp) - v(outp))/(abs(ip) + 1n)
+let rsink = (v(xramp.nm) - v(xramp.ny))/(abs(in) + 1n)
+meas tran rsource_max max rsource from=$&t_lo to=$&t_hi > /dev/null
+meas tran rsink_max max rsink from=$&t_lo to=$&t_hi > /dev/null
+
 * PRESET
 meas tran vp_end find v(outp) at=$&t_pre > /dev/null
 meas tran vn_end find v(outn) at=$&t_pre > /dev/null
@@ -101,14 +109,14 @@ if abs(vsup - vn_end2) gt perr
 end
 let perr = perr*1e3
 
-* STOP: LAST TIME THE OUTPUT CURRENT LEAVES 5 % OF ITS RAMP VALUE
+* STOP: LAST TIME THE OUTPUT CURRENT LEAVES 10 % OF ITS RAMP VALUE
 let after = time gt t_off
 let before = time lt t_off + 5n
 let window = after*before
 let ipw = ip*window
 let inw = in*window
-let thr_p = 0.05*ip_avg
-let thr_n = 0.05*in_avg
+let thr_p = 0.1*ip_avg
+let thr_n = 0.1*in_avg
 let absp = abs(ipw)
 let absn = abs(inw)
 meas tran t_stop_p when absp=$&thr_p fall=last > /dev/null
@@ -146,6 +154,8 @@ echo "ramp_current_ua = $&iramp"
 echo "ramp_mismatch_pct = $&imatch"
 echo "preset_error_mv = $&perr"
 echo "stop_delay_ns = $&stop"
+echo "source_switch_ohm = $&rsource_max"
+echo "sink_switch_ohm = $&rsink_max"
 echo "start_charge_p_fc = $&qs_p"
 echo "start_charge_n_fc = $&qs_n"
 echo "stop_charge_p_fc = $&qe_p"

@@ -50,6 +50,24 @@ if -i(vdd4) gt leak
   let leak = -i(vdd4)
 end
 let leak = leak*1e9
+
+* BIAS LINES HELD AT THEIR RAILS
+let clamp = abs(v(vdd1) - v(vbp1))
+if abs(v(vdd1) - v(vbpc1)) gt clamp
+  let clamp = abs(v(vdd1) - v(vbpc1))
+end
+if abs(v(vbn1)) gt clamp
+  let clamp = abs(v(vbn1))
+end
+if abs(v(vbnc1)) gt clamp
+  let clamp = abs(v(vbnc1))
+end
+if abs(v(vbz1)) gt clamp
+  let clamp = abs(v(vbz1))
+end
+let clamp = clamp*1e3
+
 echo "pd_leakage_na = $&leak"
+echo "bias_clamp_mv = $&clamp"
 .endc
 .end

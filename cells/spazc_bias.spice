@@ -34,7 +34,7 @@ XRC vdd cdrop vss rppd w=0.5u l=60u ; 32 kOhm, 0.16 V across the ramp source
 * vbnc is the replica sink drain voltage, the target of the ramp cascode amplifier.
 XMP1N copy vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; 10 uA, same as the source replica
 XMP2N ngate vbpc copy vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; same drain voltage as the source replica
-XRN ngate vbn vss rppd w=0.5u l=34u ; 18 kOhm, 0.18 V at 10 uA
+XRN ngate vbn vss rppd w=0.5u l=44u ; 23 kOhm, 0.23 V at 10 uA, so the sink replica drain sits near 0.18 V
 XMN2R vbn ngate vbnc vss sg13_lv_nmos w=20u l=0.3u ng=4 ; ramp cascode over 2.2
 XMN1R vbnc vbn vss vss sg13_lv_nmos w=20u l=1u ng=4 ; ramp sink over 2.2
 

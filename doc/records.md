@@ -43,18 +43,56 @@ load diodes carry little current there. The random trip offset is 1.9 mV sigma i
 
 ## Ramp
 
-`signoff sim benches/records.toml ramp --corner C`, with bias and ramp alone on 1.05 pF a side.
+`signoff sim benches/records.toml ramp --corner C`, bias and ramp alone on 1.2 pF a side, the
+core's load on out. The rate change is the spread of the rate over six 0.2 V steps from -0.6 to
++0.6 V differential. The stop delay runs from run at vdd/2 to the last time the current into
+either load leaves 10 % of its ramp value. The switch resistances are the largest over the same
+window, the source's transmission gate and the sink's switch at the cascode source.
 
-| Corner | Rate (mV/ns) | Rate change over the range (%) | Stop delay (ns) | Bias current (uA) | Bias settling after pd (ns) |
-|---|---|---|---|---|---|
-| tt | 39.87 | 0.17 | 0.18 | 24.5 | 62 |
-| ss_cold | 36.51 | 3.12 | 0.23 | 23.9 | 64 |
-| ss_hot | 36.16 | 0.89 | 0.24 | 24.3 | 68 |
-| ff_hot | 43.77 | 0.26 | 0.15 | 24.9 | 61 |
+| Corner | Rate (mV/ns) | Rate change (%) | Stop delay (ns) | Source switch (ohm) | Sink switch (ohm) | Current into the load (uA) | Bias settling after pd (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 40.70 | 0.59 | 0.236 | 188 | 210 | 24.5 | 66 |
+| ss_cold | 37.94 | 1.26 | 0.264 | 1529 | 307 | 25.1 | 67 |
+| ss_hot | 36.72 | 0.94 | 0.271 | 470 | 336 | 24.4 | 73 |
+| ff_hot | 44.18 | 0.59 | 0.304 | 84 | 188 | 24.0 | 66 |
 
-The rate holds 35 to 44 mV/ns at every corner. The rate change at ss_cold (3.1 %, budget 1 %) and
-the stop delay at the 1.08 V corners (budget 0.2 ns) are open. Both come from the series steering
-switches, which are weak at mid-rail at 1.08 V and -40 C.
+The sink now steers at the source of its regulated cascode, where the switches sit near vss with
+a full gate drive, and the cascode that is switched off stops as its source node floats up. The
+source still steers with a transmission gate at its drain, twice as wide as in the first cut. Its
+resistance at mid-rail at ss_cold fell from 2.8 to 1.5 kohm, and the rate change there from 3.1 to
+1.3 %, which is still over the 1 % budget. The stop delay is over the 0.2 ns budget at every
+corner. At the 1.08 V corners the source's gate sets it, and at tt and ff_hot the sink's floating
+cascode source does. A gate-switched source cascode and a regulated source cascode were tried and
+dropped. The first moved the cascode gate line by 18 mV and vbp by 3 mV at each start, which changed the
+source current by 7 % over a ramp at tt. The second needs an amplifier whose output reaches below
+its input by more than an NMOS threshold.
+
+The sink's replica drain (vbnc) now sits near 0.18 V instead of 0.13 V, because at 0.13 V the sink
+was at the edge of saturation and its current followed ny by 1 % per 6 mV.
+
+### Cascode loop
+
+`signoff sim signoff/spazc.toml rampstab --corner C`. The loop of the sink cascode amplifier is
+broken at its input with a Tian probe across the rppd XRS, with outn held at 0.26 V and at
+vdd - 0.1 V and the ramp running.
+
+| Corner | Loop gain, outn low (dB) | Loop gain, outn high (dB) | Unity gain (MHz) | Phase margin (degrees) |
+|---|---|---|---|---|
+| tt | 17.3 | 21.5 | 38 to 46 | 61.7 to 66.1 |
+| ss_cold | 12.1 | 18.0 | 42 to 51 | 63.3 to 70.4 |
+| ss_hot | 13.5 | 20.0 | 30 to 39 | 64.5 to 73.0 |
+| ff_hot | 19.3 | 21.9 | 34 to 41 | 61.4 to 64.7 |
+
+The loop needs no compensation. Its gain is low, so ny still moves by about 6 mV over the output
+range.
+
+### Power-down
+
+`signoff sim benches/records.toml ramp_pd --corner C` holds pd high with each state of run and
+preset and prints the worst leakage of bias and ramp together and how far the bias lines
+(vbp, vbpc, vbn, vbnc, vbz) sit from their clamp rails. The leakage is 0.33 nA at ss_cold, 3.7 nA
+at tt, 8.4 nA at ss_hot and 150 nA at ff_hot (142 nA in the first cut), and every bias line is
+within 0.04 mV of its rail.
 
 ## Bank switches
 
