@@ -57,8 +57,10 @@ czc zc_done 0 5f
 .save v(xadc.xcore.xbanka.bp1) v(xadc.xcore.xbanka.bp2) v(xadc.xcore.xbanka.bn1) v(xadc.xcore.xbanka.bn2)
 .save v(xadc.xcore.xbankb.bp1) v(xadc.xcore.xbankb.bp2) v(xadc.xcore.xbankb.bn1) v(xadc.xcore.xbankb.bn2)
 
+* A closed boost loop has no operating point, since its capacitor is open in DC, so the run
+* starts from zero with uic and the supplies step up at time zero.
 .control
-tran 0.05n 1010n
+tran 0.05n 1010n uic
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -15,7 +15,7 @@ varm c_arm 0 pulse(0 {vdd} {1.5*period+lag} {edge} {edge} {period} {3*period})
 vwin c_win 0 pulse(0 {vdd} {2*period+lag} {edge} {edge} {period} {3*period})
 ven c_en 0 pulse(0 {vdd} {period+lag} {edge} {edge} {2*period} {3*period})
 vma c_ma 0 pulse(0 {vdd} {2*period+lag} {edge} {edge} {period} {3*period})
-vaout c_aout 0 pulse({vdd} 0 {2*period+lag} {edge} {edge} {period} {3*period})
+vaout c_aoutp 0 pulse({vdd} 0 {2*period+lag} {edge} {edge} {period} {3*period})
 rsample c_sample sample 2k
 rarm c_arm arm 2k
 rwin c_win win 2k
@@ -24,8 +24,12 @@ rma c_ma ma 2k
 rap1 c_ma a_p1 2k
 ran2 c_ma a_n2 2k
 raout c_aout a_out 2k
-vone one 0 {vdd}
-rbout one b_out 2k
+rbout c_bout b_out 2k
+
+* Both banks keep Cs off out for the first 40 ns, so that their boost capacitors charge, as in
+* the idle clocks before the sequencer's first conversion. Bank B then stays on out.
+vaoutstart c_aout c_aoutp pwl(0 {-vdd} 40n {-vdd} {40n+edge} 0)
+vbout c_bout 0 pwl(0 0 40n 0 {40n+edge} {vdd})
 vzero zero 0 0
 rmb zero mb 2k
 ran1 zero a_n1 2k
@@ -57,8 +61,10 @@ czc zc_done 0 5f
 .save v(xadc.xcore.xbanka.bp1) v(xadc.xcore.xbanka.bp2) v(xadc.xcore.xbanka.bn1) v(xadc.xcore.xbanka.bn2)
 .save v(xadc.xcore.xbankb.bp1) v(xadc.xcore.xbankb.bp2) v(xadc.xcore.xbankb.bn1) v(xadc.xcore.xbankb.bn2)
 
+* A closed boost loop has no operating point, since its capacitor is open in DC, so the run
+* starts from zero with uic and the supplies step up at time zero.
 .control
-tran 0.05n 940n
+tran 0.05n 940n uic
 linearize
 set wr_singlescale
 set wr_vecnames

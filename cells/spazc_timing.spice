@@ -83,8 +83,8 @@ XMU1N run zc_done vss vss sg13_lv_nmos w=2u l=0.13u           ; stop is the fast
 XMU2N run idle vss vss sg13_lv_nmos w=1u l=0.13u   ; parallel pull-down, slow input
 XMU1P run zc_done u1 vdd sg13_lv_pmos w=2u l=0.13u   ; series pull-up, doubled
 XMU2P u1 idle vdd vdd sg13_lv_pmos w=2u l=0.13u   ; series pull-up, doubled
-XMU3N runb run vss vss sg13_lv_nmos w=1u l=0.13u   ; one steering gate load
-XMU3P runb run vdd vdd sg13_lv_pmos w=2u l=0.13u   ; one steering gate load
+XMU3N runb run vss vss sg13_lv_nmos w=2u l=0.13u   ; 38 um of steering and dump gate in the ramp
+XMU3P runb run vdd vdd sg13_lv_pmos w=4u l=0.13u   ; stops the PMOS half of the source gate, twice the NMOS
 
 * LOCK GATES
 * lka = !zc_done & (mb | sample), lkb = !zc_done & (ma | !win) & !pd. zc_done is cleared by the preset,

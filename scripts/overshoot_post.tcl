@@ -10,6 +10,12 @@ foreach name {out top_a top_b bottom_a bottom_b zc lock} {
 set window [measure::column $table v(win)]
 set starts [measure::crossings $times $window [expr {$vdd / 2}] rise]
 set ends [measure::crossings $times $window [expr {$vdd / 2}] fall]
+
+# The run starts from zero, so a fall before the first transfer is the supply stepping up.
+if {[llength $starts] > 0} {
+    set first [lindex $starts 0]
+    set ends [lmap end $ends {expr {$end > $first ? $end : [continue]}}]
+}
 if {[llength $starts] == 0 || [llength $starts] != [llength $ends]} {
     error "transfer windows are incomplete"
 }

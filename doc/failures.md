@@ -6,82 +6,87 @@ Each entry is a failure met in simulation, with its cause and the fix that was m
 The first run of the whole circuit stopped in the operating point with every node at NaN. With
 both locks open and the detector switches off, the top plates and out connect to nothing but
 capacitors and off devices, and the PSP models add no conductance of their own.
-Fix: `rshunt=1e12` in the simulation options. It adds 1 pA at 1 V, which moves a 0.9 pF top plate
-by 1 uV in a microsecond.
+Fix at the time: `rshunt=1e12`, `itl1=500` and `gminsteps=100` in the simulation options, and the
+output bridges drive 0 rather than vdd/2 while the logic is unknown. These options are gone since
+the revised bank (see below): every bench that closes a boosted switch starts with uic.
 
-## Operating point with 100 ohm reference feeds
-With the bench's 100 ohm feeds on vrefp, vrefn and vcm the operating point failed, and with 1 ohm
-it converged. Fix: `itl1=500`. With the sequencer in the deck, the transient's own operating point
-also failed while d_cosim settled its reset state. Fix: `gminsteps=100`, and the output bridges
-drive 0 rather than vdd/2 while the logic is unknown, so the macro never sees mid-rail controls.
+## Operating point with closed boost loops
+With the revised bank the overshoot bench stopped at once with "Transient op failed, timestep too
+small" at tt. A boosted switch that is closed forms a loop of its capacitor and two closed devices,
+which has no DC solution, because the capacitor is open in DC.
+Fix: the gain and overshoot benches start from zero with uic, like the benches that run the
+sequencer. The first run with uic then gave residues far from their ideal values, because bank B's
+out switch was closed from the start and its boost capacitor had never been charged. The overshoot
+bench now keeps both banks' Cs off out for the first 40 ns, as the sequencer does in power-down.
 
 ## Sampling bank floating through the preset
 The sampling bank's lock was first opened during the preset, to keep a bank that changes role at
 the clock edge from closing its lock before the sequencer had switched it. The floating top plates
-then followed out down to about 0 V, and closing the lock after the preset pushed out back up by
-0.45 V, which undid the preset.
+then followed out down toward vss, and closing the lock after the preset pushed out back up, which
+undid the preset.
 Fix: the preset now starts 0.7 ns after the clock edge, from an RC line, once the roles have
 switched. zc_done is cleared by the preset, so the lock of the bank that leaves sampling stays open,
 and the lock of the new sampling bank closes at the start of the preset and holds through it.
 
-## Detector reset against the bank switch
-With the detector switches closed at the end of the preset, the detector reset and the bank
-connection could overlap, which would short the MDAC top plates to vcm.
-Fix: a separate window (park, 3.8 ns) keeps the detector switches open until 1 ns after the reset
-has let go, and zc_done can only be set after a third window (4.8 ns) so the detector has settled
-on the new bank.
-
 ## Out floating after the sample
 After the sample clock both banks' locks opened, so out was held only by a few tens of fF. The
-bootstrapped switches' turn-off charge then moved out's common mode by 140 mV and its difference
-by 7 mV before the first decision.
+bootstrapped input switches' turn-off charge then moved out's common mode and its difference
+before the first decision.
 Fix: bank B stays locked outside transfers, so it holds out through the first decision.
 
-## Weak switches at vcm
-A 6 um NMOS lock at vcm had 1.5 kohm, because a gate drive of vdd leaves little overdrive over a
-source at vcm with body effect. The sampling bank's top plates then lagged out by 44 mV while the
-ramp ran. The 2 um NMOS that puts Cs on vcm for d = 0 left the bottom plates 26 mV apart.
-Fix: transmission gates, 16 um a device for the lock and 6 um for the vcm switch, and a 10 um and
-20 um gate for Cs on out.
+## Mid-rail switches at ss_cold
+The first cut converted at tt (19.2 mV of offset) but gave 91.3 mV at ss_cold and 64.8 mV at ss_hot
+(`signoff run signoff/spazc.toml` on the first cut). Every switch with a terminal near vcm was an
+NMOS or a transmission gate driven from vdd, and at ss, 1.08 V and -40 C neither half has overdrive
+at vdd/2. The worst was the 2 um switch between the MDAC top plates and the detector, whose lag made
+the detector see each crossing several ns late. The lock, the Cs to out switch and the d = 0 switch
+to vcm lost their conductance in the same way.
+Fix: no switch between a summing node and the detector (one input pair for each bank, the tail
+steered), top plates locked to vtop, 0.15 V above vcm, through an NMOS whose gate is boosted to
+about vtop + vdd, Cs to out through NMOS switches boosted by about 0.75 V from vrefp, and d = 0 as
+two Cs units on each reference. `make switches` prints every bank switch's resistance at its node
+level at each corner (doc/records.md).
 
 ## Ramp and bias
 These were met while the ramp and its bias were designed alone.
-- A plain mirror copied the reference within only 10 % over corners, because the drain voltages
-  differed and DIBL is strong near weak inversion. A cascoded reference and matched cascoded copies
-  hold it within 1.5 %.
+- A plain mirror did not copy the reference well over corners, because the drain voltages differed
+  and DIBL is strong near weak inversion. The reference and its copies are now cascoded and matched.
 - Copies of a narrower width than the reference added corner error. The accuracy-critical copies
   are now identical to the reference device.
-- The NMOS cascode changed its current by 1.4 to 3 % over the output range, because the NMOS output
-  conductance is large even at long L in this kit. Its drain is now held by a small amplifier.
-- Off NMOS dummies on out leaked enough at ff_hot to change the rate by 5 %. Their drain and source
-  are now tied.
-- Switching the cascode gates disturbed the amplifier and the bias lines for over 40 ns, because
-  the gates carry about 0.5 pF. The current is now steered after the cascodes.
-- The rate drifted 9 % through a ramp, because the PMOS cascode's gate-drain capacitance coupled
-  out into the reference branch. The cascode gate now has its own branch.
-- A single series steering switch made the cascode drain jump at the start, and the ramp then took
-  15 ns to recover. Transmission gates with dumps to the rail each side starts from fixed it.
+- The NMOS cascode changed its current over the output range, because the NMOS output conductance
+  is large even at long L in this kit. Its drain is now held by a small amplifier.
+- Off NMOS dummies on out leaked enough at ff_hot to change the rate. Their drain and source are
+  now tied.
+- Switching the cascode gates disturbed the amplifier and the bias lines for tens of ns, because
+  the gates carry a large capacitance. The current is now steered after the cascodes.
+- The rate drifted through a ramp, because the PMOS cascode's gate-drain capacitance coupled out
+  into the reference branch. The cascode gate now has its own branch.
+- A single series steering switch made the cascode drain jump at the start, and the ramp took many
+  ns to recover. Transmission gates with dumps to the rail each side starts from fixed it.
+- The transmission gates at mid-rail were weak at ss_cold and bent the rate and slowed the stop.
+  The sink now steers at its cascode's source, where the switches see a full gate drive, and the
+  source gate is twice as wide (`signoff sim benches/records.toml ramp --corner ss_cold`).
 
 ## Sequencer outputs later than the preset
 The preset starts 0.7 ns after the clock edge so that the sequencer has switched the bank roles
-first. d_cosim's own output delay defaults to 1 ns, so in the first runs the roles switched about
-1.2 ns after the edge, after zc_done had been cleared, and the lock of the bank leaving sampling
-closed for a few hundred ps at the start of each transfer.
-Fix: the d_cosim delay is set to 10 ps, like every other bridge delay, and the sequencer's outputs
-now arrive about 0.25 ns after the edge.
+first. d_cosim's own output delay defaults to 1 ns, so in the first runs the roles switched after
+zc_done had been cleared, and the lock of the bank leaving sampling closed briefly at the start of
+each transfer.
+Fix: the d_cosim delay is set to 10 ps, like every other bridge delay.
 
 ## False detector edge at ss_cold
 At ss_cold the residue chain ran away to the negative rail: every decision after the second was
--1, and r9 ended at -0.94 V. After a crossing the detector's comparison node still read crossed
+-1, and r9 ended near the negative rail. After a crossing the detector's comparison node still read crossed
 when the set window opened, 4.8 ns after the edge, because the detector settles slowly from its
 reset at -40 C. zc_done then set at once, the lock opened at the preset level, and each residue
 started from the rail.
 Fix, in part: the comparison node is held high, so zc low, by the same window (blankb) that keeps
 zc_done from setting. A detector that really reads crossed after the window, as for an input beyond
 full scale, still sets zc_done one detector delay later. The ss_cold offset run now resolves nine
-decisions (0 1 -1 1 0 0 0 -1 0) instead of running to the rail, but with 91 mV of offset, and the
-convert run at ss_cold still reads +0.13 V as over-range, so ss_cold is still open. The clamp's load
-on the comparison node also moved the +0.44 V code at tt up by 1 LSB, from 2.44 to 3.44 LSB of error.
+decisions (0 1 -1 1 0 0 0 -1 0) instead of running to the rail, but with 91.3 mV of offset
+(`signoff run signoff/spazc.toml` on the first cut). The clamp's load on the comparison node also
+moved the +0.44 V code at tt up by 1 LSB, to 3.44 LSB of error in the same run. The rest of the
+ss_cold error was the mid-rail switches above.
 
 ## Power bench operating point
 With the detector clamp in place the power bench's operating point failed at tt, as the offset,
