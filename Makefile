@@ -54,10 +54,12 @@ convert: rtl
 # Longer characterisation outside CI. Results go to doc/records.md by hand, with the command.
 zcd-delay:
 	for corner in tt ss_cold ss_hot ff_hot; do $(SIGNOFF) sim $(RECORDS) zcd_delay --corner $$corner; done
+	$(SIGNOFF) sim $(RECORDS) zcd_delay --corner tt --samples 10
 
 zcd-trip:
 	for corner in tt ss_cold ss_hot ff_hot sf fs; do \
 	  $(SIGNOFF) sim $(RECORDS) zcd_trip --corner $$corner --at vdd=1.08,1.32; done
+	$(SIGNOFF) sim $(RECORDS) zcd_trip --corner tt --samples 10
 
 switches:
 	for corner in tt ss_cold ss_hot ff_hot; do $(SIGNOFF) sim $(RECORDS) switches --corner $$corner; done

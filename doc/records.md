@@ -6,40 +6,75 @@ which has the locked corners plus sf and fs at 1.2 V and 27 C. All figures are f
 ## Detector trip point
 
 `make zcd-trip`, that is `signoff sim benches/records.toml zcd_trip --corner C --at vdd=1.08,1.32`
-for each corner. The trip point is the differential input at which zc crosses vdd/2 in a DC sweep.
-The noise is an estimate from .noise, referred to the input by the low-frequency gain of the
-comparison node.
+for each corner and then `signoff sim benches/records.toml zcd_trip --corner tt --samples 10`.
+The bench holds both banks' top plates around vtop (vdd/2 + 0.15 V), steers the tail to pair A and
+sweeps bank A's differential input, then steers it to pair B and sweeps bank B's. The trip point is
+the input at which zc crosses vdd/2. Pair B trips at the same input as pair A at every corner
+without mismatch, so the table gives one value. The input capacitance is read at 10 MHz with a
+differential drive, once on the selected pair and once on the idle pair. The noise is an estimate
+from .noise, referred to the input by the low-frequency gain of the comparison node.
 
-| Corner | Trip at 1.08 V (mV) | Trip at 1.32 V (mV) | Input capacitance (fF) | Noise at 1.08 V (uV rms) |
-|---|---|---|---|---|
-| tt | -0.29 | -1.11 | 161 | 93 |
-| ss_cold | -0.14 | -0.67 | 173 | 72 |
-| ss_hot | +0.56 | -0.26 | 150 | 119 |
-| ff_hot | -0.53 | -1.60 | 157 | 120 |
-| sf | -0.31 | -1.09 | 157 | 95 |
-| fs | -0.26 | -1.09 | 166 | 92 |
+| Corner | Trip at 1.08 V (mV) | Trip at 1.32 V (mV) | Input capacitance, selected and idle, 1.08 V (fF) | Current at the trip, 1.08 and 1.32 V (uA) | Noise at 1.08 V (uV rms) |
+|---|---|---|---|---|---|
+| tt | -0.01 | -1.22 | 129 and 33 | 220 and 251 | 124 |
+| ss_cold | +0.14 | -0.78 | 137 and 32 | 188 and 214 | 94 |
+| ss_hot | +1.57 | -0.01 | 119 and 33 | 216 and 244 | 173 |
+| ff_hot | -0.16 | -1.64 | 124 and 34 | 253 and 289 | 173 |
+| sf | +0.11 | -1.14 | 126 and 33 | 217 and 248 | 126 |
+| fs | -0.13 | -1.26 | 132 and 34 | 222 and 253 | 126 |
 
-Every trip point is within the 2 mV budget. The detector draws 231 uA at balance at tt and 1.08 V,
-and 320 uA at ff_hot and 1.32 V, above the 200 uA tail, because the second stage carries about
-60 uA near and after the crossing.
+Every trip point is within the 2 mV budget. At tt and 1.2 V (`signoff sim benches/records.toml
+zcd_trip --corner tt`) the trip is -0.64 mV and the detector draws 234 uA at the trip point and
+233 uA with both inputs at vtop, of which 196 uA is the tail. The rest is the second stage, about
+15 uA a branch.
+
+With both inputs at vtop the tail drain sits at 198 mV at ss_cold, 74 mV above the saturation
+voltage that the model reports for the tail (124 mV), and the tail carries 173 uA. The tail is
+saturated there. It carries less than 200 uA because its drain is 0.22 V below the reference
+diode's and the 20 units' output conductance is about 0.12 uA/mV. At tt the drain is
+at 316 mV (saturation voltage 154 mV) and the tail carries 196 uA.
+
+Idle (both enables low) the detector draws at most 0.13 uA (ff_hot, 1.32 V) with zc at vss, and
+0.11 uA there once vbz is clamped by the bias cell's power-down.
+
+The random trip offset over 10 samples at tt is 3.3 mV sigma for pair A (-7.1 to +5.4 mV) and
+2.6 mV sigma for pair B, against a budget of 1.0 mV. The pair alone accounts for about 1.6 mV
+(24 um by 0.5 um a device), and the small second-stage mirrors for most of the rest. A trial with
+four times the area in the PMOS load diodes and copies and in the NMOS mirror reached 2.4 mV but
+slowed the detector by 0.3 ns at tt and ss_cold, so it was not kept. Reaching 1.0 mV needs about
+four times the pair area as well, which by the same scaling costs roughly 0.5 pF a side at the
+input (an estimate, not simulated).
 
 ## Detector delay
 
-`make zcd-delay`, that is `signoff sim benches/records.toml zcd_delay --corner C`. The bench
-drives the detector through a bank-like capacitive divider and a 200 ohm switch with a
-differential slope of 14 to 18 mV/ns and loads zc with 5 fF. The delay runs from the true
-crossing to zc at vdd/2.
+`make zcd-delay`, that is `signoff sim benches/records.toml zcd_delay --corner C` and then
+`signoff sim benches/records.toml zcd_delay --corner tt --samples 10`. Bank A is modelled as its
+capacitors (400 fF from out and 400 fF to a fixed level a side) with the pair's gates on the top
+plates. The plates are locked to vtop through a 150 ohm bench switch that opens at 1 ns, the tail
+moves from pair B to pair A at 2 ns, out jumps to the rails at 3 ns and ramps back from 5.5 ns.
+Bank B's plates are held at vtop through 150 ohm. holdb rises at 5.5 ns and zc drives 8 fF. The
+delay runs from the true crossing of the top plates to zc at vdd/2, for top-plate slopes of 14 to
+18 mV/ns. The tail figures are read at the crossing, and the steering step is the change of the
+floating plates between just before and 0.9 ns after the tail moves.
 
-| Corner | Delay (ns) | Current before the crossing (uA) |
-|---|---|---|
-| tt | 0.72 to 0.76 | 190 |
-| ss_cold | 0.95 to 1.02 | 158 |
-| ss_hot | 0.95 to 1.02 | 166 |
-| ff_hot | 0.60 to 0.62 | 217 |
+| Corner | Delay (ns) | Tail drain, saturation voltage (mV) | Tail current (uA) | Plate common mode at the crossing (V) | Steering step, common mode (mV) |
+|---|---|---|---|---|---|
+| tt | 0.84 to 0.89 | 304, 154 | 194 | 0.733 | -16.3 |
+| ss_cold | 1.12 to 1.21 | 188, 124 | 171 | 0.676 | -13.8 |
+| ss_hot | 1.15 to 1.26 | 226, 181 | 184 | 0.675 | -14.7 |
+| ff_hot | 0.66 to 0.68 | 417, 181 | 212 | 0.790 | -19.5 |
 
-The slow corners miss the 0.9 ns budget by up to 0.12 ns, because the tail sits in triode and the
-load diodes carry little current there. The random trip offset is 1.9 mV sigma in 10 samples at tt
-(`signoff sim benches/records.toml zcd_trip --corner tt --samples 10`), against a budget of 1.0 mV.
+The slow corners miss the 0.9 ns budget by up to 0.36 ns. Most of the delay is the comparison node
+slewing from near vdd to the inverter threshold with about 15 uA a branch. Doubling the branch
+current gained about 0.1 ns at ss_cold (1.04 to 1.11 ns) for 30 uA more, and a lower mirror
+voltage or a skewed output gate bought speed only by moving the trip point by 2 to 6 mV, which
+the trip budget does not allow.
+
+Without mismatch the steering puts no differential step on the floating plates (below 0.02 mV at
+every corner). Over 10 samples at tt the differential step ranges from -0.36 to +0.16 mV
+(0.15 mV sigma), and the common-mode step is -16.6 to -15.9 mV. The delay over the same samples
+spreads from 0.36 to 1.21 ns, because each sample's random offset shifts the trip along the
+16 mV/ns slope.
 
 ## Ramp
 
