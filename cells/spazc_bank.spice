@@ -78,13 +78,13 @@ XMLN xn gl vtop vss sg13_lv_nmos w=16u l=0.13u ng=4   ; equal to XMLP, so inject
 * lkb opens the lock without a gate in between. It pulls the gate down through the cascode and
 * drags the capacitor's bottom plate to vss at once, which takes the boost off the gate.
 XCBL topl bottoml cap_cmim w=20u l=20u                       ; 600 fF, boost of 0.88 vdd at ss_cold over two 16 um gates
-XMLC1 topl gl vdd topl sg13_lv_pmos w=1u l=0.13u ng=1        ; refills from empty within 21 ns at ss_cold, bulk on the boosted node
+XMLC1 topl gl vdd topl sg13_lv_pmos w=4u l=0.13u ng=1        ; refills within a few ns, since the lock may open only 5 ns before the window ends
 XMLC2 bottoml lkb vss vss sg13_lv_nmos w=4u l=0.13u ng=1     ; overpowers XMLT1, so the boost leaves the gate at once
 XMLD1 gl vdd guardl vss sg13_lv_nmos w=6u l=0.13u ng=2       ; cascode, the lock opens 0.05 ns after lkb at ss_cold
 XMLD2 guardl lkb vss vss sg13_lv_nmos w=6u l=0.13u ng=2      ; equal to XMLD1, a fair load on the 3 um inverter
 XMLT1 bottoml gl vtop vss sg13_lv_nmos w=2u l=0.13u ng=1     ; puts vtop on the bottom plate, weaker than XMLC2
 XMLT2 gl passl topl topl sg13_lv_pmos w=4u l=0.13u ng=1      ; 90 % of the boost 0.6 ns after lk at ss_cold
-XMLX1 passl lk bottoml vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; turns XMLT2 on with only vdd across its oxide
+XMLX1 passl lk bottoml vss sg13_lv_nmos w=1u l=0.13u ng=1    ; outweighs XMLX2 at ss_cold, so XMLT2 turns on with only vdd across its oxide
 XMLX2 passl gl topl topl sg13_lv_pmos w=0.5u l=0.13u ng=1    ; holds XMLT2 off while lk is low
 
 * WIRE LOADS
