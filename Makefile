@@ -51,7 +51,7 @@ convert: rtl
 	cat build/signoff/spazc.sim.convert/spec/convert/$(CORNER)/post.log
 
 # RECORDED RUNS
-# Longer characterisation outside CI. Results go to doc/records.md by hand, with the command.
+# Longer characterisation outside CI. Results are kept in doc/records.md with the command that made them.
 zcd-delay:
 	for corner in tt ss_cold ss_hot ff_hot; do $(SIGNOFF) sim $(RECORDS) zcd_delay --corner $$corner; done
 	$(SIGNOFF) sim $(RECORDS) zcd_delay --corner tt --samples 10

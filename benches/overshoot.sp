@@ -56,7 +56,7 @@ chi hi 0 5f
 clo lo 0 5f
 czc zc_done 0 5f
 
-.save v(xadc.outp) v(xadc.outn) v(xadc.zc) v(xadc.lkb) v(win)
+.save v(xadc.outp) v(xadc.outn) v(xadc.zc) v(xadc.lkb) v(xadc.strobe) v(win)
 .save v(xadc.xcore.xap) v(xadc.xcore.xan) v(xadc.xcore.xbp) v(xadc.xcore.xbn)
 .save v(xadc.xcore.xbanka.bp1) v(xadc.xcore.xbanka.bp2) v(xadc.xcore.xbanka.bn1) v(xadc.xcore.xbanka.bn2)
 .save v(xadc.xcore.xbankb.bp1) v(xadc.xcore.xbankb.bp2) v(xadc.xcore.xbankb.bn1) v(xadc.xcore.xbankb.bn2)
@@ -75,6 +75,7 @@ let bottom_a = (v(xadc.xcore.xbanka.bp1) + v(xadc.xcore.xbanka.bp2) - v(xadc.xco
 let bottom_b = (v(xadc.xcore.xbankb.bp1) + v(xadc.xcore.xbankb.bp2) - v(xadc.xcore.xbankb.bn1) - v(xadc.xcore.xbankb.bn2)) / 2
 let zc = v(xadc.zc)
 let lock = v(xadc.lkb)
-wrdata overshoot.dat out top_a top_b bottom_a bottom_b zc lock v(win)
+let strobe = v(xadc.strobe)
+wrdata overshoot.dat out top_a top_b bottom_a bottom_b zc lock strobe v(win)
 .endc
 .end

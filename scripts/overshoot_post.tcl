@@ -4,7 +4,7 @@ lassign [measure::arguments $argv] directory vdd
 
 set table [measure::read_table [file join $directory overshoot.dat]]
 set times [measure::column $table time]
-foreach name {out top_a top_b bottom_a bottom_b zc lock} {
+foreach name {out top_a top_b bottom_a bottom_b zc lock strobe} {
     set column($name) [measure::column $table $name]
 }
 set window [measure::column $table v(win)]
@@ -44,6 +44,7 @@ proc window {start end name} {
 # ideal residue is twice what A holds. Bank B samples out and holds the result. The top-plate
 # parasitic share comes from A's plates during the ramp, before its crossing, when only out moves.
 set errors {}
+set shifts {}
 set rates {}
 set delays {}
 set locks {}
@@ -55,11 +56,13 @@ foreach start $starts end $ends {
     lassign [window [expr {$start + 8e-9}] $end top_a] window_times window_summing
     lassign [window [expr {$start + 8e-9}] $end zc] - window_zc
     lassign [window [expr {$start + 8e-9}] $end lock] - window_lock
+    lassign [window [expr {$start + 8e-9}] $end strobe] - window_strobe
     set cross [lindex [measure::crossings $window_times $window_summing 0.0 rise] 0]
     set fire [lindex [measure::crossings $window_times $window_zc [expr {$vdd / 2}] rise] 0]
     set open [lindex [measure::crossings $window_times $window_lock [expr {$vdd / 2}] fall] 0]
-    if {$cross eq "" || $fire eq "" || $open eq ""} {
-        error "transfer at [format %.1f [expr {$start * 1e9}]] ns has no crossing, detector edge or lock edge"
+    set strobe [lindex [measure::crossings $window_times $window_strobe [expr {$vdd / 2}] rise] 0]
+    if {$cross eq "" || $fire eq "" || $open eq "" || $strobe eq ""} {
+        error "transfer at [format %.1f [expr {$start * 1e9}]] ns has no crossing, detector, lock or strobe edge"
     }
     set at_cross [measure::value_at $times $column(out) $cross]
     set before [measure::value_at $times $column(out) [expr {$cross - 2e-9}]]
@@ -69,6 +72,8 @@ foreach start $starts end $ends {
     set rate [expr {($at_cross - $before) / 2e-9 * 1e-6}]
     puts [format "residue %+.4f V  rate %.2f mV/ns  detector %.3f ns  lock %.3f ns  share %.3f" \
         $held $rate [expr {($fire - $cross) * 1e9}] [expr {($open - $cross) * 1e9}] $share]
+    lappend shifts [expr {1000.0 * ([measure::value_at $times $column(out) $strobe] - $held)}]
+    puts [format "  out at the strobe %+.2f mV from the held residue" [lindex $shifts end]]
     puts [format "  error %+.2f mV = crossing %+.2f + detector %+.2f + lock path %+.2f + sampling %+.2f" \
         {*}[lrange $split end end] {*}[lrange $split 0 end-1]]
     lappend errors [lindex $split end]
@@ -82,4 +87,5 @@ puts [format "rate_mv_ns = %.3f" [lindex [lsort -real $rates] 0]]
 puts [format "zcd_delay_ns = %.3f" [lindex [lsort -real $delays] end]]
 puts [format "lock_delay_ns = %.3f" [lindex [lsort -real $locks] end]]
 puts [format "transfer_error_mv = %.3f" [measure::worst $errors]]
+puts [format "strobe_shift_mv = %.3f" [measure::worst $shifts]]
 puts [format "variation_mv = %.3f" [expr {[lindex $sorted end] - [lindex $sorted 0]}]]
