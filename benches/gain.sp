@@ -6,7 +6,9 @@ spazc gain: two held levels, each sampled twice, through A to B and B to A with 
 .include benches/supply.inc
 
 * POWER-DOWN
-vpd pd 0 0
+* The run starts in power-down, which holds the locks open while their boost capacitors charge,
+* as in the clocks before the sequencer's first conversion.
+vpd pd 0 pwl(0 {vdd} 40n {vdd} {40n+edge} 0)
 
 * CONTROLS
 * Each sequence is four clocks: sample, A to B, B to A, idle. Edges follow the clock by the
@@ -17,8 +19,8 @@ vwin c_win 0 pulse(0 {vdd} {2*period+lag} {edge} {edge} {2*period} {4*period})
 ven c_en 0 pulse(0 {vdd} {period+lag} {edge} {edge} {3*period} {4*period})
 vma c_ma 0 pulse(0 {vdd} {2*period+lag} {edge} {edge} {period} {4*period})
 vmb c_mb 0 pulse(0 {vdd} {3*period+lag} {edge} {edge} {period} {4*period})
-vaout c_aout 0 pulse({vdd} 0 {2*period+lag} {edge} {edge} {period} {4*period})
-vbout c_bout 0 pulse({vdd} 0 {3*period+lag} {edge} {edge} {period} {4*period})
+vaout c_aoutp 0 pulse({vdd} 0 {2*period+lag} {edge} {edge} {period} {4*period})
+vbout c_boutp 0 pulse({vdd} 0 {3*period+lag} {edge} {edge} {period} {4*period})
 rsample c_sample sample 2k
 rarm c_arm arm 2k
 rwin c_win win 2k
@@ -31,6 +33,10 @@ rbp1 c_mb b_p1 2k
 rbn2 c_mb b_n2 2k
 raout c_aout a_out 2k
 rbout c_bout b_out 2k
+
+* Both banks keep Cs off out for the first 40 ns, so that their boost capacitors charge.
+vaoutstart c_aout c_aoutp pwl(0 {-vdd} 40n {-vdd} {40n+edge} 0)
+vboutstart c_bout c_boutp pwl(0 {-vdd} 40n {-vdd} {40n+edge} 0)
 vzero zero 0 0
 ran1 zero a_n1 2k
 rap2 zero a_p2 2k

@@ -6,7 +6,9 @@ spazc overshoot: per-transfer error split by event, against the residue level
 .include benches/supply.inc
 
 * POWER-DOWN
-vpd pd 0 0
+* The run starts in power-down, which holds the locks open while their boost capacitors charge,
+* as in the clocks before the sequencer's first conversion.
+vpd pd 0 pwl(0 {vdd} 40n {vdd} {40n+edge} 0)
 
 * CONTROLS
 * Each level takes three clocks: sample, A to B with d = 0, idle.

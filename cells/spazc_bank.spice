@@ -24,8 +24,8 @@ XCFN3 xn outn cap_cmim w=8.16u l=8.16u    ; equal unit
 
 * OVERSHOOT COMPENSATION
 * The bottom plates swing between vrefn and vrefp, so the step does not follow vdd.
-XCCP xp ccp cap_cmim w=2.96u l=2.96u     ; 13.6 fF, centres the per-transfer error at tt
-XCCN xn ccn cap_cmim w=2.96u l=2.96u     ; mirror of XCCP
+XCCP xp ccp cap_cmim w=3.1u l=3.1u       ; 14.9 fF, centres the per-transfer error between the slow and fast corners
+XCCN xn ccn cap_cmim w=3.1u l=3.1u       ; mirror of XCCP
 XMCCPP ccp ccb vrefp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; moves 10 fF by 0.5 V well inside a ns
 XMCCPN ccp ccb vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; as XMCCPP
 XMCCNP ccn cc vrefp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    ; mirror of XMCCPP
