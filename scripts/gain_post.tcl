@@ -17,36 +17,42 @@ proc reading {bank time} {
         [measure::value_at $times $column(bottom_$bank) $time]
 }
 
-# While a bank is the MDAC and the ramp runs, only out moves, so its top plates move at constant
-# charge, which gives k. Both readings fall after the preset and well before the crossing.
-proc parasitic {bank clock} {
-    measure::parasitic_share {*}[reading $bank [expr {$clock + 4e-9}]] {*}[reading $bank [expr {$clock + 14e-9}]]
+# TRANSFERS
+# Sequence s starts at (3s + 1) clocks: bank A is the MDAC for even s, bank B for odd s. Each bank
+# holds the level it sampled, read 2 ns before the transfer, where its top plates sit at or within
+# a few mV of the lock level. In the transfer, out at the true crossing of its top plates is
+# (Cs + Cf) / Cf times that charge less a fixed term, so the slope over two levels is the bank's
+# gain, whatever the detector and the lock add later. The parasitic share for the small
+# top-plate reading is taken in the 5 ns before the crossing.
+proc transfer {bank sequence} {
+    global times column period
+    set edge [expr {(3 * $sequence + 3) * $period}]
+    set window_times {}
+    set window_top {}
+    foreach time $times top $column(top_$bank) {
+        if {$time >= $edge + 8e-9 && $time <= $edge + $period} {
+            lappend window_times $time
+            lappend window_top $top
+        }
+    }
+    set cross [lindex [measure::crossings $window_times $window_top 0.0 rise] 0]
+    if {$cross eq ""} {
+        error "bank $bank top plates do not cross in the transfer at [format %.1f [expr {$edge * 1e9}]] ns"
+    }
+    set share [measure::parasitic_share {*}[reading $bank [expr {$cross - 6e-9}]] {*}[reading $bank [expr {$cross - 1e-9}]]]
+    set held [measure::held_residue {*}[reading $bank [expr {$edge - 2e-9}]] $share]
+    list $held [measure::value_at $times $column(out) $cross] $share
 }
 
-proc residue {bank time k} {
-    measure::held_residue {*}[reading $bank $time] $k
+foreach bank {a b} first {0 1} {
+    lassign [transfer $bank $first] held_high out_high share_high
+    lassign [transfer $bank [expr {$first + 2}]] held_low out_low share_low
+    set gain($bank) [measure::slope $held_high $out_high $held_low $out_low]
+    puts [format "bank %s  held %+.5f %+.5f V  out at the crossing %+.5f %+.5f V  parasitic share %.4f %.4f" \
+        $bank $held_high $held_low $out_high $out_low $share_high $share_low]
 }
 
-# RESIDUES
-# Sequences 1 and 3 are measured. Sequence s samples in clock 4s + 1, transfers A to B in
-# clock 4s + 2 and B to A in clock 4s + 3. Each residue is read 2 ns before the next clock edge.
-foreach sequence {1 3} {
-    set base [expr {4 * $sequence * $period}]
-    set k_a [parasitic a [expr {$base + 2 * $period}]]
-    set k_b [parasitic b [expr {$base + 3 * $period}]]
-    lappend factors $k_a $k_b
-    lappend inputs [measure::value_at $times $vin [expr {$base + 1.5 * $period}]]
-    lappend sampled [residue a [expr {$base + 2 * $period - 2e-9}] $k_a]
-    lappend first [residue b [expr {$base + 3 * $period - 2e-9}] $k_b]
-    lappend second [residue a [expr {$base + 4 * $period - 2e-9}] $k_a]
-}
-set gain_ab [measure::slope [lindex $sampled 0] [lindex $first 0] [lindex $sampled 1] [lindex $first 1]]
-set gain_ba [measure::slope [lindex $first 0] [lindex $second 0] [lindex $first 1] [lindex $second 1]]
-
-puts [format "levels %+.4f %+.4f V  held on A %+.5f %+.5f V  on B %+.5f %+.5f V  on A %+.5f %+.5f V" \
-    {*}$inputs {*}$sampled {*}$first {*}$second]
-puts [format "top-plate parasitic share %.4f %.4f %.4f %.4f" {*}$factors]
-puts [format "gain_ab = %.5f" $gain_ab]
-puts [format "gain_ba = %.5f" $gain_ba]
-puts [format "gain = %.5f" $gain_ab]
-puts [format "gain = %.5f" $gain_ba]
+puts [format "gain_ab = %.5f" $gain(a)]
+puts [format "gain_ba = %.5f" $gain(b)]
+puts [format "gain = %.5f" $gain(a)]
+puts [format "gain = %.5f" $gain(b)]

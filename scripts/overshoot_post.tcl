@@ -42,22 +42,25 @@ proc window {start end name} {
 # TRANSFERS
 # Bank A samples the level in the clock before each transfer and is the MDAC with d = 0, so the
 # ideal residue is twice what A holds. Bank B samples out and holds the result. The top-plate
-# parasitic share comes from A's plates during the ramp, before its crossing, when only out moves.
+# parasitic share comes from A's plates in the 5 ns before they cross, when only out moves.
 set errors {}
 set shifts {}
 set rates {}
 set delays {}
 set locks {}
 foreach start $starts end $ends {
-    set share [measure::parasitic_share {*}[reading a [expr {$start + 4e-9}]] {*}[reading a [expr {$start + 14e-9}]]]
+    lassign [window [expr {$start + 8e-9}] $end top_a] window_times window_summing
+    set cross [lindex [measure::crossings $window_times $window_summing 0.0 rise] 0]
+    if {$cross eq ""} {
+        error "transfer at [format %.1f [expr {$start * 1e9}]] ns has no crossing"
+    }
+    set share [measure::parasitic_share {*}[reading a [expr {$cross - 6e-9}]] {*}[reading a [expr {$cross - 1e-9}]]]
     set sampled [measure::held_residue {*}[reading a [expr {$start - 2e-9}]] $share]
     set held [measure::held_residue {*}[reading b [expr {$end - 2e-9}]] $share]
 
-    lassign [window [expr {$start + 8e-9}] $end top_a] window_times window_summing
     lassign [window [expr {$start + 8e-9}] $end zc] - window_zc
     lassign [window [expr {$start + 8e-9}] $end lock] - window_lock
     lassign [window [expr {$start + 8e-9}] $end strobe] - window_strobe
-    set cross [lindex [measure::crossings $window_times $window_summing 0.0 rise] 0]
     set fire [lindex [measure::crossings $window_times $window_zc [expr {$vdd / 2}] rise] 0]
     set open [lindex [measure::crossings $window_times $window_lock [expr {$vdd / 2}] fall] 0]
     set strobe [lindex [measure::crossings $window_times $window_strobe [expr {$vdd / 2}] rise] 0]
