@@ -69,6 +69,7 @@ sampling:
 
 stress:
 	$(SIGNOFF) sim $(RECORDS) stress --corner ff_hot
+	$(SIGNOFF) sim $(RECORDS) stress_out --corner ff_hot
 
 gain-nominal: rtl
 	$(SIGNOFF) sim $(CONFIG) gain --corner $(CORNER) --samples 0

@@ -172,7 +172,8 @@ at ss_cold, in opposite directions on the p and n sides.
 
 ## Bank terminal voltages
 
-`make stress`, that is `signoff sim benches/records.toml stress --corner ff_hot`. The bank samples,
+`make stress` runs this bench, `signoff sim benches/records.toml stress --corner ff_hot`, and the
+one of the next section. The bank samples,
 takes a preset edge through its locks, then serves as the MDAC for d = +1, -1 and 0, and is powered
 down, with out held at vss and at vdd in each state. A post script reads every node of the bank
 and prints the largest gate-source, gate-drain and drain-source voltage over its 42 MOS devices.
@@ -192,3 +193,49 @@ about -0.46 V for about 0.1 ns. That puts 1.7 to 1.8 V across the pass devices. 
 in which lk rises before lkb falls would remove the dip. A helper NMOS from the bottom plate to
 vtop, gated by lk, was tried and removed, because it lifted the plate before the gate had charged
 and left the n-side out boost stuck off at ff_hot. The dip is not fixed yet.
+
+## Ramp and input switch terminal voltages
+
+`signoff sim benches/records.toml stress_out --corner ff_hot`, the second run of `make stress`,
+and once at tt. The bias block feeds the ramp, and both input switches share out with it, loaded
+by 1.2 pF a side, as in the converter. The switches track vdd/2 + 0.25 V on inp and
+vdd/2 - 0.25 V on inn through 1 kohm for 30 ns and hold, then the ramp presets out (outp to vss,
+outn to vdd), runs for 54 ns and stops. A bench switch then holds out at the rails through
+50 ohm, outp at vdd and at vss, each with run low and high. The conversion is repeated with the
+input swapped, and the bias is powered down twice, once with outp at vss and once at vdd. Out
+stands still in power-down. The post script prints the bank's figures for each block over its 20
+and 22 MOS devices. The held figures leave out the 1.5 ns after each control edge, and with it the
+preset's pull of out to the rails.
+
+| Figure | Ramp, held | Ramp, whole record | Input switches, held | Input switches, whole record |
+|---|---|---|---|---|
+| Gate-source at ff_hot (V) | 1.320 (XMSN) | 1.334 (XMSPN) | 1.320 (XMC1) | 1.598 (XMX1) |
+| Gate-drain at ff_hot (V) | 1.340 (XMN2D) | 1.348 (XMN2D) | 1.320 (XMI1) | 1.546 (XMX1) |
+| Drain-source at ff_hot (V) | 1.464 (XMP2) | 1.464 (XMP2) | 1.320 (XMI2) | 1.394 (XMD1) |
+| Gate-source at tt (V) | 1.200 | 1.212 | 1.200 | 1.537 |
+| Gate-drain at tt (V) | 1.291 | 1.332 | 1.200 | 1.509 |
+| Drain-source at tt (V) | 1.403 | 1.403 | 1.200 | 1.406 |
+
+The script also lists every device and kind beyond 1.32 V with its state and its largest drain
+current while beyond. A reading within 5 mV over the limit comes from out held through 50 ohm
+against the ramp current and is named but not counted. At ff_hot these exceed 1.325 V:
+
+- XMP2, the source cascode, 1.464 V drain-source in power-down, held. When vbp and vbpc are
+  clamped to vdd, px floats between two off devices and the overlap of XMP1 (55 um) lifts it
+  0.14 V above vdd, while qp sits at vss through the dump. px has decayed only to 1.366 V at the
+  end of each 24 ns of power-down in the bench, and a longer power-down was not simulated. XMP2's gate is at vdd and it carries up to 2.4 uA of subthreshold current as
+  px decays. At tt it reaches 1.403 V with 0.4 uA.
+- XMN2D and XMN2, 1.348 and 1.340 V gate-drain, held, with no current (under 0.1 uA). gn floats in
+  power-down and sits 20 to 30 mV below vss until about 35 ns into the wake-up, while the drain
+  is at vdd or outn is.
+- XMX1 of the input switch, 1.598 V gate-source and 1.546 V gate-drain for about 70 ps at each
+  track edge, with up to 0.2 mA. The bottom plate of the boost capacitor dips to -0.28 V between
+  XMC2 opening and XMT1 closing, the same dip as in the bank's boosts. At the hold edge XMD1 sees
+  1.394 V drain-source and XMC2 1.394 V gate-drain for about 20 ps, with up to 0.2 mA.
+- At edges only, 1.327 to 1.354 V are reached by XMSPN, XMSPP, XMDPP, XMDPN, XMDUMN and XMPRN of
+  the ramp and by XMC1, XMS, XMT2, XMX2, XMD2, XMI1 and XMI2 of each input switch.
+
+The input switches stay within 1.32 V in every held state. The boosted gate reaches 2.19 V against
+vss at ff_hot, which this bench does not judge. The ramp meets the limit while held except in
+power-down and the first 35 ns of the wake-up, where XMP2 carries current and no sizing comment
+claims the exception. Nothing has been changed in either cell.
