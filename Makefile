@@ -7,7 +7,7 @@ CORNER  ?= tt
 VVP     := build/spazc_seq.vvp
 
 .PHONY: all rtl test test-rtl test-measure test-stress signoff convert zcd-delay zcd-trip gain-nominal overshoot \
-	switches sampling stress clean
+	switches sampling stress crossed clean
 
 all: rtl
 
@@ -76,6 +76,33 @@ gain-nominal: rtl
 
 overshoot: rtl
 	$(SIGNOFF) sim $(CONFIG) overshoot --corner $(CORNER)
+
+# CROSSED CORNERS
+# Each block's shortest benches once at the supply, temperature and passive crossings that CI never
+# runs. Run with make -k -j2 crossed, so that two ngspice processes share the machine and one failed
+# run does not stop the rest. Each run's figures are kept in build/crossed/BENCH/CORNER.log.
+CROSSED_CORNERS := ss_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs sf_lv sf_hv fs_lv fs_hv \
+	sf_lv_cold sf_lv_hot fs_lv_cold fs_lv_hot
+CROSSED_BENCHES := zcd_trip zcd_delay ramp ramp_pd rampstab switches sampling subadc
+CROSSED_LOGS := $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(bench)/$(corner).log))
+
+# At 1.32 V with slow transistors or caps the ramp passes +0.6 V only after the bench's default 50 ns,
+# so these corners run it for the 54 ns that the ramp has in a transfer.
+CROSSED_LONG_RAMP := ss_cold_hv ff_hot_wcs
+CROSSED_LOGS := $(filter-out $(CROSSED_LONG_RAMP:%=build/crossed/ramp/%.log),$(CROSSED_LOGS)) \
+	$(CROSSED_LONG_RAMP:%=build/crossed/ramp_54ns/%.log)
+
+crossed: $(CROSSED_LOGS)
+
+build/crossed/ramp_54ns/%.log:
+	mkdir -p $(@D)
+	$(SIGNOFF) sim $(RECORDS) ramp --corner $* --at trun=54n -j 1 \
+	  --out build/signoff/ramp_54ns_$* > $@.part 2>&1 && mv $@.part $@
+
+build/crossed/%.log:
+	mkdir -p $(@D)
+	$(SIGNOFF) sim $(RECORDS) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) -j 1 \
+	  --out build/signoff/$(subst /,_,$*) > $@.part 2>&1 && mv $@.part $@
 
 clean:
 	rm -rf build

@@ -22,23 +22,30 @@ xcn loadn 0 cap_cmim w=28.3u l=28.3u
 .ic v(loadp)={vdd-0.25} v(loadn)=0.25
 
 * CONTROLS
-* pd falls at 5 ns, preset at 250 ns and again after the stop, run from 252.7 ns to 302.7 ns (50 % points)
+* pd falls at 5 ns, preset at 250 ns and again 9.3 ns after the stop, run from 252.7 ns for trun (50 % points)
+* At 1.32 V on a slow corner the ramp from the preset does not pass +0.6 V within the default 50 ns,
+* so those runs set trun to the 54 ns that the ramp has in a transfer.
+.param trun=50n
 vpd pd_drive 0 pwl(0 {vdd} 5n {vdd} 5.2n 0)
 rpd pd_drive pd 50
-vpre preset_drive 0 pwl(0 0 250n 0 250.2n {vdd} 252.2n {vdd} 252.4n 0 312n 0 312.2n {vdd} 314.2n {vdd} 314.4n 0)
+vpre preset_drive 0 pwl(0 0 250n 0 250.2n {vdd} 252.2n {vdd} 252.4n 0 {262n+trun} 0 {262.2n+trun} {vdd} {264.2n+trun} {vdd}
++ {264.4n+trun} 0)
 rpre preset_drive preset 50
-vpreb presetb_drive 0 pwl(0 {vdd} 250n {vdd} 250.2n 0 252.2n 0 252.4n {vdd} 312n {vdd} 312.2n 0 314.2n 0 314.4n {vdd})
+vpreb presetb_drive 0 pwl(0 {vdd} 250n {vdd} 250.2n 0 252.2n 0 252.4n {vdd} {262n+trun} {vdd} {262.2n+trun} 0
++ {264.2n+trun} 0 {264.4n+trun} {vdd})
 rpreb presetb_drive presetb 50
-vrun run_drive 0 pwl(0 0 252.6n 0 252.8n {vdd} 302.6n {vdd} 302.8n 0)
+vrun run_drive 0 pwl(0 0 252.6n 0 252.8n {vdd} {252.6n+trun} {vdd} {252.8n+trun} 0)
 rrun run_drive run 50
-vrunb runb_drive 0 pwl(0 {vdd} 252.6n {vdd} 252.8n 0 302.6n 0 302.8n {vdd})
+vrunb runb_drive 0 pwl(0 {vdd} 252.6n {vdd} 252.8n 0 {252.6n+trun} 0 {252.8n+trun} {vdd})
 rrunb runb_drive runb 50
 
 .save v(outp) v(outn) v(pd) v(run) v(preset) v(vddr) i(vmp) i(vmn) i(vddb) i(vddr)
 + v(xramp.qp) v(xramp.ny) v(xramp.nm)
 
+.csparam trunc={trun}
 .control
-tran 20p 316n 0 50p
+let tend = 266n + trunc
+tran 20p $&tend 0 50p
 
 * LEVELS
 let vsup = v(vddr)[0]

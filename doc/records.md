@@ -1,7 +1,8 @@
 # Recorded block runs
 
 These runs are longer sweeps of single blocks, kept out of CI. They use `benches/records.toml`,
-which has the locked corners plus sf and fs at 1.2 V and 27 C. All figures are from the schematic.
+which has the locked corners, sf and fs at 1.2 V and 27 C, and the crossed corners of the last
+section. All figures are from the schematic.
 
 ## Detector trip point
 
@@ -239,3 +240,142 @@ The input switches stay within 1.32 V in every held state. The boosted gate reac
 vss at ff_hot, which this bench does not judge. The ramp meets the limit while held except in
 power-down and the first 35 ns of the wake-up, where XMP2 carries current and no sizing comment
 claims the exception. Nothing has been changed in either cell.
+## Crossed corners
+
+The specification's range (1.08 to 1.32 V, -40 to 85 C) allows crossings that CI never runs. We ran
+each block's short benches once at each of them. They are corners of `benches/records.toml`, and
+`make -k -j2 crossed` runs all of them, two at a time with one ngspice thread each. One run is
+`signoff sim benches/records.toml BENCH --corner C -j 1 --out build/signoff/BENCH_C`, and its
+figures are kept in `build/crossed/BENCH/C.log`. Every figure is from the schematic, without
+mismatch. The locked corners are not repeated here, and their figures are in the sections above.
+
+| Corner | Process | Supply (V) | Temperature (C) | rppd and cap_cmim |
+|---|---|---|---|---|
+| ss_cold_hv | ss | 1.32 | -40 | wcs |
+| ff_hot_lv | ff | 1.08 | 85 | bcs |
+| ss_cold_bcs | ss | 1.08 | -40 | bcs |
+| ff_hot_wcs | ff | 1.32 | 85 | wcs |
+| sf_lv, fs_lv | sf, fs | 1.08 | 27 | typical |
+| sf_hv, fs_hv | sf, fs | 1.32 | 27 | typical |
+| sf_lv_cold, fs_lv_cold | sf, fs | 1.08 | -40 | typical |
+| sf_lv_hot, fs_lv_hot | sf, fs | 1.08 | 85 | typical |
+
+At ss_cold_hv and ff_hot_wcs the ramp bench runs with `--at trun=54n`. With the default run of
+50 ns the ramp from the -1.32 V preset had not reached +0.6 V when it stopped, so the rate
+measure failed and ngspice voided both runs. A transfer gives the ramp 54 ns. The parameter
+leaves every other run of the bench unchanged, and `signoff sim benches/records.toml ramp --corner C`
+at tt, ss_cold, ss_hot and ff_hot gave the figures of the ramp section again.
+
+rampstab is now also a bench of `benches/records.toml`, whose solver options differ from CI's. At
+tt it gives the figures of the cascode loop table again.
+
+### Detector
+
+Benches zcd_trip and zcd_delay. Pair B trips at the same input as pair A at every corner, so one
+value is given. The delay is the range over top-plate slopes of 14 to 18 mV/ns.
+
+| Corner | Trip (mV) | Delay (ns) | Tail drain, saturation voltage (mV) | Tail current (uA) | Noise (uV rms) | Result |
+|---|---|---|---|---|---|---|
+| Budget | within +-2 | 0.5 to 0.9 | | | | |
+| ss_cold_hv | -0.78 | 0.90 to 0.95 | 298, 124 | 184 | 81 | delay misses |
+| ff_hot_lv | -0.16 | 0.81 to 0.86 | 305, 181 | 201 | 173 | pass |
+| ss_cold_bcs | -0.76 | 1.69 to 1.79 | 189, 124 | 170 | 64 | delay misses |
+| ff_hot_wcs | +0.05 | 0.68 to 0.72 | 417, 181 | 212 | 171 | pass |
+| sf_lv | +0.11 | 0.92 to 0.98 | 229, 154 | 183 | 126 | delay misses |
+| sf_hv | -1.14 | 0.75 to 0.78 | 340, 153 | 194 | 113 | pass |
+| fs_lv | -0.13 | 0.97 to 1.04 | 267, 154 | 192 | 126 | delay misses |
+| fs_hv | -1.26 | 0.79 to 0.82 | 378, 154 | 204 | 107 | pass |
+| sf_lv_cold | -0.32 | 0.93 to 0.99 | 209, 125 | 175 | 93 | delay misses |
+| sf_lv_hot | +1.06 | 0.94 to 1.02 | 247, 181 | 189 | 169 | delay misses |
+| fs_lv_cold | -0.40 | 0.97 to 1.04 | 246, 125 | 185 | 88 | delay misses |
+| fs_lv_hot | +0.38 | 1.03 to 1.10 | 284, 181 | 197 | 190 | delay misses |
+
+The trip point holds within 1.3 mV everywhere. The delay misses at every 1.08 V crossing except
+ff_hot_lv, by 0.08 to 0.20 ns on sf and fs, and at ss_cold_hv by 0.05 ns. The worst case is
+ss_cold_bcs, at 1.69 to 1.79 ns. That is 0.55 ns slower than ss_cold with the same transistors and
+supply, so there the rppd corner sets most of the delay. On ff the rppd corner matters little,
+and ff_hot_wcs is 0.04 ns slower than ff_hot. The tail stays saturated at every crossing. The noise
+is over the 150 uV that the noise budget allows at ff_hot_lv, ff_hot_wcs, sf_lv_hot and fs_lv_hot,
+as it is at ss_hot and ff_hot.
+
+### Ramp and bias
+
+Benches ramp, ramp_pd and rampstab. The rate change is the spread over six 0.2 V steps from -0.6 to
++0.6 V, the stop delay runs from run at vdd/2 to the last time the current into either load falls through
+10 % of its ramp value,
+and the phase margin is the range over outn at 0.26 V and at vdd - 0.1 V. The leakage is that of
+bias and ramp together with pd high, and has no block budget of its own.
+
+| Corner | Rate (mV/ns) | Rate change (%) | Stop delay (ns) | Bias settling after pd (ns) | Phase margin (degrees) | Source switch (ohm) | Leakage in power-down (nA) | Result |
+|---|---|---|---|---|---|---|---|---|
+| Budget | 35 to 45 | under 1 | under 0.2 | within 200 | 60 or more | | | |
+| ss_cold_hv | 38.33 | 0.39 | 0.249 | 66 | 60.9 to 65.2 | 239 | 0.41 | stop misses |
+| ff_hot_lv | 43.51 | 0.91 | 0.225 | 66 | 62.4 to 66.1 | 148 | 137 | stop misses |
+| ss_cold_bcs | 45.43 | 1.71 | 0.297 | 74 | 62.8 to 67.1 | 1545 | 0.33 | rate, rate change and stop miss |
+| ff_hot_wcs | 36.81 | 0.52 | 0.309 | 66 | 61.1 to 65.0 | 83 | 150 | stop misses |
+| sf_lv | 40.41 | 0.78 | 0.248 | 66 | 64.1 to 73.9 | 299 | 2.2 | stop misses |
+| sf_hv | 40.92 | 0.25 | 0.283 | 65 | 61.5 to 67.9 | 121 | 3.1 | stop misses |
+| fs_lv | 40.41 | 0.72 | 0.225 | 67 | 62.5 to 65.9 | 343 | 6.3 | stop misses |
+| fs_hv | 40.84 | 0.42 | 0.290 | 67 | 61.2 to 64.5 | 135 | 7.5 | stop misses |
+| sf_lv_cold | 41.14 | 0.85 | 0.244 | 63 | 65.3 to 76.8 | 444 | 0.57 | stop misses |
+| sf_lv_hot | 39.88 | 0.88 | 0.252 | 69 | 63.9 to 73.7 | 229 | 23 | stop misses |
+| fs_lv_cold | 41.12 | 0.73 | 0.225 | 63 | 61.9 to 64.7 | 526 | 0.77 | stop misses |
+| fs_lv_hot | 39.87 | 0.97 | 0.231 | 70 | 62.9 to 66.5 | 258 | 67 | stop misses |
+
+The stop delay misses at every crossing, as at the locked corners, by 0.02 to 0.11 ns. ss_cold_bcs
+is the one corner where the rate leaves its range. The low-value load caps speed it to 45.4 mV/ns
+with a little less current than at ss_cold. The source's transmission gate is at 1.5 kohm there, as
+at ss_cold, where the rate change is traced to it, and the rate changes by 1.7 %. The rate at 1.32 V on
+slow parts (36.8 mV/ns at ff_hot_wcs, 38.3 mV/ns at ss_cold_hv) still covers the span of 1.88 V
+within 54 ns. The smallest phase margin is 60.9 degrees, at ss_cold_hv with outn low.
+
+### Bank
+
+Benches switches and sampling. The lock is read with a current step at vtop and again as the
+channel resistance during the ramp. Both sides and the four groups give equal figures, so one is
+listed.
+
+| Corner | Lock at vtop (ohm) | Lock during the ramp (ohm) | Out switch at vcm - 0.3, vcm, vcm + 0.3 V (ohm) | Sampling lag (ns) | Lock opening (ns) | Result |
+|---|---|---|---|---|---|---|
+| Budget | under 150 | under 150 | | change under 0.1 over corners | under 0.15 | |
+| ss_cold_hv | 49 | 47 | 152, 187, 227 | 0.042 | 0.036 | pass |
+| ff_hot_lv | 75 | 73 | 149, 178, 213 | 0.050 | 0.040 | pass |
+| ss_cold_bcs | 91 | 85 | 300, 433, 620 | 0.075 | 0.045 | pass |
+| ff_hot_wcs | 52 | 51 | 106, 120, 134 | 0.044 | 0.032 | pass |
+| sf_lv | 80 | 77 | 218, 287, 373 | 0.068 | 0.044 | pass |
+| sf_hv | 51 | 50 | 138, 166, 197 | 0.038 | 0.034 | pass |
+| fs_lv | 72 | 69 | 162, 200, 247 | 0.055 | 0.043 | pass |
+| fs_hv | 49 | 48 | 112, 131, 151 | 0.034 | 0.034 | pass |
+| sf_lv_cold | 81 | 76 | 248, 344, 468 | 0.073 | 0.042 | pass |
+| sf_lv_hot | 84 | 81 | 208, 266, 334 | 0.069 | 0.045 | pass |
+| fs_lv_cold | 72 | 68 | 179, 229, 292 | 0.056 | 0.041 | pass |
+| fs_lv_hot | 76 | 74 | 161, 197, 237 | 0.058 | 0.043 | pass |
+
+Over the crossed and the locked corners together the sampling lag runs from 0.034 ns (fs_hv) to
+0.090 ns (ss_cold), a change of 0.056 ns. The out switch is highest at ss_cold_bcs, with 620 ohm at
+vcm + 0.3 V against 511 ohm at ss_cold, and its boost is 0.70 V there.
+
+### Sub-ADC
+
+Bench subadc. The thresholds come from a 1 mV staircase, so they are resolved to 1 mV, and the
+ideal is +-125 mV. The decision time is the slowest of the four strobe-to-output times at 5 mV of
+overdrive past the threshold found.
+
+| Corner | Thresholds (mV) | Decision (ns) | Wrong or unstable decisions | Held kickback (mV) | Result |
+|---|---|---|---|---|---|
+| Budget | within 50 of +-125 | within 3 | none | | |
+| ss_cold_hv | +125.5, -125.5 | 0.40 | 0 | 2.7 | pass |
+| ff_hot_lv | +125.5, -125.5 | 0.41 | 0 | 1.6 | pass |
+| ss_cold_bcs | +125.5, -125.5 | 0.74 | 0 | 2.3 | pass |
+| ff_hot_wcs | +124.5, -124.5 | 0.30 | 0 | 2.0 | pass |
+| sf_lv | +125.5, -125.5 | 0.54 | 0 | 2.0 | pass |
+| sf_hv | +125.5, -125.5 | 0.34 | 0 | 2.4 | pass |
+| fs_lv | +125.5, -125.5 | 0.53 | 0 | 1.9 | pass |
+| fs_hv | +125.5, -125.5 | 0.34 | 0 | 2.3 | pass |
+| sf_lv_cold | +125.5, -125.5 | 0.56 | 0 | 2.3 | pass |
+| sf_lv_hot | +125.5, -125.5 | 0.53 | 0 | 1.8 | pass |
+| fs_lv_cold | +125.5, -125.5 | 0.54 | 0 | 2.2 | pass |
+| fs_lv_hot | +125.5, -125.5 | 0.53 | 0 | 1.7 | pass |
+
+The comparators hold their budget at every crossing without mismatch. ss_cold_bcs is again the
+slowest corner. The mismatch spread of the thresholds was not run at any crossed corner.
