@@ -1,4 +1,4 @@
-spazc gain: two sampled levels through each bank as the MDAC with d = 0
+spazc gain: two levels through A to B and B to A with d = 0
 .include cells/spazc.spice
 .include cells/spazc_core.spice
 .param period=62.5n lag=0.15n edge=0.1n
@@ -11,17 +11,17 @@ spazc gain: two sampled levels through each bank as the MDAC with d = 0
 vpd pd 0 pwl(0 {vdd} 40n {vdd} {40n+edge} 0)
 
 * CONTROLS
-* After one clock in power-down and idle, each sequence is three clocks: idle, sample, one
-* transfer with d = 0. Bank A is the MDAC in sequences 0 and 2, bank B in 1 and 3. Edges follow
-* the clock by the sequencer's own delay, through the same 2 kohm as its outputs.
-vsample c_sample 0 pulse(0 {vdd} {1.5*period+lag} {edge} {edge} {period} {3*period})
-varm c_arm 0 pulse(0 {vdd} {2.5*period+lag} {edge} {edge} {period} {3*period})
-vwin c_win 0 pulse(0 {vdd} {3*period+lag} {edge} {edge} {period} {3*period})
-ven c_en 0 pulse(0 {vdd} {2*period+lag} {edge} {edge} {2*period} {3*period})
-vma c_ma 0 pulse(0 {vdd} {3*period+lag} {edge} {edge} {period} {6*period})
-vmb c_mb 0 pulse(0 {vdd} {6*period+lag} {edge} {edge} {period} {6*period})
-vaout c_aoutp 0 pulse({vdd} 0 {3*period+lag} {edge} {edge} {period} {6*period})
-vbout c_boutp 0 pulse({vdd} 0 {6*period+lag} {edge} {edge} {period} {6*period})
+* After one clock in power-down and idle, each sequence is four clocks as in the converter: idle,
+* sample, A to B and B to A, each transfer with d = 0. Edges follow the clock by the sequencer's
+* own delay, through the same 2 kohm as its outputs.
+vsample c_sample 0 pulse(0 {vdd} {1.5*period+lag} {edge} {edge} {period} {4*period})
+varm c_arm 0 pulse(0 {vdd} {2.5*period+lag} {edge} {edge} {2*period} {4*period})
+vwin c_win 0 pulse(0 {vdd} {3*period+lag} {edge} {edge} {2*period} {4*period})
+ven c_en 0 pulse(0 {vdd} {2*period+lag} {edge} {edge} {3*period} {4*period})
+vma c_ma 0 pulse(0 {vdd} {3*period+lag} {edge} {edge} {period} {4*period})
+vmb c_mb 0 pulse(0 {vdd} {4*period+lag} {edge} {edge} {period} {4*period})
+vaout c_aoutp 0 pulse({vdd} 0 {3*period+lag} {edge} {edge} {period} {4*period})
+vbout c_boutp 0 pulse({vdd} 0 {4*period+lag} {edge} {edge} {period} {4*period})
 rsample c_sample sample 2k
 rarm c_arm arm 2k
 rwin c_win win 2k
@@ -45,9 +45,9 @@ rbn1 zero b_n1 2k
 rbp2 zero b_p2 2k
 
 * INPUT
-* +0.1 V for sequences 0 and 1, -0.1 V for 2 and 3
-vinp in_p 0 pwl(0 {vdd/2+0.05} {7*period} {vdd/2+0.05} {7*period+0.2n} {vdd/2-0.05})
-vinn in_n 0 pwl(0 {vdd/2-0.05} {7*period} {vdd/2-0.05} {7*period+0.2n} {vdd/2+0.05})
+* +0.1 V for the first sequence, -0.1 V for the second
+vinp in_p 0 pwl(0 {vdd/2+0.05} {5*period} {vdd/2+0.05} {5*period+0.2n} {vdd/2-0.05})
+vinn in_n 0 pwl(0 {vdd/2-0.05} {5*period} {vdd/2-0.05} {5*period+0.2n} {vdd/2+0.05})
 
 * DEVICE UNDER TEST
 xadc inp inn vrefp vrefn vcm ibias clk pd
@@ -58,7 +58,7 @@ clo lo 0 5f
 czc zc_done 0 5f
 
 * The residues are read from the bank plates, so the top and bottom plates are saved besides out.
-.save v(in_p) v(in_n) v(xadc.outp) v(xadc.outn)
+.save v(in_p) v(in_n) v(xadc.outp) v(xadc.outn) v(xadc.lkb)
 .save v(xadc.xcore.xap) v(xadc.xcore.xan) v(xadc.xcore.xbp) v(xadc.xcore.xbn)
 .save v(xadc.xcore.xbanka.bp1) v(xadc.xcore.xbanka.bp2) v(xadc.xcore.xbanka.bn1) v(xadc.xcore.xbanka.bn2)
 .save v(xadc.xcore.xbankb.bp1) v(xadc.xcore.xbankb.bp2) v(xadc.xcore.xbankb.bn1) v(xadc.xcore.xbankb.bn2)
@@ -66,7 +66,7 @@ czc zc_done 0 5f
 * A closed boost loop has no operating point, since its capacitor is open in DC, so the run
 * starts from zero with uic and the supplies step up at time zero.
 .control
-tran 0.05n 822n uic
+tran 0.05n 570n uic
 linearize
 set wr_singlescale
 set wr_vecnames
@@ -76,6 +76,7 @@ let top_a = v(xadc.xcore.xap) - v(xadc.xcore.xan)
 let top_b = v(xadc.xcore.xbp) - v(xadc.xcore.xbn)
 let bottom_a = (v(xadc.xcore.xbanka.bp1) + v(xadc.xcore.xbanka.bp2) - v(xadc.xcore.xbanka.bn1) - v(xadc.xcore.xbanka.bn2)) / 2
 let bottom_b = (v(xadc.xcore.xbankb.bp1) + v(xadc.xcore.xbankb.bp2) - v(xadc.xcore.xbankb.bn1) - v(xadc.xcore.xbankb.bn2)) / 2
-wrdata gain.dat vin out top_a top_b bottom_a bottom_b
+let lock_b = v(xadc.lkb)
+wrdata gain.dat vin out top_a top_b bottom_a bottom_b lock_b
 .endc
 .end

@@ -5,53 +5,65 @@ set period 62.5e-9
 
 set table [measure::read_table [file join $directory gain.dat]]
 set times [measure::column $table time]
-foreach name {out top_a top_b bottom_a bottom_b} {
+foreach name {out top_a top_b bottom_a bottom_b lock_b} {
     set column($name) [measure::column $table $name]
 }
-set vin [measure::column $table vin]
 
-# PLATE CHARGE
 proc reading {bank time} {
     global times column
     list [measure::value_at $times $column(out) $time] [measure::value_at $times $column(top_$bank) $time] \
         [measure::value_at $times $column(bottom_$bank) $time]
 }
 
-# TRANSFERS
-# Sequence s starts at (3s + 1) clocks: bank A is the MDAC for even s, bank B for odd s. Each bank
-# holds the level it sampled, read 2 ns before the transfer, where its top plates sit at or within
-# a few mV of the lock level. In the transfer, out at the true crossing of its top plates is
-# (Cs + Cf) / Cf times that charge less a fixed term, so the slope over two levels is the bank's
-# gain, whatever the detector and the lock add later. The parasitic share for the small
-# top-plate reading is taken in the 5 ns before the crossing.
-proc transfer {bank sequence} {
-    global times column period
-    set edge [expr {(3 * $sequence + 3) * $period}]
+proc first_crossing {name level direction from to} {
+    global times column
     set window_times {}
-    set window_top {}
-    foreach time $times top $column(top_$bank) {
-        if {$time >= $edge + 8e-9 && $time <= $edge + $period} {
+    set window_values {}
+    foreach time $times value $column($name) {
+        if {$time >= $from && $time <= $to} {
             lappend window_times $time
-            lappend window_top $top
+            lappend window_values $value
         }
     }
-    set cross [lindex [measure::crossings $window_times $window_top 0.0 rise] 0]
-    if {$cross eq ""} {
-        error "bank $bank top plates do not cross in the transfer at [format %.1f [expr {$edge * 1e9}]] ns"
+    set crossing [lindex [measure::crossings $window_times $window_values $level $direction] 0]
+    if {$crossing eq ""} {
+        error "$name does not cross $level between [format %.1f [expr {$from * 1e9}]] and [format %.1f [expr {$to * 1e9}]] ns"
     }
-    set share [measure::parasitic_share {*}[reading $bank [expr {$cross - 6e-9}]] {*}[reading $bank [expr {$cross - 1e-9}]]]
-    set held [measure::held_residue {*}[reading $bank [expr {$edge - 2e-9}]] $share]
-    list $held [measure::value_at $times $column(out) $cross] $share
+    return $crossing
 }
 
-foreach bank {a b} first {0 1} {
-    lassign [transfer $bank $first] held_high out_high share_high
-    lassign [transfer $bank [expr {$first + 2}]] held_low out_low share_low
-    set gain($bank) [measure::slope $held_high $out_high $held_low $out_low]
-    puts [format "bank %s  held %+.5f %+.5f V  out at the crossing %+.5f %+.5f V  parasitic share %.4f %.4f" \
-        $bank $held_high $held_low $out_high $out_low $share_high $share_low]
+# SEQUENCES
+# Sequence s starts at (4s + 1) clocks: sample, A to B, B to A. In each transfer, out at the true
+# crossing of the MDAC bank's top plates is (Cs + Cf) / Cf times the charge that bank holds, less
+# a fixed term, so the slope over the two levels is the bank's gain, whatever the detector and the
+# lock add later. Bank A holds the sampled input, read just before its transfer with its top
+# plates within a few mV of the lock level. Bank B holds what it sampled in A to B, read 0.1 ns
+# after its lock opens, before its plates have moved far. Out still moves until the ramp stops,
+# and B's plates follow at constant charge, which gives B's parasitic share with its detector
+# pair idle.
+foreach sequence {0 1} {
+    set edge_a [expr {(4 * $sequence + 3) * $period}]
+    set edge_b [expr {$edge_a + $period}]
+
+    set cross_a [first_crossing top_a 0.0 rise [expr {$edge_a + 8e-9}] $edge_b]
+    set share_a [measure::parasitic_share {*}[reading a [expr {$cross_a - 6e-9}]] {*}[reading a [expr {$cross_a - 1e-9}]]]
+    lappend held(a) [measure::held_residue {*}[reading a [expr {$edge_a - 0.2e-9}]] $share_a]
+    lappend crossed(a) [measure::value_at $times $column(out) $cross_a]
+
+    set open_b [first_crossing lock_b [expr {$vdd / 2}] fall [expr {$edge_a + 8e-9}] $edge_b]
+    set share_b [measure::parasitic_share {*}[reading b [expr {$open_b + 0.1e-9}]] {*}[reading b [expr {$edge_b - 0.2e-9}]]]
+    lappend held(b) [measure::held_residue {*}[reading b [expr {$open_b + 0.1e-9}]] $share_b]
+    set cross_b [first_crossing top_b 0.0 rise [expr {$edge_b + 8e-9}] [expr {$edge_b + $period}]]
+    lappend crossed(b) [measure::value_at $times $column(out) $cross_b]
+    lappend shares $share_a $share_b
 }
 
+foreach bank {a b} {
+    set gain($bank) [measure::slope {*}[lindex $held($bank) 0] {*}[lindex $crossed($bank) 0] {*}[lindex $held($bank) 1] {*}[lindex $crossed($bank) 1]]
+    puts [format "bank %s  held %+.5f %+.5f V  out at the crossing %+.5f %+.5f V" \
+        $bank {*}$held($bank) {*}$crossed($bank)]
+}
+puts [format "parasitic share %.4f %.4f %.4f %.4f" {*}$shares]
 puts [format "gain_ab = %.5f" $gain(a)]
 puts [format "gain_ba = %.5f" $gain(b)]
 puts [format "gain = %.5f" $gain(a)]
