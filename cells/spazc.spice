@@ -22,12 +22,13 @@ xbias ibias pd vbz vbp vbpc vbn vbnc vdd vss spazc_bias
 
 * TOP-PLATE LEVEL
 * vtop = vcm + 0.15 V keeps the detector tail saturated at 1.08 V and -40 C. The tap carries only
-* the difference of the p and n lock currents, so the decoupling sets its ripple.
-XRT1 vrefp vtopr vss rppd w=0.5u l=15u   ; 7.8 kohm unit, 6.4 uA from the bench references
-XRT2 vtopr vtop vss rppd w=0.5u l=15u    ; two units above the tap
-XRT3 vtop vcmr1 vss rppd w=0.5u l=15u    ; three units below the tap, 0.6 of vrefp - vcm
-XRT4 vcmr1 vcmr2 vss rppd w=0.5u l=15u   ; equal unit
-XRT5 vcmr2 vcm vss rppd w=0.5u l=15u     ; equal unit
+* the difference of the p and n lock currents, so the decoupling sets its ripple. Every uA drawn
+* from vrefp through the bench's 100 ohm shrinks the reference by 0.02 %, so the string is long.
+XRT1 vrefp vtopr vss rppd w=0.5u l=60u   ; 31 kohm unit, 1.6 uA from vrefp
+XRT2 vtopr vtop vss rppd w=0.5u l=60u    ; two units above the tap
+XRT3 vtop vcmr1 vss rppd w=0.5u l=60u    ; three units below the tap, 0.6 of vrefp - vcm
+XRT4 vcmr1 vcmr2 vss rppd w=0.5u l=60u   ; equal unit
+XRT5 vcmr2 vcm vss rppd w=0.5u l=60u     ; equal unit
 XCDT vtop vss cap_cmim w=36u l=36u       ; 2 pF, holds the tap against the difference of the lock currents
 
 * REFERENCE DECOUPLING
