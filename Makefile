@@ -6,7 +6,7 @@ RECORDS := benches/records.toml
 CORNER  ?= tt
 VVP     := build/spazc_seq.vvp
 
-.PHONY: all rtl test test-rtl test-measure test-stress signoff convert zcd-delay zcd-trip gain-nominal overshoot \
+.PHONY: all layout rtl test test-rtl test-measure test-stress signoff convert zcd-delay zcd-trip gain-nominal overshoot \
 	switches sampling stress crossed clean
 
 all: rtl
@@ -38,7 +38,7 @@ test-stress:
 	cd tests/stress && tclsh stress.test | tee ../../build/stress_test.log
 	grep -q 'Failed	0$$' build/stress_test.log
 
-signoff: rtl
+signoff: rtl layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; \
@@ -106,3 +106,23 @@ build/crossed/%.log:
 
 clean:
 	rm -rf build
+
+# CORE LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+CORE_CELLS := spazc_core spazc_bank spazc_zcd spazc_ramp
+
+layout: build/gds/spazc_core.gds $(CORE_CELLS:%=build/lvs/%.spice)
+
+# The layout has no estimated wire loads, so LVS compares it with the cells without them.
+build/lvs/%.spice: cells/%.spice
+	mkdir -p build/lvs
+	grep -v -i '[[:space:]]cparasitic[[:space:]]' $< > $@
+
+build/gds/spazc_core.gds: layout/spazc_core.tcl scripts/extblock.py cells/spazc_core.spice cells/spazc_bank.spice \
+		cells/spazc_zcd.spice cells/spazc_ramp.spice
+	rm -rf build/magic $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/spazc_core.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	test -s $@
+	$(PYTHON_EXE) scripts/extblock.py $@
