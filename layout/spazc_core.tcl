@@ -399,8 +399,11 @@ proc channel_tracks {pins} {
     set tracks {}
     foreach net $others {lappend tracks [list $net 0]}
     if {$has_vss || [llength $sensitive]} {lappend tracks [list vss [expr {!$has_vss}]]}
+
+    # An empty slot on each side of a summing node keeps its grounded neighbours from adding
+    # much to the summing node capacitance.
     foreach net [lsort $sensitive] {
-        lappend tracks [list $net 0] [list vss 1]
+        lappend tracks {{} 0} [list $net 0] {{} 0} [list vss 1]
     }
     return $tracks
 }
@@ -641,7 +644,8 @@ foreach pin $pins_abs {
 
 # SPINES
 # A net that reaches more than one channel gets a vertical Metal4 spine. Summing nodes get a
-# grounded spine on each side, and their tracks a grounded track on each side.
+# grounded spine on each side, and their tracks a grounded track on each side, so that no
+# wire of out runs beside them.
 set layout_x0 1e9
 set layout_x1 -1e9
 foreach pin $pins_abs {
@@ -653,6 +657,7 @@ set net_tracks [dict create]
 dict for {channel info} $channels {
     foreach track [dict get $info tracks] {
         lassign $track net guard
+        if {$net eq ""} continue
         dict lappend net_tracks $net [list $channel $guard [track_y $channel $net $guard]]
     }
 }
@@ -684,9 +689,13 @@ proc place_spine {net x0 y0 y1 offsets} {
     foreach offset $offsets {
         set cx [expr {$x + $offset * $spine_pitch}]
         set name [expr {$offset == 0 ? $net : "vss"}]
-        lappend obstacles_m4 [list [expr {$cx - 0.15}] [expr {$y0 - 0.2}] [expr {$cx + 0.15}] [expr {$y1 + 0.2}]]
         lappend spines [list $name $cx $y0 $y1]
     }
+
+    # The span between the guards stays empty
+    set low [expr {$x + [tcl::mathfunc::min {*}$offsets] * $spine_pitch}]
+    set high [expr {$x + [tcl::mathfunc::max {*}$offsets] * $spine_pitch}]
+    lappend obstacles_m4 [list [expr {$low - 0.15}] [expr {$y0 - 0.2}] [expr {$high + 0.15}] [expr {$y1 + 0.2}]]
     return $x
 }
 
@@ -702,7 +711,7 @@ foreach net $order {
     set center [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
     set y0 [tcl::mathfunc::min {*}$ys]
     set y1 [tcl::mathfunc::max {*}$ys]
-    set offsets [expr {$net in $summing ? {0 -1 1} : {0}}]
+    set offsets [expr {$net in $summing ? {0 -4 4} : {0}}]
     dict set spine_x $net [place_spine $net $center $y0 $y1 $offsets]
 }
 
@@ -715,6 +724,7 @@ foreach pin $pins_abs {
 dict for {channel info} $channels {
     foreach track [dict get $info tracks] {
         lassign $track net guard
+        if {$net eq ""} continue
         set y [track_y $channel $net $guard]
         if {$guard} {
             set x0 [expr {$layout_x0 - 2.0}]
