@@ -113,16 +113,22 @@ PYTHON_EXE ?= python3
 
 CORE_CELLS := spazc_core spazc_bank spazc_zcd spazc_ramp
 
-layout: build/gds/spazc_core.gds $(CORE_CELLS:%=build/lvs/%.spice)
+layout: build/gds/spazc_core.gds $(CORE_CELLS:%=build/lvs/%.spice) build/benches/core_gain.sp
 
 # The layout has no estimated wire loads, so LVS compares it with the cells without them.
 build/lvs/%.spice: cells/%.spice
 	mkdir -p build/lvs
 	grep -v -i '[[:space:]]cparasitic[[:space:]]' $< > $@
 
+# The extracted core is flat, so its bank nodes are xbanka_bp1 where the schematic has xbanka.bp1.
+build/benches/core_gain.sp: benches/gain.sp
+	mkdir -p build/benches
+	sed -e '1s/^spazc gain:/spazc gain on the extracted core:/' -e 's/\.\(xbank[ab]\)\./.\1_/g' $< > $@
+
 build/gds/spazc_core.gds: layout/spazc_core.tcl scripts/extblock.py cells/spazc_core.spice cells/spazc_bank.spice \
 		cells/spazc_zcd.spice cells/spazc_ramp.spice
 	rm -rf build/magic $@
+	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/spazc_core.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	test -s $@
 	$(PYTHON_EXE) scripts/extblock.py $@

@@ -206,7 +206,7 @@ proc mos_params {params} {
     return [list $finger $length $fingers]
 }
 
-# Place one device with its lower left corner at x y of its row. Returns the right edge.
+# Place one device from x along its row, its well tie first. Returns the right edge.
 proc place_device {row name x} {
     global devices placed
     set split ""
@@ -323,7 +323,6 @@ set array_devices {}
 foreach entry $array_rows {lappend array_devices {*}[lindex $entry 1]}
 
 load $top -silent
-set row_extent [dict create]
 set row_index 0
 foreach entry $device_rows {
     lassign $entry prefix leading
@@ -334,11 +333,9 @@ foreach entry $device_rows {
         if {$name ni $names} {lappend names $name}
     }
     set x 0.0
-    set top_y 0.0
     foreach name $names {
         set x [expr {[place_device $row_index $name $x] + 2.2}]
     }
-    dict set row_extent $row_index $x
     incr row_index
 }
 
@@ -537,7 +534,6 @@ proc top_line_x {column} {
     lassign [unit_origin $column 0] x
     return [expr {$x + 8.1}]
 }
-set array_channel $array_row,down
 set row 1
 foreach entry $array_rows {
     lassign $entry net units
@@ -628,7 +624,6 @@ foreach pin $pins_abs {
             stack_m4 $x $ty
         }
         m4 {
-            paint_rect metal4 [expr {$x - 0.15}] $ty [expr {$x + 0.15}] $y
             paint_rect metal4 [expr {$x - 0.15}] [expr {$ty - 0.2}] [expr {$x + 0.15}] $y
             cut via3 $x $ty 0.2
             lappend obstacles_m4 [list [expr {$x - 0.15}] [expr {$ty - 0.2}] [expr {$x + 0.15}] $y]
@@ -686,6 +681,7 @@ proc place_spine {net x0 y0 y1 offsets} {
         }
         if {$free} break
     }
+    if {!$free} {error "no room for the spine of $net"}
     foreach offset $offsets {
         set cx [expr {$x + $offset * $spine_pitch}]
         set name [expr {$offset == 0 ? $net : "vss"}]
