@@ -11,8 +11,8 @@ set top spazc_core
 set cells {spazc_core spazc_bank spazc_zcd spazc_ramp}
 set kit_models {sg13_lv_nmos sg13_lv_pmos cap_cmim rppd}
 set summing {xap xan xbp xbn}
-set track_pitch 0.64
-set spine_pitch 0.64
+set track_pitch 0.8
+set spine_pitch 1.0
 set unit_gap 1.7
 
 # Unit capacitor array, bottom row first. Each row is one top plate net, and the row of its
@@ -30,12 +30,19 @@ set array_rows {
 
 # Device rows, top row first. Listed devices lead their row in this order; the rest of the
 # block follows in netlist order. A name with a suffix .a or .b is half of a split device.
-set device_rows {
-    {xbanka_ {xbanka_XMLP xbanka_XMLN xbanka_XCCP xbanka_XCCN}}
-    {xbankb_ {xbankb_XMLP xbankb_XMLN xbankb_XCCP xbankb_XCCN}}
-    {xzcd_ {xzcd_XMA1.a xzcd_XMA2.a xzcd_XMA2.b xzcd_XMA1.b xzcd_XMB1.a xzcd_XMB2.a xzcd_XMB2.b xzcd_XMB1.b}}
-    {xramp_ {xramp_XMDUMN xramp_XMP2 xramp_XMP1 xramp_XMN1 xramp_XMN2 xramp_XMDUMP}}
+# Each bank starts with its lock and compensation, under the array, so that the summing nodes
+# stay short, and each boost sits beside the switches that it drives.
+set bank_order {
+    XCBL XMLC1 XMLC2 XMLD1 XMLD2 XMLT1 XMLT2 XMLX1 XMLX2 XMLP XMLN
+    XCCP XCCN XMCCPP XMCCPN XMCCNP XMCCNN
+    XMR1PP XMR1NN XMR2PP XMR2NN XMOP1 XMOP2 XMOTP1 XMOTP2 XMOXP1 XMOXP2 XMOCP1 XMOCP2 XMODP1 XMODP2 XCBOP
+    XMR1PN XMR1NP XMR2PN XMR2NP XMON1 XMON2 XMOTN1 XMOTN2 XMOXN1 XMOXN2 XMOCN1 XMOCN2 XMODN1 XMODN2 XCBON
 }
+set device_rows [list \
+    [list xbanka_ $bank_order] \
+    [list xbankb_ $bank_order] \
+    {xzcd_ {XMA1.a XMA2.a XMA2.b XMA1.b XMB1.a XMB2.a XMB2.b XMB1.b}} \
+    {xramp_ {XMDUMN XMP2 XMP1 XMN1 XMN2 XMDUMP}}]
 
 # Input pairs drawn as two halves each, placed ABBA.
 set split_devices {xzcd_XMA1 xzcd_XMA2 xzcd_XMB1 xzcd_XMB2}
@@ -188,9 +195,9 @@ proc generate {x y instance model args} {
 set row_pins [dict create]
 set obstacles_m4 {}
 
-proc add_pin {row net x y kind direction} {
-    global row_pins
-    dict lappend row_pins $row [list $net $x $y $kind $direction]
+proc add_pin {row net x y kind direction {extra {}}} {
+    global row_pins current
+    dict lappend row_pins $row [list $net $x $y $kind $direction $extra $current]
 }
 
 # DEVICES
@@ -217,6 +224,7 @@ proc place_device {row name x} {
     set nets [dict get $device nets]
     set params [dict get $device params]
     set instance [string map {. _} $name]
+    set ::current $instance
     switch $model {
         sg13_lv_nmos - sg13_lv_pmos {
             lassign [mos_params $params] finger length fingers
@@ -229,7 +237,7 @@ proc place_device {row name x} {
             lassign $extent ex0 ey0 ex1 ey1
             set dx [expr {$device_x - $ex0}]
             set dy [expr {-$ey0}]
-            dict set placed $instance [list $row $device_x 0]
+            dict set placed $instance [list $row $device_x [expr {$ey1 - $ey0}]]
 
             # Source and drain strips alternate from the left, drain first
             set diffc [expr {$model eq "sg13_lv_nmos" ? "ndiffc" : "pdiffc"}]
@@ -237,10 +245,11 @@ proc place_device {row name x} {
             set index 0
             set top_y -1e9
             set bottom_y 1e9
+            set terminal {drain {} source {}}
             foreach strip $strips {
                 lassign $strip sx0 sy0 sx1 sy1
                 set center [expr {($sx0 + $sx1) / 2.0 + $dx}]
-                add_pin $row [expr {$index % 2 ? $source : $drain}] $center [expr {$sy1 + $dy}] m2 up
+                dict lappend terminal [expr {$index % 2 ? "source" : "drain"}] [list $center [expr {$sy1 + $dy}]]
                 if {$finger < 0.6} {
                     # A short strip's Metal1 is under the minimum area, so it is lengthened upwards
                     dict lappend ::pending_paint $instance [list metal1 [expr {$center - 0.15}] [expr {$sy0 + $dy}] \
@@ -249,6 +258,21 @@ proc place_device {row name x} {
                 set top_y [expr {max($top_y, $sy1 + $dy)}]
                 set bottom_y [expr {min($bottom_y, $sy0 + $dy)}]
                 incr index
+            }
+
+            # Strips of one terminal join on a strap just above the device, drains on the lower
+            # one, and a single stub goes on to the channel. Stubs of every finger running side by
+            # side to the channel added tens of fF between drain and source.
+            foreach {side slot} {drain 0 source 1} {
+                set points [dict get $terminal $side]
+                set net [set $side]
+                if {[llength $points] == 1} {
+                    add_pin $row $net {*}[lindex $points 0] m2 up
+                } else {
+                    set main [lindex $points [expr {$slot ? "end" : 0}] 0]
+                    set strap_y [expr {$top_y + 0.6 + $slot * $::track_pitch}]
+                    add_pin $row $net $main $strap_y strap up $points
+                }
             }
 
             # Gate pad below the joined gate contacts
@@ -277,7 +301,7 @@ proc place_device {row name x} {
             set length [micron [dict get $params l]]
             lassign [generate $x [row_y $row] $instance cap_cmim w $width l $length] shapes extent
             lassign $extent ex0 ey0 ex1 ey1
-            dict set placed $instance [list $row $x 0]
+            dict set placed $instance [list $row $x [expr {$ey1 - $ey0}]]
             set right [expr {$x + $ex1 - $ex0}]
             set height [expr {$ey1 - $ey0}]
             lassign $nets top_net bottom_net
@@ -293,7 +317,7 @@ proc place_device {row name x} {
             lassign $extent ex0 ey0 ex1 ey1
             set dx [expr {$x - $ex0}]
             set dy [expr {-$ey0}]
-            dict set placed $instance [list $row $x 0]
+            dict set placed $instance [list $row $x [expr {$ey1 - $ey0}]]
             lassign $nets end1 end2 bulk
             set contacts [lsort -real -index 1 [dict get $shapes polycont]]
             lassign [lindex $contacts end] cx0 cy0 cx1 cy1
@@ -326,7 +350,7 @@ load $top -silent
 set row_index 0
 foreach entry $device_rows {
     lassign $entry prefix leading
-    set names $leading
+    set names [lmap name $leading {string cat $prefix $name}]
     dict for {name device} $devices {
         if {[string first $prefix $name] != 0 || $name in $array_devices} continue
         if {$name in $split_devices} continue
@@ -339,16 +363,19 @@ foreach entry $device_rows {
     incr row_index
 }
 
-# Row heights from what was drawn
+# Row heights from what was drawn. Devices hang from the top of their row, so that the stubs of
+# their sources and drains stay short; each gate has a single stub down.
 set row_height [dict create]
 dict for {instance where} $placed {
-    lassign $where row
-    select cell $instance
-    lassign [box values] x0 y0 x1 y1
-    set height [expr {$y1 - $y0}]
+    lassign $where row x height
     if {![dict exists $row_height $row] || [dict get $row_height $row] < $height} {
         dict set row_height $row $height
     }
+}
+set lift [dict create]
+dict for {instance where} $placed {
+    lassign $where row x height
+    dict set lift $instance [expr {[dict get $row_height $row] - $height}]
 }
 
 # ARRAY
@@ -446,9 +473,9 @@ for {set row [expr {[llength $device_rows] - 1}]} {$row >= 0} {incr row -1} {
     dict set row_base $row $base
     set row_top [expr {$base + [dict get $row_height $row]}]
     set count [llength [dict get $channels $row,up tracks]]
-    dict set channels $row,up first [expr {$row_top + 1.4}]
+    dict set channels $row,up first [expr {$row_top + 2.2}]
     dict set channels $row,up step $track_pitch
-    set y [expr {$row_top + 1.4 + max(0, $count - 1) * $track_pitch + 1.0}]
+    set y [expr {$row_top + 2.2 + max(0, $count - 1) * $track_pitch + 1.0}]
 }
 set count [llength [dict get $channels $array_row,down tracks]]
 set first [expr {$y + 1.2 + max(0, $count - 1) * $track_pitch}]
@@ -468,7 +495,7 @@ proc track_y {channel net {guard 0}} {
 dict for {instance where} $placed {
     lassign $where row x
     select cell $instance
-    move to [snap $x]um [snap [dict get $row_base $row]]um
+    move to [snap $x]um [snap [expr {[dict get $row_base $row] + [dict get $lift $instance]}]]um
 }
 
 # PAINT THE ARRAY
@@ -526,9 +553,12 @@ foreach from [lrange $ring 0 end-1] to [lrange $ring 1 end] {
 }
 
 # Bottom plate lines: Metal4 under each core column, a Via4 under each unit
+# Lines of a column spread over its first 6.6 um, clear of the top plate line
 proc line_x {column index} {
+    global column_nets
     lassign [unit_origin $column 0] x
-    return [expr {$x + 0.6 + $index * 0.8}]
+    set count [llength [dict get $column_nets $column]]
+    return [expr {$x + 0.6 + ($count > 1 ? $index * 6.0 / ($count - 1) : 0)}]
 }
 proc top_line_x {column} {
     lassign [unit_origin $column 0] x
@@ -592,9 +622,25 @@ set pins_abs {}
 dict for {row pins} $row_pins {
     set base [expr {$row == $array_row ? 0.0 : [dict get $row_base $row]}]
     foreach pin $pins {
-        lassign $pin net x y kind direction
+        lassign $pin net x y kind direction extra instance
         set channel $row,$direction
-        lappend pins_abs [list $net $x [expr {$y + $base}] $kind $channel [track_y $channel $net]]
+        set offset [expr {$instance eq "" ? $base : $base + [dict get $lift $instance]}]
+        set y [expr {$y + $offset}]
+        if {$kind eq "strap"} {
+            set x0 1e9
+            set x1 -1e9
+            foreach point $extra {
+                lassign $point px py
+                paint_rect metal2 [expr {$px - 0.1}] [expr {$py + $offset - 0.2}] [expr {$px + 0.1}] [expr {$y + 0.2}]
+                cut via2 $px $y 0.2
+                set x0 [expr {min($x0, $px)}]
+                set x1 [expr {max($x1, $px)}]
+            }
+            paint_rect metal3 [expr {$x0 - 0.25}] [expr {$y - 0.15}] [expr {$x1 + 0.25}] [expr {$y + 0.15}]
+            lappend pins_abs [list $net $x $y m2 $channel [track_y $channel $net]]
+            continue
+        }
+        lappend pins_abs [list $net $x $y $kind $channel [track_y $channel $net]]
     }
 }
 
@@ -707,7 +753,7 @@ foreach net $order {
     set center [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
     set y0 [tcl::mathfunc::min {*}$ys]
     set y1 [tcl::mathfunc::max {*}$ys]
-    set offsets [expr {$net in $summing ? {0 -4 4} : {0}}]
+    set offsets [expr {$net in $summing ? {0 -3 3} : {0}}]
     dict set spine_x $net [place_spine $net $center $y0 $y1 $offsets]
 }
 
@@ -750,7 +796,7 @@ foreach spine $spines {
 # DEVICE DETAILS
 dict for {instance rects} $pending_paint {
     lassign [dict get $placed $instance] row
-    set base [dict get $row_base $row]
+    set base [expr {[dict get $row_base $row] + [dict get $lift $instance]}]
     foreach rect $rects {
         lassign $rect layer x0 y0 x1 y1
         paint_rect $layer $x0 [expr {$y0 + $base}] $x1 [expr {$y1 + $base}]
@@ -758,7 +804,7 @@ dict for {instance rects} $pending_paint {
 }
 dict for {instance points} $pending_via1 {
     lassign [dict get $placed $instance] row
-    set base [dict get $row_base $row]
+    set base [expr {[dict get $row_base $row] + [dict get $lift $instance]}]
     foreach point $points {
         lassign $point x y
         cut via1 $x [expr {$y + $base}] 0.2
@@ -769,7 +815,7 @@ dict for {instance points} $pending_via1 {
 dict for {instance tap} $taps {
     lassign $tap model x y0 y1 well
     lassign [dict get $placed $instance] row
-    set base [dict get $row_base $row]
+    set base [expr {[dict get $row_base $row] + [dict get $lift $instance]}]
     set y0 [expr {$y0 + $base}]
     set y1 [expr {$y1 + $base}]
     if {$model eq "sg13_lv_nmos"} {
