@@ -552,7 +552,9 @@ foreach from [lrange $ring 0 end-1] to [lrange $ring 1 end] {
     }
 }
 
-# Bottom plate lines: Metal4 under each core column, a Via4 under each unit
+# Bottom plate lines: Metal3 under each core column, a Via4 and a Via3 under each unit, and
+# Metal4 from the edge of the array down. Metal3 sits twice as far below the plates as Metal4,
+# which halves what each line adds to the load on out.
 # Lines of a column spread over its first 6.6 um, clear of the top plate line
 proc line_x {column index} {
     global column_nets
@@ -572,7 +574,11 @@ foreach entry $array_rows {
         set bottom [lindex [dict get $devices $unit nets] 1]
         set index [lsearch -exact [dict get $column_nets $column] $bottom]
         lassign [unit_origin $column $row] x y
-        cut via4 [line_x $column $index] [expr {$y + $unit_size / 2.0}] 0.2
+        set lx [line_x $column $index]
+        set ly [expr {$y + $unit_size / 2.0}]
+        cut via4 $lx $ly 0.2
+        paint_rect metal4 [expr {$lx - 0.2}] [expr {$ly - 0.2}] [expr {$lx + 0.2}] [expr {$ly + 0.2}]
+        cut via3 $lx $ly 0.2
         incr column
     }
     incr row
@@ -591,7 +597,11 @@ foreach pin $array_pins {
                 incr row
             }
             lassign [unit_origin $column $highest] ux uy
-            lappend resolved_pins [list $net $x [expr {$uy + $unit_size / 2.0 + 0.15}] m4 down]
+            set edge [expr {$array_y - 0.8}]
+            paint_rect metal3 [expr {$x - 0.15}] [expr {$edge - 0.2}] [expr {$x + 0.15}] [expr {$uy + $unit_size / 2.0 + 0.2}]
+            cut via3 $x $edge 0.2
+            paint_rect metal4 [expr {$x - 0.2}] [expr {$edge - 0.2}] [expr {$x + 0.2}] [expr {$edge + 0.2}]
+            lappend resolved_pins [list $net $x $edge m4 down]
         }
         tm2 {
             set x [top_line_x $column]
