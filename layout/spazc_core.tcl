@@ -1,7 +1,4 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/spazc_core.tcl
-
-set root [pwd]
+set root [pwd]                 ;# make layout runs Magic from the project root
 set work $root/build/magic
 file mkdir $work $root/build/gds
 cd $work
@@ -190,8 +187,9 @@ proc generate {x y instance model args} {
 }
 
 # PIN RECORDS
-# A pin is {net x y kind direction}: kind m2 is a Metal2 stub, m5 a Metal5 tab, tm1 a TopMetal1
-# tab, m4 and tm2 the array's lines; direction up or down names the channel that it reaches.
+# A pin is {net x y kind direction extra instance}. Kind m2 is a Metal2 stub, strap the fingers in
+# extra joined on Metal3, m5 a Metal5 tab, tm1 a TopMetal1 tab, m4 and tm2 the array's lines.
+# Direction up or down names the channel that the pin reaches.
 set row_pins [dict create]
 set obstacles_m4 {}
 
@@ -627,7 +625,7 @@ foreach pin $array_pins {
 dict set row_pins $array_row $resolved_pins
 
 # PINS TO TRACKS
-# Pins of device rows were found with the row base at 0.
+# Pins of device rows were found with the bottom of their device at 0.
 set pins_abs {}
 dict for {row pins} $row_pins {
     set base [expr {$row == $array_row ? 0.0 : [dict get $row_base $row]}]

@@ -379,3 +379,87 @@ overdrive past the threshold found.
 
 The comparators hold their budget at every crossing without mismatch. ss_cold_bcs is again the
 slowest corner. The mismatch spread of the thresholds was not run at any crossed corner.
+## Core layout
+
+`make layout` runs layout/spazc_core.tcl in Magic and writes build/gds/spazc_core.gds, which is
+not committed. The script reads the core, bank, detector and ramp cells, flattens them, and draws
+every device with the kit's generators, so a size change in a cell needs no edit of the layout.
+It never draws the estimated wire loads, and LVS compares the layout with copies of the cells
+without them (build/lvs/, made by the same target).
+
+![Core layout](spazc_core_layout.png)
+
+The 32 unit capacitors of both banks form one array of 8 rows by 4 columns inside a ring of 28
+dummy units. Each row holds one summing node, and the row mirrored about the centre of the array
+holds the same node, so the two banks, both sides, Cs1, Cs2 and Cf of each side all share the
+centre of the array. The dummies have both plates on vss. The top plates of a row are joined on
+TopMetal1, and the two rows of a node by a TopMetal2 line. The bottom plates go down on Metal3
+lines under their column, so top plates and out never share a layer inside the array. Outside
+the array every summing node track and spine has a grounded one on each side, and only the short
+stubs to the devices run without.
+
+The bank, detector and ramp devices stand in four rows under the array. Each bank starts with
+its lock and compensation capacitor, right under the array, and each boost sits beside the
+switches that it drives. Each detector input pair is split in two and placed ABBA. The ramp
+source with its cascode and dummy and the sink with its cascode and dummy are mirror images.
+Wiring runs in channels between the rows (Metal2 stubs, Metal3 tracks) and on Metal4 spines
+between the channels.
+
+| Check | Result | Run |
+|---|---|---|
+| DRC, kit KLayout deck, one thread | 0 errors | `signoff run signoff/spazc_core.toml` |
+| LVS | match | `signoff run signoff/spazc_core.toml` |
+| Planted fault (two unit capacitors swapped) | fails LVS | `signoff run signoff/spazc_core.toml` |
+| Area | 112,271 um2 | `signoff run signoff/spazc_core.toml` |
+| Extracted wiring capacitance, all nets | 2,120 fF | `signoff run signoff/spazc_core.toml` |
+
+### Summing nodes and wire loads
+
+The capacitances below are the sums of the coupling capacitors of each net in the extracted
+netlist (`signoff extract signoff/spazc_core.toml`, then build/extracted/spazc_core.spice).
+
+| Net | Wiring (fF) | To vss (fF) | To the other summing nodes (fF) | To out (fF) |
+|---|---|---|---|---|
+| xap | 83.5 | 48.1 | 16.1 | 4.1 |
+| xan | 79.9 | 39.0 | 21.5 | 4.1 |
+| xbp | 74.5 | 39.8 | 15.5 | 4.2 |
+| xbn | 80.9 | 39.8 | 22.0 | 4.1 |
+
+The coupling to out is about what each side's Cs units have to their own bottom plates (4.1 to
+4.4 fF), so it acts as a slightly larger unit for Cf and Cs alike, and the ratio of Cs to Cf
+moves by less than 0.1 %. The summing node also carries the detector pair and the lock switches.
+The gain bench reads the whole parasitic share k = Cp / (Cs + Cf) of a bank
+while it is the MDAC. On the extracted core k is 0.21 to 0.25 for bank A at every corner and for
+bank B at tt and ff_hot (0.22 at tt, so Cp is about 0.18 pF), against 0.13 on the schematic at
+tt. That is inside the 0.25 pF a side of the plan.
+
+The wire loads elsewhere are larger than the schematic estimates. Each out carries 160 fF of
+wiring (20 fF estimated), and each Cs bottom plate group 61 to 89 fF (5 fF estimated). The lock
+boost gate carries 28 fF and the out switch boost gates 35 to 41 fF. The sampling bank's bottom
+plates hang on out during a transfer, so we estimate that the ramp sees about 0.3 pF more per
+side. In the gain bench at tt the differential ramp rate between 385 and 400 ns fell from
+42.5 mV/ns on the schematic to 33.9 mV/ns on the extracted core (31.7 mV/ns at ss_hot, under the
+35 mV/ns of the plan), read from the runs' gain.dat. The per-transfer residue offset at tt rose
+from +10 mV to +50 mV, read from the held levels that the gain post script prints.
+
+### Gain on the extracted core
+
+`signoff run signoff/spazc_core.toml` runs the gain bench (build/benches/core_gain.sp, which
+`make layout` makes from benches/gain.sp with the flat node names of the extracted core) on the
+extracted core, with every other block as a schematic. The schematic column is
+`signoff sim signoff/spazc.toml gain --corner C --samples 0` with the same detector.
+
+| Corner | A to B, extracted | B to A, extracted | A to B, schematic | B to A, schematic |
+|---|---|---|---|---|
+| tt | 2.0051 | 2.0004 | 2.0044 | 2.0003 |
+| ss_cold | 1.8201 | 2.1011 | 2.0098 | 1.9961 |
+| ss_hot | 2.0005 | 2.0025 | 2.0076 | 1.9940 |
+| ff_hot | 2.0046 | 2.0024 | 2.0070 | 2.0036 |
+
+The limit is 1.997 to 2.003. The extracted core meets it at ss_hot only. At tt the layout moves
+the gain by 0.0007 or less, and A to B misses the limit on the schematic as well. At ss_hot and
+ff_hot the extracted core lies closer to 2 than the schematic. At ss_cold and ss_hot the
+parasitic share that the post script reads for bank B differs with the level (0.08 at +0.1 V and
+0.15 at -0.1 V at ss_cold, 0.06 and 0.17 at ss_hot), where the schematic reads 0.09 and 0.12 at
+ss_cold. The held-residue reading assumes a linear Cp, which bank B does not show there, so the
+ss_cold gain of the extracted core is not trusted yet. We have not found the cause.
