@@ -6,8 +6,8 @@ RECORDS := benches/records.toml
 CORNER  ?= tt
 VVP     := build/spazc_seq.vvp
 
-.PHONY: all layout rtl test test-rtl test-measure test-stress signoff convert zcd-delay zcd-trip gain-nominal overshoot \
-	switches sampling stress crossed clean
+.PHONY: all layout layout-png rtl test test-rtl test-measure test-stress signoff convert zcd-delay zcd-trip gain-nominal \
+	overshoot switches sampling stress crossed clean
 
 all: rtl
 
@@ -119,6 +119,9 @@ layout: build/gds/spazc_core.gds $(CORE_CELLS:%=build/lvs/%.spice) build/benches
 build/lvs/%.spice: cells/%.spice
 	mkdir -p build/lvs
 	grep -v -i '[[:space:]]cparasitic[[:space:]]' $< > $@
+
+layout-png: build/gds/spazc_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/spazc_core_layout.png
 
 # The extracted core is flat, so its bank nodes are xbanka_bp1 where the schematic has xbanka.bp1.
 build/benches/core_gain.sp: benches/gain.sp
