@@ -14,7 +14,7 @@ xzcd xap xan xbp xbn zc zena zenb blankb vbz vdd vss spazc_zcd
 xramp outp outn run runb preset presetb vbp vbpc vbn vbnc vdd vss spazc_ramp
 
 * WIRE LOADS
-XCWOP outp vss cparasitic c=20f   ; estimated wire load
-XCWON outn vss cparasitic c=20f   ; estimated wire load
+XCWOP outp vss cparasitic c=160f  ; wire load of the drawn core
+XCWON outn vss cparasitic c=160f  ; wire load of the drawn core
 
 .ends spazc_core

@@ -1,8 +1,8 @@
 .subckt spazc_ramp outp outn run runb preset presetb vbp vbpc vbn vbnc vdd vss
 
 * PMOS SOURCE
-XMP1 px vbp vdd vdd sg13_lv_pmos w=55u l=1u ng=6 ; 2.75 times the bias replica, 24 uA into the 1.2 pF load
-XMP2 qp vbpc px vdd sg13_lv_pmos w=52u l=0.3u ng=8 ; density of the bias replica cascode
+XMP1 px vbp vdd vdd sg13_lv_pmos w=65u l=1u ng=6 ; 3.25 times the bias replica, 28 uA into the 1.5 pF of the drawn core
+XMP2 qp vbpc px vdd sg13_lv_pmos w=61u l=0.3u ng=8 ; density of the bias replica cascode
 
 * PMOS STEERING
 * The gates keep qp on outp or on vss, so the cascode drain never jumps when run switches.
@@ -14,7 +14,7 @@ XMDPP qp run vss vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; dump while stopped
 * NMOS SINK
 * The sink steers at the cascode's source, where ny sits near 0.15 V and the switches see a full
 * gate drive. The cascode that is switched off stops when its source node floats up.
-XMN1 ny vbn vss vss sg13_lv_nmos w=44u l=1u ng=6 ; 2.2 times the bias replica, 24 uA into the 1.2 pF load
+XMN1 ny vbn vss vss sg13_lv_nmos w=52u l=1u ng=6 ; 2.6 times the bias replica, 28 uA into the 1.5 pF of the drawn core
 XMSN nm run ny vss sg13_lv_nmos w=4u l=0.13u ng=1 ; 310 ohm at ss_cold, 8 mV at 24 uA
 XMN2 outn gn nm vss sg13_lv_nmos w=16u l=0.2u ng=4 ; gn stays inside the amplifier's range at ss_cold, 60 degrees at ff_hot
 XMSND nd runb ny vss sg13_lv_nmos w=4u l=0.13u ng=1 ; matches XMSN
