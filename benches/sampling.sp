@@ -18,6 +18,9 @@ rrefn vrefnsrc vrefn 100
 crefn vrefn 0 2p
 vtopsrc vtopsrc 0 {vdd/2+0.15}
 rtop vtopsrc vtop 100
+vcmsrc vcmsrc 0 {vdd/2}
+rcm vcmsrc vcm 100
+ccm vcm 0 2p
 ctop vtop 0 2p
 
 * OUT: PRESET, THEN RAMP
@@ -53,7 +56,7 @@ xcc zero cc ccb vdd 0 pair
 * DEVICE UNDER TEST
 * Each top plate carries the detector's input capacitance, about 160 fF.
 xdut outp outn xp xn so sob lk lkb r1p r1pb r1n r1nb r2p r2pb r2n r2nb cc ccb
-+ vrefp vrefn vtop vdd 0 spazc_bank
++ vrefp vrefn vtop vcm vdd 0 spazc_bank
 xloadp xp 0 cap_cmim w=10.3u l=10.3u
 xloadn xn 0 cap_cmim w=10.3u l=10.3u
 .ic v(xdut.topl)=0 v(xdut.bottoml)=0 v(xdut.topp)=0 v(xdut.bottomp)=0 v(xdut.topn)=0

@@ -13,6 +13,9 @@ rrefn vrefnsrc vrefn 100
 crefn vrefn 0 2p
 vtopsrc vtopsrc 0 {vdd/2+0.15}
 rtop vtopsrc vtop 100
+vcmsrc vcmsrc 0 {vdd/2}
+rcm vcmsrc vcm 100
+ccm vcm 0 2p
 ctop vtop 0 2p
 
 * OUT
@@ -53,7 +56,7 @@ xcc ccin cc ccb vdd vss pair
 
 * DEVICE UNDER TEST
 xdut outp outn xp xn so sob lk lkb r1p r1pb r1n r1nb r2p r2pb r2n r2nb cc ccb
-+ vrefp vrefn vtop vdd vss spazc_bank
++ vrefp vrefn vtop vcm vdd vss spazc_bank
 xloadp xp vss cap_cmim w=10.3u l=10.3u
 xloadn xn vss cap_cmim w=10.3u l=10.3u
 

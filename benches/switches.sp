@@ -18,6 +18,9 @@ rrefn vrefnsrc vrefn 100
 crefn vrefn 0 2p
 vtopsrc vtopsrc 0 {vdd/2+0.15}
 rtop vtopsrc vtop 100
+vcmsrc vcmsrc 0 {vdd/2}
+rcm vcmsrc vcm 100
+ccm vcm 0 2p
 ctop vtop 0 2p
 
 * OUT AT THREE LEVELS
@@ -51,7 +54,7 @@ xcc zero cc ccb vdd 0 pair
 
 * DEVICE UNDER TEST
 xdut outp outn xp xn so sob lk lkb r1p r1pb r1n r1nb r2p r2pb r2n r2nb cc ccb
-+ vrefp vrefn vtop vdd 0 spazc_bank
++ vrefp vrefn vtop vcm vdd 0 spazc_bank
 xloadp xp 0 cap_cmim w=10.3u l=10.3u
 xloadn xn 0 cap_cmim w=10.3u l=10.3u
 

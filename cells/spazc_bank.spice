@@ -1,5 +1,5 @@
 .subckt spazc_bank outp outn xp xn so sob lk lkb r1p r1pb r1n r1nb r2p r2pb r2n r2nb cc ccb
-+ vrefp vrefn vtop vdd vss
++ vrefp vrefn vtop vcm vdd vss
 
 * SAMPLING CAPACITORS
 * Separate 100 fF units so that each draws its own mismatch. Top plates face the summing node.
@@ -24,8 +24,8 @@ XCFN3 xn outn cap_cmim w=8.16u l=8.16u    ; equal unit
 
 * OVERSHOOT COMPENSATION
 * The bottom plates swing between vrefn and vrefp, so the step does not follow vdd.
-XCCP xp ccp cap_cmim w=3.1u l=3.1u       ; 14.9 fF, centres the per-transfer error between the slow and fast corners
-XCCN xn ccn cap_cmim w=3.1u l=3.1u       ; mirror of XCCP
+XCCP xp ccp cap_cmim w=3.24u l=3.24u     ; 16.3 fF, centres the per-transfer error between the slow and fast corners
+XCCN xn ccn cap_cmim w=3.24u l=3.24u     ; mirror of XCCP
 XMCCPP ccp ccb vrefp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; moves 10 fF by 0.5 V well inside a ns
 XMCCPN ccp ccb vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; as XMCCPP
 XMCCNP ccn cc vrefp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    ; mirror of XMCCPP
@@ -71,18 +71,20 @@ XMOXN1 passn so bottomn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; mirror of XMOXP1
 XMOXN2 passn gon topn topn sg13_lv_pmos w=0.5u l=0.13u ng=1  ; mirror of XMOXP2
 
 * TOP PLATE LOCK
-XMLP xp gl vtop vss sg13_lv_nmos w=16u l=0.13u ng=4   ; 88 ohm at vtop at ss_cold with the gate at vtop + 0.88 vdd
-XMLN xn gl vtop vss sg13_lv_nmos w=16u l=0.13u ng=4   ; equal to XMLP, so injection cancels
+XMLP xp gl vtop vss sg13_lv_nmos w=24u l=0.13u ng=4   ; under 150 ohm at vtop at ss_cold with the gate at vcm + 0.88 vdd
+XMLN xn gl vtop vss sg13_lv_nmos w=24u l=0.13u ng=4   ; equal to XMLP, so injection cancels
 
 * LOCK BOOST
 * lkb opens the lock without a gate in between. It pulls the gate down through the cascode and
-* drags the capacitor's bottom plate to vss at once, which takes the boost off the gate.
-XCBL topl bottoml cap_cmim w=20u l=20u                       ; 600 fF, boost of 0.88 vdd at ss_cold over two 16 um gates
+* drags the capacitor's bottom plate to vss at once, which takes the boost off the gate. The
+* bottom plate is lifted from vcm rather than vtop: the tap behind vtop is a 37 kohm string, and
+* 0.8 pF lifted from it at every lock would pull it down by over 0.2 V.
+XCBL topl bottoml cap_cmim w=23u l=23u                       ; 800 fF, boost of about 0.88 vdd over two 24 um gates
 XMLC1 topl gl vdd topl sg13_lv_pmos w=4u l=0.13u ng=1        ; refills within a few ns, since the lock may open only 5 ns before the window ends
 XMLC2 bottoml lkb vss vss sg13_lv_nmos w=4u l=0.13u ng=1     ; overpowers XMLT1, so the boost leaves the gate at once
 XMLD1 gl vdd guardl vss sg13_lv_nmos w=6u l=0.13u ng=2       ; cascode, the lock opens 0.05 ns after lkb at ss_cold
 XMLD2 guardl lkb vss vss sg13_lv_nmos w=6u l=0.13u ng=2      ; equal to XMLD1, a fair load on the 3 um inverter
-XMLT1 bottoml gl vtop vss sg13_lv_nmos w=2u l=0.13u ng=1     ; puts vtop on the bottom plate, weaker than XMLC2
+XMLT1 bottoml gl vcm vss sg13_lv_nmos w=2u l=0.13u ng=1      ; puts vcm on the bottom plate, weaker than XMLC2
 XMLT2 gl passl topl topl sg13_lv_pmos w=4u l=0.13u ng=1      ; 90 % of the boost 0.6 ns after lk at ss_cold
 XMLX1 passl lk bottoml vss sg13_lv_nmos w=1u l=0.13u ng=1    ; outweighs XMLX2 at ss_cold, so XMLT2 turns on with only vdd across its oxide
 XMLX2 passl gl topl topl sg13_lv_pmos w=0.5u l=0.13u ng=1    ; holds XMLT2 off while lk is low
