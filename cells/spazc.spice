@@ -26,10 +26,10 @@ xbias ibias pd vbz vbp vbpc vbn vbnc vdd vss spazc_bias
 * the bench's 100 ohm shrinks the reference by 0.02 %. The tap carries the difference of the p
 * and n lock currents, so its source resistance stays near 12 kohm.
 XMTS vtops pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1   ; cuts the string in power-down, a few hundred ohm against its 62 kohm
-XRT1 vtops vtop vss rppd w=0.5u l=30u    ; 15.6 kohm unit, 9.6 uA at 1.2 V
-XRT2 vtop vcmr1 vss rppd w=0.5u l=30u    ; three units below the tap
-XRT3 vcmr1 vcmr2 vss rppd w=0.5u l=30u   ; equal unit
-XRT4 vcmr2 vcm vss rppd w=0.5u l=30u     ; equal unit
+XRT1 vtops vtopr1 vss rppd w=0.5u l=30u  ; 15.6 kohm unit, 9.6 uA at 1.2 V
+XRT2 vtopr1 vtopr2 vss rppd w=0.5u l=30u ; three units above the tap
+XRT3 vtopr2 vtop vss rppd w=0.5u l=30u   ; equal unit
+XRT4 vtop vcm vss rppd w=0.5u l=30u      ; one unit below the tap
 XCDT vtop vss cap_cmim w=36u l=36u       ; 2 pF, holds the tap against the difference of the lock currents
 
 * REFERENCE DECOUPLING
