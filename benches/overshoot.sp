@@ -1,7 +1,7 @@
 spazc overshoot: per-transfer error split by event, against the residue level
 .include cells/spazc.spice
 .include cells/spazc_core.spice
-.param period=62.5n lag=0.15n edge=0.1n
+.param period=62.5n lag=0.15n edge=0.1n start=62.5n
 
 .include benches/supply.inc
 
@@ -11,13 +11,14 @@ spazc overshoot: per-transfer error split by event, against the residue level
 vpd pd 0 pwl(0 {vdd} 40n {vdd} {40n+edge} 0)
 
 * CONTROLS
-* Each level takes three clocks: sample, A to B with d = 0, idle.
-vsample c_sample 0 pulse(0 {vdd} {0.5*period+lag} {edge} {edge} {period} {3*period})
-varm c_arm 0 pulse(0 {vdd} {1.5*period+lag} {edge} {edge} {period} {3*period})
-vwin c_win 0 pulse(0 {vdd} {2*period+lag} {edge} {edge} {period} {3*period})
-ven c_en 0 pulse(0 {vdd} {period+lag} {edge} {edge} {2*period} {3*period})
-vma c_ma 0 pulse(0 {vdd} {2*period+lag} {edge} {edge} {period} {3*period})
-vaout c_aoutp 0 pulse({vdd} 0 {2*period+lag} {edge} {edge} {period} {3*period})
+* After one clock for the bias and the top-plate level to settle, each level takes three clocks:
+* sample, A to B with d = 0, idle.
+vsample c_sample 0 pulse(0 {vdd} {start+0.5*period+lag} {edge} {edge} {period} {3*period})
+varm c_arm 0 pulse(0 {vdd} {start+1.5*period+lag} {edge} {edge} {period} {3*period})
+vwin c_win 0 pulse(0 {vdd} {start+2*period+lag} {edge} {edge} {period} {3*period})
+ven c_en 0 pulse(0 {vdd} {start+period+lag} {edge} {edge} {2*period} {3*period})
+vma c_ma 0 pulse(0 {vdd} {start+2*period+lag} {edge} {edge} {period} {3*period})
+vaout c_aoutp 0 pulse({vdd} 0 {start+2*period+lag} {edge} {edge} {period} {3*period})
 rsample c_sample sample 2k
 rarm c_arm arm 2k
 rwin c_win win 2k
@@ -43,12 +44,12 @@ rbn2 zero b_n2 2k
 
 * INPUT
 * -0.2, -0.1, 0, +0.1 and +0.2 V, so the residue covers -0.4 to +0.4 V
-vinp in_p 0 pwl(0 {vdd/2-0.1} {3*period} {vdd/2-0.1} {3*period+0.2n} {vdd/2-0.05}
-+ {6*period} {vdd/2-0.05} {6*period+0.2n} {vdd/2} {9*period} {vdd/2} {9*period+0.2n} {vdd/2+0.05}
-+ {12*period} {vdd/2+0.05} {12*period+0.2n} {vdd/2+0.1})
-vinn in_n 0 pwl(0 {vdd/2+0.1} {3*period} {vdd/2+0.1} {3*period+0.2n} {vdd/2+0.05}
-+ {6*period} {vdd/2+0.05} {6*period+0.2n} {vdd/2} {9*period} {vdd/2} {9*period+0.2n} {vdd/2-0.05}
-+ {12*period} {vdd/2-0.05} {12*period+0.2n} {vdd/2-0.1})
+vinp in_p 0 pwl(0 {vdd/2-0.1} {start+3*period} {vdd/2-0.1} {start+3*period+0.2n} {vdd/2-0.05}
++ {start+6*period} {vdd/2-0.05} {start+6*period+0.2n} {vdd/2} {start+9*period} {vdd/2} {start+9*period+0.2n} {vdd/2+0.05}
++ {start+12*period} {vdd/2+0.05} {start+12*period+0.2n} {vdd/2+0.1})
+vinn in_n 0 pwl(0 {vdd/2+0.1} {start+3*period} {vdd/2+0.1} {start+3*period+0.2n} {vdd/2+0.05}
++ {start+6*period} {vdd/2+0.05} {start+6*period+0.2n} {vdd/2} {start+9*period} {vdd/2} {start+9*period+0.2n} {vdd/2-0.05}
++ {start+12*period} {vdd/2-0.05} {start+12*period+0.2n} {vdd/2-0.1})
 
 * DEVICE UNDER TEST
 xadc inp inn vrefp vrefn vcm ibias clk pd
@@ -66,7 +67,7 @@ czc zc_done 0 5f
 * A closed boost loop has no operating point, since its capacitor is open in DC, so the run
 * starts from zero with uic and the supplies step up at time zero.
 .control
-tran 0.05n 940n uic
+tran 0.05n 1003n uic
 linearize
 set wr_singlescale
 set wr_vecnames
