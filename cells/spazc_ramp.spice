@@ -1,8 +1,8 @@
 .subckt spazc_ramp outp outn run runb preset presetb vbp vbpc vbn vbnc vdd vss
 
 * PMOS SOURCE
-XMP1 px vbp vdd vdd sg13_lv_pmos w=65u l=1u ng=6 ; 3.25 times the bias replica, 28 uA into the 1.5 pF of the drawn core
-XMP2 qp vbpc px vdd sg13_lv_pmos w=61u l=0.3u ng=8 ; density of the bias replica cascode
+XMP1 px vbp vdd vdd sg13_lv_pmos w=74u l=1u ng=6 ; 3.7 times the bias replica, matches the sink within a few % into the 1.5 pF of the drawn core
+XMP2 qp vbpc px vdd sg13_lv_pmos w=69u l=0.3u ng=8 ; density of the bias replica cascode
 
 * PMOS STEERING
 * The gates keep qp on outp or on vss, so the cascode drain never jumps when run switches.

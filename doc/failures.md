@@ -92,3 +92,43 @@ ss_cold error was the mid-rail switches above.
 With the detector clamp in place the power bench's operating point failed at tt, as the offset,
 convert and wakeup benches had before at ss_cold. Fix: the power bench starts with uic like the
 other benches that run the sequencer; it measures the second conversion, long after the start.
+
+## Lock boost recharge at ss_cold
+With the first revised bank, the overshoot bench at ss_cold lost bank B's lock after the fourth
+level: the lock gate stayed low through the fifth transfer, and the fifth residue came out far off
+(`signoff sim signoff/spazc.toml overshoot --corner ss_cold`, run with the boost nodes saved). When
+the lock opened, the boosted gate fell with the coupling of the pass device's gate, which turned
+that device on and drained the boost capacitor into the pull-down. The 1 um device that refills
+the capacitor then had too little overdrive to recover before the lock closed again, and at the
+next closing the pass device's turn-on lost its fight against the idle-state pull-up.
+Fix: the refill device is 4 um and the device that turns the pass device on is 1 um. All five
+levels then held at ss_cold.
+
+## Top-plate level pulled by the lock boosts
+After the wire loads of the drawn core were put into the schematic, the first transfers of the
+overshoot bench at ss_cold took several ns to fire the detector. vtop sat near 0.5 V instead of
+0.69 V, because each lock boost capacitor (0.6 pF) had its bottom plate lifted from vtop at every
+lock, and the tap behind vtop had just been made a 37 kohm string. The detector tail then sat in
+triode. A second fault followed: the string rebuilt from vdd was drawn upside down, and vtop rose
+to 0.95 V.
+Fix: the boost capacitor's bottom plate is lifted from vcm, the gate then sits at vcm + 0.88 vdd and
+the lock is 24 um wide (111 ohm at ss_cold, `make switches`). vtop comes from a string on vdd
+(three units above the tap, one below), cut in power-down, with 12 kohm behind the tap.
+
+## Reference drawn through the bench feeds
+The first convert runs of the revised circuit read the ends of the range 0.65 % wide at tt and
+1.1 % wide at ss_cold (3.44 and 6.44 LSB). The sub-ADC ladder (8 uA) and the vtop string (6.4 uA)
+drew their current from vrefp and vrefn through the bench's 100 ohm, so the reference inside the
+macro was 2.9 mV short (range bench with the reference saved, tt).
+Fix: the ladder units are four times longer (2 uA), and vtop no longer hangs from vrefp. The
+reference is then 1.3 mV short, and convert gives 2.44 LSB at tt and 3.44 LSB at ss_cold.
+
+## Gain bench: bank B straight from sampling
+The first version of the revised gain bench made bank B the MDAC in the clock after the sample.
+B's lock then opens only at that edge, through four gates, while the ramp already runs for a few
+hundred ps before the preset (run is high from win rising until the preset starts), so B lost
+charge while its lock was still closing, and its gain read 1.569 at tt.
+Fix: the bench runs A to B and then B to A as the converter does, and reads B's charge 0.1 ns after
+its lock opened in A to B. The run pulse before the preset remains in the timing block. In the
+converter it comes only in a transfer that follows one without a detector edge, the first one
+included, where every bank is either floating or locked, so it moves no held charge.
