@@ -1,6 +1,10 @@
 spazc range: inputs beyond both ends of the range on transistors
 .include benches/adc.inc
 
+* Beyond full scale the ramp drives out into the rails, where trap integration stalled at ss_hot
+* with 'timestep too small', so this run integrates with gear.
+.options method=gear
+
 * POWER-DOWN
 vpd pd_src 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
 

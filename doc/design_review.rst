@@ -100,7 +100,7 @@ results table or in the record named.
      - No switch between a summing node and the detector. Each bank drives its own input pair,
        and the tail is steered to the MDAC bank's pair.
      - Offset row at every corner in CI. The overshoot bench prints each transfer's error split
-       into crossing, detector, lock path and sampling terms. STATUS12
+       into crossing, detector, lock path and sampling terms. Covered: offset 2.8 to 11.7 mV over the four corners in CI.
    * - R13
      - The lock transmission gate at vcm measured 5.2 kohm and Cs to out 8.8 kohm at ss_cold, so
        the sampling bank's top plates sat 118 mV off vcm during the ramp.
@@ -108,49 +108,49 @@ results table or in the record named.
      - Lock NMOS to vtop with its gate boosted to about vtop + vdd. Cs to out through an NMOS
        whose gate is boosted by a fixed level above out.
      - ``make switches`` prints each switch's resistance at its node level at every corner.
-       STATUS13
+       Covered: lock 111 ohm at ss_cold and 45 ohm at ff_hot, Cs to out 259 to 512 ohm at ss_cold (doc/records.md).
    * - R14
      - The d = 0 switch to vcm measured 16.5 kohm at ss_cold, so the MDAC bottom plates sat 96 mV
        apart at the crossing of d = 0 transfers.
      - serious
      - d = 0 puts two Cs units on vrefp and two on vrefn. The switch to vcm is gone.
-     - convert and offset at every corner in CI. STATUS14
+     - convert and offset at every corner in CI. Covered at tt, ss_hot and ff_hot; convert at ss_cold is on the pending list (doc/records.md).
    * - R15
      - The detector tail sat at 93 mV at ss, 1.08 V, -40 C and lost 20 % of its current.
      - moderate
      - Tail sized to stay saturated with its inputs at vtop.
-     - ``make zcd-delay`` prints the tail drain voltage and current. STATUS15
+     - ``make zcd-delay`` prints the tail drain voltage and current. Covered: tail drain 198 mV against 124 mV of saturation voltage at ss_cold.
    * - R16
      - The whole circuit cost 14 s of one core a clock at tt, and CI took 47 min on 8 cores.
      - moderate
      - trap integration with KLU, fewer switching devices, a transfer clock for the timing logic
        that stops in the sample and idle clocks.
-     - Cost a clock and CI time in the README. STATUS16
+     - Cost a clock and CI time in the README. Covered: 6 to 7 s a clock at tt and about 26 min of sign-off on 8 cores.
    * - R17
      - Cs to out with a boost of vdd would put about 2.5 V on its gate with outn at vdd at ff_hot,
        and 1.6 V across the cascode of its pull-down.
      - serious
      - The boost is a fixed level charged from a reference, not vdd.
      - ``make stress`` at ff_hot prints the largest terminal voltage of every bank device.
-       STATUS17
+       Covered for the bank and, by a second bench, the ramp and input switches; the devices still over 1.32 V are listed in doc/records.md and in the README.
    * - R18
      - With both input pairs' gates at vcm the pair's source sits near 60 mV at ss_cold, so no
        tail stays saturated.
      - serious
      - Top plates lock to vtop, an rppd tap 0.15 V above vcm, decoupled.
-     - ``make zcd-delay`` at ss_cold (tail drain), bank_gain. STATUS18
+     - ``make zcd-delay`` at ss_cold (tail drain), bank_gain. Covered.
    * - R19
      - A compensation step of vdd shrinks at 1.08 V where the overshoot grows, and the MDAC
        reference switches had no budget row.
      - moderate
      - The compensation capacitor steps between vrefn and vrefp. Reference switches budgeted at
        1 mV.
-     - Offset at every corner, with its split into terms in the README. STATUS19
+     - Offset at every corner, with its split into terms in the README. Covered: the compensation steps by Vr, and the split per corner is in the README.
    * - R20
      - A negative overload whose residue lies below the preset gives no detector edge.
      - serious
      - zc_done is set by the detector level after the blanking window (as S1).
-     - Range bench at every corner, ``make test-rtl``. STATUS20
+     - Range bench at every corner, ``make test-rtl``. Covered: code 0 at every corner.
    * - S1
      - At vin = -0.5 V with a -20 mV residue error, residues pass -1.2 V and the summing node is
        already past the crossing when the ramp starts. No edge comes, zc_done stays low, and the

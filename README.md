@@ -8,6 +8,14 @@ the residue and stops the ramp. There is no op-amp in the signal path. The conve
 with the redundant-bit correction, is synthesisable SystemVerilog and runs inside ngspice through
 d_cosim.
 
+Each bank drives its own input pair of the detector, and the detector's tail is steered to the
+pair of the bank that is the MDAC, so no switch stands between a summing node and the detector.
+A sampling bank's top plates are locked to vtop, a tap 0.135 to 0.165 V above vcm, through NMOS
+switches whose gates are boosted to vcm + 0.88 vdd. The Cs bottom plates reach out through NMOS
+switches boosted by about 0.75 V from vrefp, and d = 0 puts two Cs units on each reference. A
+compensation capacitor on each top plate steps by the reference, so the overshoot that the
+detector and lock delays leave is centred between the corners.
+
 ```
              inp, inn                    vrefp vrefn vcm
                 |                              |
@@ -15,9 +23,9 @@ d_cosim.
           | spazc_boot|---------+--------------+-------------+
           +-----------+         |              |             |
                           +-----+--------------+----+   +----+--------+
-                          | spazc_core               |   | spazc_subadc|--- hi, lo
-                          |  spazc_bank A, B         |   |  2 x        |
-                          |  spazc_zcd   (zc)        |   |  spazc_cmp  |
+                          | spazc_core (drawn)       |   | spazc_subadc|--- hi, lo
+                          |  spazc_bank A, B -- vtop |   |  2 x        |
+                          |  spazc_zcd, 2 pairs (zc) |   |  spazc_cmp  |
                           |  spazc_ramp              |   +----+--------+
                           +-----+--------------+-----+        | strobe
                                 | zc           ^ locks, preset, run
@@ -38,6 +46,60 @@ The hard macro is `spazc` plus the synthesised sequencer. Conversions run contin
 is low, one every 16 clocks of 16 MHz: clock 0 samples, clocks 1 to 9 each make one residue
 transfer, and the code is ready at the rising edge that ends clock 9.
 
+## Results
+
+Every figure below comes from the schematic (`cells/`), simulated with the wire loads that the
+drawn core's extraction gives. The core is drawn, DRC clean and LVS matched, but only the core's own
+gain row runs on its extracted netlist so far; the whole-converter rows still take the schematic
+core. The model is not built yet. "Run" names the command that made the figure, from the project's
+root; `make test` is the whole of CI (commit of this landing, 31.5 min on 8 cores).
+
+| Row | Limit | Figure | Corner | From | Run |
+|---|---|---|---|---|---|
+| convert_tt | 3 LSB | 1.44 LSB | tt | schematic | `make test` |
+| convert | 3 LSB | 1.44 (tt), 4.44 (ss_cold), 1.44 (ss_hot), 2.44 (ff_hot) LSB, not met at ss_cold | every corner | schematic | `make test` |
+| offset | 40 mV | 0.9 (tt), 13.3 (ss_cold), 12.2 (ss_hot), 9.9 (ff_hot) mV | every corner | schematic | `make test` |
+| offset_mismatch | 40 mV | 3.3 to 13.5 mV at tt, 1.1 to 20.2 mV at ss_cold | tt, ss_cold, 10 samples | schematic | `make test` |
+| bank_gain | 1.997 to 2.003 | 1.99881 to 2.00079 (A to B), 1.99961 to 2.00181 (B to A) | tt, 20 samples | schematic | `make test` |
+| core_gain | 1.997 to 2.003 | bank A 1.9991 to 1.9998, bank B 2.0020 to 2.0029 but 2.0167 at tt, not met | every corner | extracted core | `signoff run signoff/spazc_core.toml` |
+| power | 0.45 mW | 0.315 mW (262 uA) | tt | schematic | `make test` |
+| pd_current | 2 uA | 0.97 uA | ff_hot | schematic | `make test` |
+| wakeup_error | 3 LSB | 0 LSB at every corner | every corner | schematic | `make test` |
+| wakeup_time | 2 us | 0.96 us at every corner | every corner | schematic | `make test` |
+| ramp_loop_stability | 60 deg | 61.3 deg (ff_hot) to 76.3 deg, both ends of outn | every corner | schematic | `make test` |
+| overshoot_variation (stretch) | 0.8 mV | 0.43 (tt), 1.24 (ss_cold), 1.04 (ss_hot), 1.19 (ff_hot) mV, not met | every corner | schematic | `make test` |
+| model_agreement, model_sndr, logic rows | | not built | | | |
+
+Codes of the convert run at tt: -0.44 V gives 57, -0.2 V 303, -0.05 V 457, 0 V 509, +0.13 V 642 and
++0.44 V 960, all with ovr low. At ss_cold and vdd = 1.32 V, the crossing that the ramp deadline was
+set for, the codes are within 1.44 LSB (`signoff sim signoff/spazc.toml convert --corner ss_cold
+--at vdd=1.32`). Inputs of -0.55 V and +0.55 V give code 0 and 1023 with ovr at every corner
+(range bench, rows range_low and range_high of the project).
+
+### Offset by term
+
+The overshoot bench takes five levels through A to B with d = 0 and splits each transfer's error by
+where out stood at each event: the true crossing of the summing node (against twice the sampled
+level, which holds the compensation step and the reference switches), the detector edge, the lock
+edge, and the residue that the sampling bank holds. The offset of a conversion follows the error of
+one transfer. The figures are the level at 0 V of residue (`make test`, overshoot bench).
+
+| Corner | Crossing (mV) | Detector (ns, mV) | Lock path (ns, mV) | Sampling (mV) | Transfer error (mV) | Offset (mV) |
+|---|---|---|---|---|---|---|
+| tt | -42.1 | 0.81, +35.2 | 0.26, +7.5 | -2.8 | -2.1 | 0.9 |
+| ss_cold | -43.2 | 1.12, +46.1 | 0.40, +14.3 | -3.8 | +13.4 | 13.3 |
+| ss_hot | -42.8 | 1.12, +44.5 | 0.42, +13.7 | -3.1 | +12.4 | 12.2 |
+| ff_hot | -41.7 | 0.65, +30.0 | 0.18, +2.7 | -2.7 | -11.6 | 9.9 |
+
+The compensation (16.3 fF a side stepped by Vr) sits between the slow corners, which are late by
+the detector's longer delay, and ff_hot. Over the four corners the crossing term moves by 1.5 mV, the
+detector by 16 mV (0.47 ns), the lock path by 11.6 mV (0.24 ns) and the sampling by 1.1 mV. After
+the lock, out keeps moving until the ramp stops, so the sub-ADC sees out 11 to 43 mV above the held
+residue (strobe_shift_mv), over the 20 mV of the plan but inside the 125 mV redundancy with the
+comparators' offsets.
+
+## Pins
+
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
@@ -52,36 +114,6 @@ transfer, and the code is ready at the rising edge that ends clock 9.
 
 After pd falls, the sequencer synchronises the release over two clocks and waits four more, so the
 first code is ready 16 clocks (1.0 us) after the release.
-
-## Results
-
-Every figure below comes from the schematic (`cells/`, with estimated wire loads). No layout is
-drawn yet, and the model is not built yet, so no figure comes from an extracted layout or from the
-model. "Run" is the command that made the figure, from the project's root; `signoff run` is the
-whole of CI, `make test`.
-
-| Row | Limit | Figure | Corner | From | Run |
-|---|---|---|---|---|---|
-| convert_tt | 3 LSB | 3.44 LSB, not met | tt | schematic | `signoff run signoff/spazc.toml` |
-| convert | 3 LSB | 3.44 (tt), 313.9 (ss_cold), 7.88 (ss_hot), 3.44 (ff_hot) LSB, not met | every corner | schematic | `signoff run signoff/spazc.toml` |
-| offset | 40 mV | 19.2 (tt), 91.3 (ss_cold), 64.8 (ss_hot), 6.3 (ff_hot) mV, not met | every corner | schematic | `signoff run signoff/spazc.toml` |
-| offset_mismatch | 40 mV | 9.2 to 28.1 mV at tt, 0.9 to 97.2 mV at ss_cold, not met | tt, ss_cold, 10 samples | schematic | `signoff run signoff/spazc.toml` |
-| bank_gain | 1.997 to 2.003 | 1.9973 to 2.0046 (A to B), 2.0010 to 2.0031 (B to A), 2 runs without an operating point, not met | tt, 20 samples | schematic | `signoff run signoff/spazc.toml` |
-| power | 0.45 mW | 0.285 mW (238 uA) | tt | schematic | `signoff sim signoff/spazc.toml power --corner tt` |
-| pd_current | 2 uA | 0.93 uA | ff_hot | schematic | `signoff run signoff/spazc.toml` |
-| wakeup_error | 3 LSB | 2 (tt), 293 (ss_cold), 6 (ss_hot), 0 (ff_hot) LSB, not met | every corner | schematic | `signoff run signoff/spazc.toml` |
-| wakeup_time | 2 us | 0.96 us at every corner | every corner | schematic | `signoff run signoff/spazc.toml` |
-| overshoot_variation (stretch) | 0.8 mV | 2.4 mV at tt, 11.4 mV at ff_hot, not met (read again from the same runs after a fix of the post script) | every corner | schematic | `signoff run signoff/spazc.toml` |
-| model_agreement, model_sndr, logic rows | | not built | | | |
-
-Codes of the convert run at tt: -0.44 V gives 81, -0.2 V 325, -0.05 V 479, 0 V 530, +0.13 V 664 and +0.44 V 984, all with ovr low.
-
-Inputs beyond both ends (range bench, rows range_low and range_high of the project): -0.55 V gives
-code 0 at tt, ss_cold and ff_hot but 13 at ss_hot, and +0.55 V gives 1023 with ovr at every corner
-(`signoff sim signoff/spazc.toml range --corner C`).
-
-Rows not met or not built are printed by CI from `signoff/pending`, each with its reason.
-Block records (detector trip point and delay, ramp rate) are in `doc/records.md`.
 
 ## Sign-off
 

@@ -132,3 +132,31 @@ Fix: the bench runs A to B and then B to A as the converter does, and reads B's 
 its lock opened in A to B. The run pulse before the preset remains in the timing block. In the
 converter it comes only in a transfer that follows one without a detector edge, the first one
 included, where every bank is either floating or locked, so it moves no held charge.
+
+## Codes at ss_cold, three attempts
+The row convert asks for 3 LSB at every corner. At ss_cold the two ends of the range read wider
+than the reference allows, and more so at -0.44 V than at +0.44 V.
+- Attempt 1, the revised circuit as first assembled: 6.44 LSB at ss_cold and 3.44 at tt
+  (`signoff sim signoff/spazc.toml convert --corner C`). The reference strings drew their current
+  through the bench feeds (above).
+- Attempt 2, long reference strings: 3.44 LSB at ss_cold, 2.44 at tt. The ends read 0.65 % wide at
+  ss_cold against 0.3 % at tt (range bench with +-0.44 V, saved reference), so about 0.35 % comes
+  from something other than the reference, which the per-transfer error (under 2 mV over +-0.4 V of
+  residue) and the bank gains (within 0.03 % of 2) do not explain.
+- Attempt 3, the drawn core's wire loads with the ramp raised and matched: 4.44 LSB at ss_cold,
+  1.44 at tt and ss_hot and 2.44 at ff_hot (`make test`). On the way, with the ramp source 17 %
+  weaker than the sink at ss_cold, out's common mode fell about 70 mV during a ramp, a sub-ADC
+  comparator with one input near 0.26 V decided a residue of +0.32 V as below +125 mV, and +0.44 V
+  read as over-range. Matching the source to the sink removed that.
+The row stays on the pending list with 3.44 LSB as the best figure. The next step is to split the
+ss_cold gain error by transfer with the overshoot bench extended to +-0.5 V of residue, and to look
+at the sampling of the input itself, which no bench yet compares with the input at ss_cold.
+
+## Timestep too small beyond full scale
+With trap integration the range bench stopped at ss_hot at 1.56 us, in the conversion of +0.55 V,
+with "timestep too small" (`make test`). Beyond full scale no crossing comes and the ramp drives
+out into the rails, where trap rings on the stiff nodes. Gear passed the same run (code 1023 with
+ovr, `signoff sim signoff/spazc.toml range --corner ss_hot`).
+Fix: the range deck sets gear for itself. The other benches keep trap with KLU, which takes about a
+quarter less time.
+

@@ -79,24 +79,32 @@ spreads from 0.36 to 1.21 ns, because each sample's random offset shifts the tri
 
 ## Ramp
 
-`signoff sim benches/records.toml ramp --corner C`, bias and ramp alone on 1.2 pF a side, the
-core's load on out. The rate change is the spread of the rate over six 0.2 V steps from -0.6 to
-+0.6 V differential. The stop delay runs from run at vdd/2 to the last time the current into
-either load leaves 10 % of its ramp value. The switch resistances are the largest over the same
-window, the source's transmission gate and the sink's switch at the cascode source.
+`signoff sim benches/records.toml ramp --corner C`, bias and ramp alone on 1.2 pF a side. The
+rate change is the spread of the rate over six 0.2 V steps from -0.6 to +0.6 V differential. The
+stop delay runs from run at vdd/2 to the last time the current into either load leaves 10 % of its
+ramp value. The switch resistances are the largest over the same window, the source's transmission
+gate and the sink's switch at the cascode source. The mismatch is the source current against the
+sink current.
 
-| Corner | Rate (mV/ns) | Rate change (%) | Stop delay (ns) | Source switch (ohm) | Sink switch (ohm) | Current into the load (uA) | Bias settling after pd (ns) |
-|---|---|---|---|---|---|---|---|
-| tt | 40.70 | 0.59 | 0.236 | 188 | 210 | 24.5 | 66 |
-| ss_cold | 37.94 | 1.26 | 0.264 | 1529 | 307 | 25.1 | 67 |
-| ss_hot | 36.72 | 0.94 | 0.271 | 470 | 336 | 24.4 | 73 |
-| ff_hot | 44.18 | 0.59 | 0.304 | 84 | 188 | 24.0 | 66 |
+| Corner | Rate (mV/ns) | Rate change (%) | Stop delay (ns) | Source switch (ohm) | Sink switch (ohm) | Current into the load (uA) | Mismatch (%) | Bias settling after pd (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 51.99 | 0.26 | 0.243 | 188 | 207 | 31.3 | 0.0 | 72 |
+| ss_cold | 49.29 | 1.93 | 0.354 | 1489 | 299 | 32.7 | -5.3 | 72 |
+| ss_hot | 46.68 | 1.26 | 0.369 | 470 | 328 | 31.0 | +4.2 | 79 |
+| ff_hot | 55.55 | 0.64 | 0.200 | 84 | 187 | 30.2 | +3.6 | 72 |
+
+The current was raised for the drawn core, whose wiring puts about 0.3 pF more on each side of out
+than the schematic estimates had, so the rates above are those of the lighter bench load. In the
+whole circuit the overshoot bench reads 41.1 mV/ns at tt, 38.7 at ss_cold, 37.4 at ss_hot and
+43.8 at ff_hot (`signoff sim signoff/spazc.toml overshoot --corner C`). The source was widened
+14 % more than the sink, because with equal scaling it came out 17 % weaker than the sink at
+ss_cold, and out's common mode then fell about 70 mV during a ramp.
 
 The sink now steers at the source of its regulated cascode, where the switches sit near vss with
 a full gate drive, and the cascode that is switched off stops as its source node floats up. The
 source still steers with a transmission gate at its drain, twice as wide as in the first cut. Its
-resistance at mid-rail at ss_cold fell from 2.8 to 1.5 kohm, and the rate change there from 3.1 to
-1.3 %, which is still over the 1 % budget. The stop delay is over the 0.2 ns budget at every
+resistance at mid-rail at ss_cold fell from 2.8 to 1.5 kohm, but the rate change there is 1.9 %,
+still over the 1 % budget. The stop delay is over the 0.2 ns budget at every
 corner. At the 1.08 V corners the source's gate sets it, and at tt and ff_hot the sink's floating
 cascode source does. A gate-switched source cascode and a regulated source cascode were tried and
 dropped. The first moved the cascode gate line by 18 mV and vbp by 3 mV at each start, which changed the
@@ -140,12 +148,13 @@ four groups and both sides give equal figures, so one of each is listed.
 
 | Corner | Lock at vtop (ohm) | Out switch at vcm - 0.3, vcm, vcm + 0.3 V (ohm) | To vrefp, PMOS (ohm) | To vrefn, NMOS (ohm) | Lock boost (V) | Out boost (V) |
 |---|---|---|---|---|---|---|
-| tt | 62 | 151, 184, 223 | 496 | 402 | 1.04 | 0.75 |
-| ss_cold | 88 | 263, 372, 511 | 784 | 707 | 0.95 | 0.71 |
-| ss_hot | 90 | 211, 303, 388 | 743 | 622 | 0.95 | 0.70 |
-| ff_hot | 55 | 113, 128, 145 | 349 | 309 | 1.12 | 0.78 |
+| tt | 56 | 151, 184, 223 | 496 | 402 | 0.90 | 0.75 |
+| ss_cold | 111 | 259, 373, 512 | 787 | 706 | 0.81 | 0.71 |
+| ss_hot | 94 | 211, 303, 388 | 743 | 622 | 0.81 | 0.70 |
+| ff_hot | 45 | 112, 128, 145 | 349 | 309 | 0.99 | 0.78 |
 
-The lock stays under 150 ohm at every corner, with the plate 7 mV from vtop at ss_cold. A
+The lock is 24 um wide, with its boost capacitor lifted from vcm, so the lock boost is its gate
+above vtop. It stays under 150 ohm at every corner, with the plate 9 mV from vtop at ss_cold. A
 reference switch settles a group of 200 fF with a time constant of 0.16 ns at ss_cold.
 
 ## Bank sampling lag and lock
@@ -160,14 +169,14 @@ channel resistance at ten times its value during the ramp.
 
 | Corner | Sampling lag (ns) | Lock opening (ns) | Lock closing (ns) | Out switch closing (ns) | Boost refill from empty (ns) | Lock current in the preset (mA) | Boost dip in the preset (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.047 | 0.037 | 0.35 | 1.56 | 11.0 | 1.19 | 0.3 |
-| ss_cold | 0.090 | 0.045 | 0.57 | 2.08 | 20.4 | 1.17 | 0.4 |
-| ss_hot | 0.086 | 0.048 | 0.56 | 1.64 | 18.6 | 1.23 | 0.1 |
-| ff_hot | 0.036 | 0.030 | 0.27 | 0.96 | 7.0 | 1.19 | 0.4 |
+| tt | 0.040 | 0.039 | 0.33 | 1.50 | 11.0 | 1.19 | 4.7 |
+| ss_cold | 0.100 | 0.046 | 0.49 | 2.23 | 20.4 | 1.07 | 7.4 |
+| ss_hot | 0.088 | 0.051 | 0.53 | 1.73 | 18.6 | 1.19 | 32.3 |
+| ff_hot | 0.025 | 0.034 | 0.26 | 0.96 | 7.0 | 1.19 | 1.7 |
 
-The lag changes by 0.054 ns over the corners, inside the 0.1 ns of the offset budget, and the lock
-opens within 0.05 ns at every corner. The closing times run to 90 % of the settled boost. The
-boost holds through the preset, while the p-side plate moves up to 95 mV off vtop. The lag was
+The lag changes by 0.075 ns over the corners, inside the 0.1 ns of the offset budget, and the lock
+opens within 0.051 ns at every corner. The closing times run to 90 % of the settled boost. The
+boost holds through the preset, while the p-side plate moves up to 75 mV off vtop. The lag was
 run with out crossing vcm only. Away from vcm the out switch resistance changes by 110 to 140 ohm
 at ss_cold, in opposite directions on the p and n sides.
 
