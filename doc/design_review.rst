@@ -60,15 +60,17 @@ results table or in the record named.
      - The ramp span at 1.32 V with slow capacitors overran the deadline.
      - serious
      - Deadline 57 ns, ramp at least 35 mV/ns at every corner.
-     - Ramp rate from the ramp bench at every corner (``benches/records.toml``). The run of
-       convert at ss_cold with vdd = 1.32 V is not made yet.
+     - Ramp rate from the ramp bench at every corner (``benches/records.toml``).
+       ``signoff sim signoff/spazc.toml convert --corner ss_cold --at vdd=1.32``: codes within
+       1.44 LSB with ovr low, so every transfer crossed before its judging edge. Covered.
    * - R7
      - After the lock, out slews three times faster until the ramp stops, which ate the
        sub-ADC redundancy.
      - moderate
      - Ramp stop in parallel with the lock, lock-to-stop under 0.2 ns.
-     - The overshoot bench prints the lock delay. The core transient with residues near
-       +-Vr/4 at ss_cold and ff_hot is not made yet.
+     - The overshoot bench prints, at every corner in CI, out at the sub-ADC strobe against the
+       held residue for residues from -0.4 to +0.4 V: 11 to 26 mV at ss_cold and 18 to 43 mV at
+       ff_hot, over the 20 mV budget but inside the redundancy. Open on the budget.
    * - R8
      - 1/beta was taken as 2.25 with 0.1 pF at the summing node, and the detector input charge
        carried from bank to bank added 4 mV.

@@ -130,31 +130,46 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make convert` | transistor conversion of the six DC inputs at tt, prints the six codes (`CORNER=ss_cold` for another corner) |
 | `make zcd-delay`, `make zcd-trip` | detector delay and trip point at the recorded corners |
 | `make gain-nominal` | bank gain without mismatch |
-| `make overshoot` | detector delay, ramp rate and overshoot against the residue level |
+| `make overshoot` | per-transfer error split by event against the residue level |
+| `make switches`, `make sampling` | bank switch resistances, sampling lag and lock timing at the locked corners |
+| `make stress` | largest terminal voltages of the bank, the ramp and the input switches at ff_hot |
+| `make -k -j2 crossed` | each block's shortest benches at the crossed corners |
+| `make layout` | draws the core in Magic (build/gds/spazc_core.gds, never committed) |
 
-`.ci/run` installs what it uses, builds the sequencer and runs `make test`.
+`.ci/run` installs what it uses, builds the sequencer and runs `make test`. Block records, the
+crossed corners and the core layout are in `doc/records.md`, the design review's findings in
+`doc/design_review.rst` and the design failures in `doc/failures.md`. Rows not met or not built
+are printed by CI from `signoff/pending`, each with its reason.
+
+![Core layout](doc/spazc_core_layout.png)
 
 ## Simulation cost
 
-The whole circuit has 345 MOS devices, 49 cap_cmim and 17 rppd. At tt it costs about 14 s of one
-core for each 62.5 ns clock, measured on the offset bench alone on the machine (1.03 us of
-simulated time in 4 min 0 s), against the 5.5 s that was planned. About 90 % of that time is
-device evaluation: each clock takes about 450 accepted time points, with 28 % of all points
-rejected and 3.4 Newton iterations a point, and half of the devices are the timing and driver
-logic.
+The whole circuit has 403 MOS devices, 55 cap_cmim and 22 rppd. At tt a clock of 62.5 ns costs
+about 7 s of one core (convert at tt, 97 clocks in 11 min 19 s; offset, 17 clocks in 2 min 21 s
+with eight runs sharing the machine). Device evaluation takes most of it, so the split by block
+follows the MOS count: the timing logic 96 devices (24 %), the drivers 80 (20 %), both banks 84
+(21 %), the comparators 58 (14 %), bias, ramp and detector 62 (15 %), the input switches 22 (5 %).
+The timing logic gets its clock only in clocks 1 to 9, so its delay lines stand still in the sample
+and idle clocks.
 
-| Bench | Simulated time | Runs in CI | CPU time a run at tt, one core |
+The benches run with trap integration and KLU (`signoff/spazc.toml`), except the range bench,
+which uses gear because trap stalled beyond full scale at ss_hot. Against gear the offset moves by
+0.03 mV at tt (0.94 against 0.97 mV) and 0.05 mV at ss_cold (13.34 against 13.29 mV), and trap
+takes 23 % less time (`signoff sim` of the offset bench with each method).
+
+| Bench | Simulated time | Runs in CI | CPU time of one run at tt |
 |---|---|---|---|
-| convert | 6.03 us (97 clocks) | 4 | 23.6 min |
-| offset | 1.03 us (17 clocks) | 24 | 4.0 min |
-| gain | 1.01 us (16 clocks, no sequencer) | 20 | about 5 min |
-| wakeup | 3.12 us (50 clocks) | 4 | about 12 min |
-| range | 2.03 us (33 clocks) | 4 | about 8 min |
-| power | 2.38 us (38 clocks) | 1 | about 9 min |
-| pdown | 0.5 us, in power-down | 1 | 0.4 min (ff_hot) |
-| overshoot | 0.94 us (15 clocks, no sequencer) | 4 | about 4 min |
+| convert | 6.03 us (97 clocks) | 4 | 11.3 min |
+| offset | 1.03 us (17 clocks) | 24 | 2.4 min |
+| gain | 0.57 us (9 clocks, no sequencer) | 20 | 2.3 min |
+| overshoot | 1.0 us (16 clocks, no sequencer) | 4 | 3.7 min |
+| wakeup | 3.12 us (50 clocks, 32 of them in power-down) | 4 | 6.4 min |
+| range | 2.03 us (33 clocks) | 4 | 4.2 min |
+| power | 2.38 us (38 clocks) | 1 | 4.6 min |
+| pdown, rampstab | 0.5 us in power-down; two AC runs | 1, 4 | under 1 min |
 
-The whole of CI took 47 min 29 s on 8 cores, with 345 CPU-minutes in the sign-off run. The CPU
-times were read from the ngspice processes of that run; the ones marked about are from runs that
-shared the machine with others.
-
+The sign-off run of `signoff/spazc.toml` took 31 min 30 s on 8 cores with 213 CPU-minutes, while
+a few record runs shared the machine, and `signoff/spazc_core.toml` (DRC, LVS, extraction, the
+planted fault and the gain at four corners) 3 min 55 s with 15 CPU-minutes. The CPU times of the
+table come from single runs with `time`, several at once on the machine.
