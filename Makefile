@@ -1,5 +1,3 @@
-# spazc build, tests and recorded runs
-
 SIGNOFF ?= signoff
 CONFIG  := signoff/spazc.toml
 RECORDS := benches/records.toml
