@@ -127,7 +127,7 @@ results table or in the record named.
      - moderate
      - trap integration with KLU, fewer switching devices, a transfer clock for the timing logic
        that stops in the sample and idle clocks.
-     - Cost a clock and CI time in the README. Covered: 6 to 7 s a clock at tt and about 26 min of sign-off on 8 cores.
+     - Cost a clock and CI time in the README. Covered: about 7 s a clock at tt and 29.5 min of CI on 8 cores.
    * - R17
      - Cs to out with a boost of vdd would put about 2.5 V on its gate with outn at vdd at ff_hot,
        and 1.6 V across the cascode of its pull-down.

@@ -52,7 +52,7 @@ Every figure below comes from the schematic (`cells/`), simulated with the wire 
 drawn core's extraction gives. The core is drawn, DRC clean and LVS matched, but only the core's own
 gain row runs on its extracted netlist so far; the whole-converter rows still take the schematic
 core. The model is not built yet. "Run" names the command that made the figure, from the project's
-root; `make test` is the whole of CI (commit of this landing, 31.5 min on 8 cores).
+root; `make test` is the whole of CI, which took 29 min 28 s on a clean clone on 8 cores.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
@@ -61,7 +61,7 @@ root; `make test` is the whole of CI (commit of this landing, 31.5 min on 8 core
 | offset | 40 mV | 0.9 (tt), 13.3 (ss_cold), 12.2 (ss_hot), 9.9 (ff_hot) mV | every corner | schematic | `make test` |
 | offset_mismatch | 40 mV | 3.3 to 13.5 mV at tt, 1.1 to 20.2 mV at ss_cold | tt, ss_cold, 10 samples | schematic | `make test` |
 | bank_gain | 1.997 to 2.003 | 1.99881 to 2.00079 (A to B), 1.99961 to 2.00181 (B to A) | tt, 20 samples | schematic | `make test` |
-| core_gain | 1.997 to 2.003 | bank A 1.9991 to 1.9998, bank B 2.0020 to 2.0029 but 2.0167 at tt, not met | every corner | extracted core | `signoff run signoff/spazc_core.toml` |
+| core_gain | 1.997 to 2.003 | bank A 1.9994 to 2.0002, bank B 2.0020 to 2.0030 but 2.0073 at tt, not met | every corner | extracted core | `make test` |
 | power | 0.45 mW | 0.315 mW (262 uA) | tt | schematic | `make test` |
 | pd_current | 2 uA | 0.97 uA | ff_hot | schematic | `make test` |
 | wakeup_error | 3 LSB | 0 LSB at every corner | every corner | schematic | `make test` |
@@ -169,7 +169,8 @@ takes 23 % less time (`signoff sim` of the offset bench with each method).
 | power | 2.38 us (38 clocks) | 1 | 4.6 min |
 | pdown, rampstab | 0.5 us in power-down; two AC runs | 1, 4 | under 1 min |
 
-The sign-off run of `signoff/spazc.toml` took 31 min 30 s on 8 cores with 213 CPU-minutes, while
-a few record runs shared the machine, and `signoff/spazc_core.toml` (DRC, LVS, extraction, the
-planted fault and the gain at four corners) 3 min 55 s with 15 CPU-minutes. The CPU times of the
+The whole of CI (`.ci/run` on a clean clone) took 29 min 28 s on 8 cores with 205 CPU-minutes:
+26.5 min for `signoff/spazc.toml` and about 3 min for `signoff/spazc_core.toml` (DRC, LVS,
+extraction, the planted fault and the gain at four corners). On a 2-core machine it would take
+about 105 min, near CI's 120-minute stop. The CPU times of the
 table come from single runs with `time`, several at once on the machine.

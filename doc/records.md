@@ -95,8 +95,8 @@ sink current.
 
 The current was raised for the drawn core, whose wiring puts about 0.3 pF more on each side of out
 than the schematic estimates had, so the rates above are those of the lighter bench load. In the
-whole circuit the overshoot bench reads 41.1 mV/ns at tt, 38.7 at ss_cold, 37.4 at ss_hot and
-43.8 at ff_hot (`signoff sim signoff/spazc.toml overshoot --corner C`). The source was widened
+whole circuit the overshoot bench reads 43.5 mV/ns at tt, 40.8 at ss_cold, 39.6 at ss_hot and
+46.4 at ff_hot (`make test`). The source was widened
 14 % more than the sink, because with equal scaling it came out 17 % weaker than the sink at
 ss_cold, and out's common mode then fell about 70 mV during a ramp.
 
@@ -249,6 +249,27 @@ The input switches stay within 1.32 V in every held state. The boosted gate reac
 vss at ff_hot, which this bench does not judge. The ramp meets the limit while held except in
 power-down and the first 35 ns of the wake-up, where XMP2 carries current and no sizing comment
 claims the exception. Nothing has been changed in either cell.
+## Per-transfer error by term
+
+The overshoot bench (`signoff sim signoff/spazc.toml overshoot --corner C`, part of `make test`)
+takes five levels through A to B with d = 0. For each transfer it reads out at the true crossing of
+the MDAC top plates, at the detector edge, at the lock edge and, from the sampling bank's plates,
+the residue held, and splits the error against twice the sampled level into those four steps. The
+crossing term holds the compensation step and the MDAC reference switches. Figures at 0 V of
+residue, with the range over the five levels from -0.4 to +0.4 V.
+
+| Corner | Crossing (mV) | Detector (ns) | Detector (mV) | Lock path (ns) | Lock path (mV) | Sampling (mV) | Error (mV) | Error over the levels (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -42.05 | 0.81 | +35.2 | 0.26 | +7.5 | -2.8 | -2.1 | -2.6 to -2.1 |
+| ss_cold | -43.19 | 1.12 | +46.1 | 0.40 | +14.3 | -3.8 | +13.4 | +12.6 to +13.8 |
+| ss_hot | -42.79 | 1.12 | +44.5 | 0.42 | +13.7 | -3.1 | +12.4 | +11.3 to +12.4 |
+| ff_hot | -41.65 | 0.65 | +30.0 | 0.18 | +2.7 | -2.7 | -11.6 | -12.3 to -11.2 |
+
+Over the corners the crossing term spreads by 1.5 mV, the detector by 0.47 ns (16 mV), the lock path
+by 0.24 ns (11.6 mV) and the sampling by 1.1 mV, so the detector and the lock path make almost all
+of the spread. The ramp rate in the whole circuit is 43.5 (tt), 40.8 (ss_cold), 39.6 (ss_hot) and
+46.4 (ff_hot) mV/ns.
+
 ## Crossed corners
 
 The specification's range (1.08 to 1.32 V, -40 to 85 C) allows crossings that CI never runs. We ran
