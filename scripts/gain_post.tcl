@@ -17,15 +17,7 @@ proc reading {bank time} {
 
 proc first_crossing {name level direction from to} {
     global times column
-    set window_times {}
-    set window_values {}
-    foreach time $times value $column($name) {
-        if {$time >= $from && $time <= $to} {
-            lappend window_times $time
-            lappend window_values $value
-        }
-    }
-    set crossing [lindex [measure::crossings $window_times $window_values $level $direction] 0]
+    set crossing [lindex [measure::crossings_between $times $column($name) $level $direction $from $to] 0]
     if {$crossing eq ""} {
         error "$name does not cross $level between [format %.1f [expr {$from * 1e9}]] and [format %.1f [expr {$to * 1e9}]] ns"
     }

@@ -88,6 +88,19 @@ proc measure::crossings {times values level direction} {
     return $result
 }
 
+# Crossings of level by the samples that lie between two times, inclusive.
+proc measure::crossings_between {times values level direction from to} {
+    set window_times {}
+    set window_values {}
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            lappend window_times $time
+            lappend window_values $value
+        }
+    }
+    crossings $window_times $window_values $level $direction
+}
+
 # First of a list of times that lies between two times.
 proc measure::first_between {times from to} {
     foreach time $times {

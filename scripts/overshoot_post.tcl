@@ -26,19 +26,6 @@ proc reading {bank time} {
         [measure::value_at $times $column(bottom_$bank) $time]
 }
 
-proc window {start end name} {
-    global times column
-    set window_times {}
-    set window_values {}
-    foreach time $times value $column($name) {
-        if {$time >= $start && $time <= $end} {
-            lappend window_times $time
-            lappend window_values $value
-        }
-    }
-    list $window_times $window_values
-}
-
 # TRANSFERS
 # Bank A samples the level in the clock before each transfer and is the MDAC with d = 0, so the
 # ideal residue is twice what A holds. Bank B samples out and holds the result. The top-plate
@@ -49,8 +36,8 @@ set rates {}
 set delays {}
 set locks {}
 foreach start $starts end $ends {
-    lassign [window [expr {$start + 8e-9}] $end top_a] window_times window_summing
-    set cross [lindex [measure::crossings $window_times $window_summing 0.0 rise] 0]
+    set from [expr {$start + 8e-9}]
+    set cross [lindex [measure::crossings_between $times $column(top_a) 0.0 rise $from $end] 0]
     if {$cross eq ""} {
         error "transfer at [format %.1f [expr {$start * 1e9}]] ns has no crossing"
     }
@@ -58,12 +45,10 @@ foreach start $starts end $ends {
     set sampled [measure::held_residue {*}[reading a [expr {$start - 2e-9}]] $share]
     set held [measure::held_residue {*}[reading b [expr {$end - 2e-9}]] $share]
 
-    lassign [window [expr {$start + 8e-9}] $end zc] - window_zc
-    lassign [window [expr {$start + 8e-9}] $end lock] - window_lock
-    lassign [window [expr {$start + 8e-9}] $end strobe] - window_strobe
-    set fire [lindex [measure::crossings $window_times $window_zc [expr {$vdd / 2}] rise] 0]
-    set open [lindex [measure::crossings $window_times $window_lock [expr {$vdd / 2}] fall] 0]
-    set strobe [lindex [measure::crossings $window_times $window_strobe [expr {$vdd / 2}] rise] 0]
+    set half [expr {$vdd / 2}]
+    set fire [lindex [measure::crossings_between $times $column(zc) $half rise $from $end] 0]
+    set open [lindex [measure::crossings_between $times $column(lock) $half fall $from $end] 0]
+    set strobe [lindex [measure::crossings_between $times $column(strobe) $half rise $from $end] 0]
     if {$cross eq "" || $fire eq "" || $open eq "" || $strobe eq ""} {
         error "transfer at [format %.1f [expr {$start * 1e9}]] ns has no crossing, detector, lock or strobe edge"
     }

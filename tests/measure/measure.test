@@ -227,4 +227,12 @@ test transfer-split-garbled {a level that is not a number fails} -body {
     measure::transfer_split 0.2 0.19 nan-ish 0.21 0.2
 } -returnCodes error -match glob -result {*is not a number}
 
+test crossings-between-window {only crossings inside the window are returned, either direction} -body {
+    set times {0 1 2 3 4 5 6}
+    set values {0 1 0 1 0 1 0}
+    list [measure::crossings_between $times $values 0.5 rise 1.5 6] \
+         [measure::crossings_between $times $values 0.5 fall 0 2.5] \
+         [measure::crossings_between $times $values 0.5 rise 5.5 6]
+} -result {{2.5 4.5} 1.5 {}}
+
 cleanupTests
