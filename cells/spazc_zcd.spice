@@ -24,7 +24,7 @@ XM6 drainn drainn vdd vdd sg13_lv_pmos w=2u l=0.3u ; matched to XM5
 * Keep the output inverter threshold near the mirror diode voltage. The NMOS mirror and the two
 * PMOS copies then see equal drain voltages at the trip, which holds the trip point within 2 mV
 * over supply and process.
-XM7 compare drainn vdd vdd sg13_lv_pmos w=2u l=0.2u ; 15 uA at balance, the short length speeds compare
+XM7 compare drainn vdd vdd sg13_lv_pmos w=2u l=0.2u ; 15 uA at balance at tt and 7 uA at ss_cold, the short length speeds compare
 XM8 mirror drainp vdd vdd sg13_lv_pmos w=2u l=0.2u ; matched to XM7
 XM9 mirror mirror vss vss sg13_lv_nmos w=0.5u l=0.5u ; mirror node at 0.58 to 0.65 V, near the inverter threshold
 XM10 compare mirror vss vss sg13_lv_nmos w=0.5u l=0.5u ; matched to XM9
