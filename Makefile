@@ -44,7 +44,7 @@ signoff: rtl layout
 	done
 
 # TRANSISTOR CONVERSION
-convert: rtl
+convert: rtl layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER)
 	cat build/signoff/spazc.sim.convert/spec/convert/$(CORNER)/post.log
 
@@ -69,10 +69,10 @@ stress:
 	$(SIGNOFF) sim $(RECORDS) stress --corner ff_hot
 	$(SIGNOFF) sim $(RECORDS) stress_out --corner ff_hot
 
-gain-nominal: rtl
+gain-nominal: rtl layout
 	$(SIGNOFF) sim $(CONFIG) gain --corner $(CORNER) --samples 0
 
-overshoot: rtl
+overshoot: rtl layout
 	$(SIGNOFF) sim $(CONFIG) overshoot --corner $(CORNER)
 
 # CROSSED CORNERS
@@ -111,7 +111,14 @@ PYTHON_EXE ?= python3
 
 CORE_CELLS := spazc_core spazc_bank spazc_zcd spazc_ramp
 
-layout: build/gds/spazc_core.gds $(CORE_CELLS:%=build/lvs/%.spice) build/benches/core_gain.sp
+layout: build/gds/spazc_core.gds $(CORE_CELLS:%=build/lvs/%.spice) build/extracted/spazc_core_merged.spice
+
+# Magic's extraction of the core, as signoff makes it, with the fingers of each transistor merged
+# into one device: ngspice then evaluates 124 transistors of the core instead of 273.
+build/extracted/spazc_core_merged.spice: build/gds/spazc_core.gds $(CORE_CELLS:%=build/lvs/%.spice) \
+		scripts/merge_fingers.tcl
+	$(SIGNOFF) extract signoff/spazc_core.toml spazc_core
+	tclsh scripts/merge_fingers.tcl build/extracted/spazc_core.spice $@
 
 # The layout has no estimated wire loads, so LVS compares it with the cells without them.
 build/lvs/%.spice: cells/%.spice
@@ -120,11 +127,6 @@ build/lvs/%.spice: cells/%.spice
 
 layout-png: build/gds/spazc_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/spazc_core_layout.png
-
-# The extracted core is flat, so its bank nodes are xbanka_bp1 where the schematic has xbanka.bp1.
-build/benches/core_gain.sp: benches/gain.sp
-	mkdir -p build/benches
-	sed -e '1s/^spazc gain:/spazc gain on the extracted core:/' -e 's/\.\(xbank[ab]\)\./.\1_/g' $< > $@
 
 build/gds/spazc_core.gds: layout/spazc_core.tcl scripts/extblock.py cells/spazc_core.spice cells/spazc_bank.spice \
 		cells/spazc_zcd.spice cells/spazc_ramp.spice

@@ -61,8 +61,8 @@ czc zc_done 0 5f
 
 .save v(xadc.outp) v(xadc.outn) v(xadc.zc) v(xadc.lkb) v(xadc.strobe) v(win)
 .save v(xadc.xcore.xap) v(xadc.xcore.xan) v(xadc.xcore.xbp) v(xadc.xcore.xbn)
-.save v(xadc.xcore.xbanka.bp1) v(xadc.xcore.xbanka.bp2) v(xadc.xcore.xbanka.bn1) v(xadc.xcore.xbanka.bn2)
-.save v(xadc.xcore.xbankb.bp1) v(xadc.xcore.xbankb.bp2) v(xadc.xcore.xbankb.bn1) v(xadc.xcore.xbankb.bn2)
+.save v(xadc.xcore.xbanka_bp1) v(xadc.xcore.xbanka_bp2) v(xadc.xcore.xbanka_bn1) v(xadc.xcore.xbanka_bn2)
+.save v(xadc.xcore.xbankb_bp1) v(xadc.xcore.xbankb_bp2) v(xadc.xcore.xbankb_bn1) v(xadc.xcore.xbankb_bn2)
 
 * A closed boost loop has no operating point, since its capacitor is open in DC, so the run
 * starts from zero with uic and the supplies step up at time zero.
@@ -74,8 +74,8 @@ set wr_vecnames
 let out = v(xadc.outp) - v(xadc.outn)
 let top_a = v(xadc.xcore.xap) - v(xadc.xcore.xan)
 let top_b = v(xadc.xcore.xbp) - v(xadc.xcore.xbn)
-let bottom_a = (v(xadc.xcore.xbanka.bp1) + v(xadc.xcore.xbanka.bp2) - v(xadc.xcore.xbanka.bn1) - v(xadc.xcore.xbanka.bn2)) / 2
-let bottom_b = (v(xadc.xcore.xbankb.bp1) + v(xadc.xcore.xbankb.bp2) - v(xadc.xcore.xbankb.bn1) - v(xadc.xcore.xbankb.bn2)) / 2
+let bottom_a = (v(xadc.xcore.xbanka_bp1) + v(xadc.xcore.xbanka_bp2) - v(xadc.xcore.xbanka_bn1) - v(xadc.xcore.xbanka_bn2)) / 2
+let bottom_b = (v(xadc.xcore.xbankb_bp1) + v(xadc.xcore.xbankb_bp2) - v(xadc.xcore.xbankb_bn1) - v(xadc.xcore.xbankb_bn2)) / 2
 let zc = v(xadc.zc)
 let lock = v(xadc.lkb)
 let strobe = v(xadc.strobe)

@@ -24,8 +24,8 @@ XCFN3 xn outn cap_cmim w=8.16u l=8.16u    ; equal unit
 
 * OVERSHOOT COMPENSATION
 * The bottom plates swing between vrefn and vrefp, so the step does not follow vdd.
-XCCP xp ccp cap_cmim w=3.24u l=3.24u     ; 16.3 fF, centres the per-transfer error between the slow and fast corners
-XCCN xn ccn cap_cmim w=3.24u l=3.24u     ; mirror of XCCP
+XCCP xp ccp cap_cmim w=3.92u l=3.92u     ; 23.7 fF, centres the per-transfer error of the drawn core between the slow and fast corners
+XCCN xn ccn cap_cmim w=3.92u l=3.92u     ; mirror of XCCP
 XMCCPP ccp ccb vrefp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; moves 10 fF by 0.5 V well inside a ns
 XMCCPN ccp ccb vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; as XMCCPP
 XMCCNP ccn cc vrefp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    ; mirror of XMCCPP
@@ -56,9 +56,21 @@ XMOCP2 bottomp sob vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; same charge path 
 XMODP1 gop vdd guardp vss sg13_lv_nmos w=3u l=0.13u ng=1     ; cascode, 1.33 V gate to drain while a preset edge pulls gop 10 mV below vss
 XMODP2 guardp sob vss vss sg13_lv_nmos w=3u l=0.13u ng=1     ; holds the gate against the off switches' overlap as out swings
 XMOTP1 bottomp gop outp vss sg13_lv_nmos w=1u l=0.13u ng=1   ; puts out on the bottom plate
+XMOTP3 bottomp sobd outp vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; carries out above gop less a threshold, where XMOTP1 stops, so the boost rides on out over its whole range
 XMOTP2 gop passp topp topp sg13_lv_pmos w=2u l=0.13u ng=1    ; 90 % of the boost 2.1 ns after so at ss_cold, well before the ramp
 XMOXP1 passp so bottomp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; turns XMOTP2 on with only the boost across its oxide
 XMOXP2 passp gop topp topp sg13_lv_pmos w=0.5u l=0.13u ng=1  ; holds XMOTP2 off while so is low
+
+* BOOST PMOS GATE
+* XMOTP3 and XMOTN3 may lift a bottom plate only once XMOXP1 or XMOXN1 has turned XMOTP2 or XMOTN2
+* on. That NMOS pulls the pass gate down only to the bottom plate and only while the plate lies a
+* threshold below so; lifted at once to an out near vdd, the plate leaves the pass gate high, the
+* boosted gate is never joined to the capacitor, and the capacitor drains into the plate (code 640
+* to 768 for +0.55 V after a conversion of -0.55 V). sobd falls about 4 ns after so rises, against
+* 2.1 ns for 90 % of the boost at ss_cold, and rises with sob.
+XMSD1 sobd so vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; turns both boost PMOS off within 0.1 ns of so falling
+XMSD2 sobd vdd sdl vss sg13_lv_nmos w=0.3u l=16u ng=1      ; always on, weak and long: sets the delay, its gate on vdd rather than on so
+XMSD3 sdl so vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1       ; switches the slow pull-down with a light load on so
 
 XCBON topn bottomn cap_cmim w=18u l=18u                      ; mirror of XCBOP
 XMOCN1 topn gon vrefp topn sg13_lv_pmos w=1u l=0.13u ng=1    ; mirror of XMOCP1
@@ -66,6 +78,7 @@ XMOCN2 bottomn sob vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; mirror of XMOCP2
 XMODN1 gon vdd guardn vss sg13_lv_nmos w=3u l=0.13u ng=1     ; mirror of XMODP1
 XMODN2 guardn sob vss vss sg13_lv_nmos w=3u l=0.13u ng=1     ; mirror of XMODP2
 XMOTN1 bottomn gon outn vss sg13_lv_nmos w=1u l=0.13u ng=1   ; mirror of XMOTP1
+XMOTN3 bottomn sobd outn vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; mirror of XMOTP3, needed most here, since outn starts each ramp at vdd
 XMOTN2 gon passn topn topn sg13_lv_pmos w=2u l=0.13u ng=1    ; mirror of XMOTP2
 XMOXN1 passn so bottomn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; mirror of XMOXP1
 XMOXN2 passn gon topn topn sg13_lv_pmos w=0.5u l=0.13u ng=1  ; mirror of XMOXP2

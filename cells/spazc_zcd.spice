@@ -24,18 +24,18 @@ XM6 drainn drainn vdd vdd sg13_lv_pmos w=2u l=0.3u ; matched to XM5
 * Keep the output inverter threshold near the mirror diode voltage. The NMOS mirror and the two
 * PMOS copies then see equal drain voltages at the trip, which holds the trip point within 2 mV
 * over supply and process.
-XM7 compare drainn vdd vdd sg13_lv_pmos w=2u l=0.2u ; 15 uA at balance at tt and 7 uA at ss_cold, the short length speeds compare
-XM8 mirror drainp vdd vdd sg13_lv_pmos w=2u l=0.2u ; matched to XM7
-XM9 mirror mirror vss vss sg13_lv_nmos w=0.5u l=0.5u ; mirror node at 0.58 to 0.65 V, near the inverter threshold
-XM10 compare mirror vss vss sg13_lv_nmos w=0.5u l=0.5u ; matched to XM9
+XM7 compare drainn vdd vdd sg13_lv_pmos w=10u l=0.2u ; 81 uA at balance at tt and 35 uA at ss_cold, to slew the 25 fF that compare has when drawn
+XM8 mirror drainp vdd vdd sg13_lv_pmos w=10u l=0.2u ; matched to XM7
+XM9 mirror mirror vss vss sg13_lv_nmos w=2.5u l=0.5u ; scaled with XM8, so the mirror node stays near the inverter threshold
+XM10 compare mirror vss vss sg13_lv_nmos w=2.5u l=0.5u ; matched to XM9
 
 * IDLE AND HOLD
 * compare is pulled high, so zc low, while both enables are low or holdb is low.
 XMI1 compare ena idle vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, compare carries no current while idle
 XMI2 idle enb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, in series with XMI1
-XM20 compare holdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; outweighs XM10 while the detector settles on the new bank
+XM20 compare holdb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; outweighs XM10 while the detector settles on the new bank
 
 * OUTPUT
-XM12 zc compare vdd vdd sg13_lv_pmos w=1u l=0.13u ; with XM13, threshold near the mirror node at tt
-XM13 zc compare vss vss sg13_lv_nmos w=0.3u l=0.13u ; with XM12
+XM12 zc compare vdd vdd sg13_lv_pmos w=2u l=0.13u ; with XM13, threshold near the mirror node at tt, drives 5 fF of drawn wiring
+XM13 zc compare vss vss sg13_lv_nmos w=0.6u l=0.13u ; with XM12
 .ends spazc_zcd

@@ -15,6 +15,18 @@ proc reading {bank time} {
         [measure::value_at $times $column(bottom_$bank) $time]
 }
 
+# Mean residue that a floating bank holds over a window, in 0.5 ns steps, so that a reading does not
+# hang on one time step
+proc held_mean {bank from to k} {
+    set sum 0.0
+    set count 0
+    for {set time $from} {$time <= $to + 1e-15} {set time [expr {$time + 0.5e-9}]} {
+        set sum [expr {$sum + [measure::held_residue {*}[reading $bank $time] $k]}]
+        incr count
+    }
+    return [expr {$sum / $count}]
+}
+
 proc first_crossing {name level direction from to} {
     global times column
     set crossing [lindex [measure::crossings_between $times $column($name) $level $direction $from $to] 0]
@@ -29,10 +41,11 @@ proc first_crossing {name level direction from to} {
 # crossing of the MDAC bank's top plates is (Cs + Cf) / Cf times the charge that bank holds, less
 # a fixed term, so the slope over the two levels is the bank's gain, whatever the detector and the
 # lock add later. Bank A holds the sampled input, read just before its transfer with its top
-# plates within a few mV of the lock level. Bank B holds what it sampled in A to B, read 0.1 ns
-# after its lock opens, before its plates have moved far. Out still moves until the ramp stops,
-# and B's plates follow at constant charge, which gives B's parasitic share with its detector
-# pair idle.
+# plates within a few mV of the lock level. Bank B holds what it sampled in A to B, read from 2 to
+# 10 ns after its lock opens: for the first ns the lock is still turning off and out still kicks,
+# and a reading at 0.1 ns put B's gain 0.3 % high. Each bank's parasitic share comes from its own
+# transfer, where its floating top plates move by tens of mV before the crossing; after B's lock
+# opens they move by a few mV at most, too little to give B's share.
 foreach sequence {0 1} {
     set edge_a [expr {(4 * $sequence + 3) * $period}]
     set edge_b [expr {$edge_a + $period}]
@@ -43,9 +56,9 @@ foreach sequence {0 1} {
     lappend crossed(a) [measure::value_at $times $column(out) $cross_a]
 
     set open_b [first_crossing lock_b [expr {$vdd / 2}] fall [expr {$edge_a + 8e-9}] $edge_b]
-    set share_b [measure::parasitic_share {*}[reading b [expr {$open_b + 0.1e-9}]] {*}[reading b [expr {$edge_b - 0.2e-9}]]]
-    lappend held(b) [measure::held_residue {*}[reading b [expr {$open_b + 0.1e-9}]] $share_b]
     set cross_b [first_crossing top_b 0.0 rise [expr {$edge_b + 8e-9}] [expr {$edge_b + $period}]]
+    set share_b [measure::parasitic_share {*}[reading b [expr {$cross_b - 6e-9}]] {*}[reading b [expr {$cross_b - 1e-9}]]]
+    lappend held(b) [held_mean b [expr {$open_b + 2e-9}] [expr {$open_b + 10e-9}] $share_b]
     lappend crossed(b) [measure::value_at $times $column(out) $cross_b]
     lappend shares $share_a $share_b
 }

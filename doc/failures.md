@@ -148,9 +148,12 @@ than the reference allows, and more so at -0.44 V than at +0.44 V.
   weaker than the sink at ss_cold, out's common mode fell about 70 mV during a ramp, a sub-ADC
   comparator with one input near 0.26 V decided a residue of +0.32 V as below +125 mV, and +0.44 V
   read as over-range. Matching the source to the sink removed that.
-The row stays on the pending list with 3.44 LSB as the best figure. The next step is to split the
-ss_cold gain error by transfer with the overshoot bench extended to +-0.5 V of residue, and to look
-at the sampling of the input itself, which no bench yet compares with the input at ss_cold.
+- Attempt 4, the drawn core with the Cs switch boost able to follow outn (below): 2.44 LSB at every
+  locked corner but ff_hot (1.44) with the lifting PMOS gated by sob, which broke the over-range;
+  with it gated by sobd, 10.44 LSB at ss_cold and 1.44 at tt.
+The row stays on the pending list. Its best figure, 2.44 LSB, came from a circuit that misread
+over-range inputs; the circuit as it stands gives 10.44 LSB at ss_cold. The common-mode fall on out
+and the StrongARM thresholds' dependence on it explained attempts 1 to 3 only in part.
 
 ## Timestep too small beyond full scale
 With trap integration the range bench stopped at ss_hot at 1.56 us, in the conversion of +0.55 V,
@@ -160,3 +163,74 @@ ovr, `signoff sim signoff/spazc.toml range --corner ss_hot`).
 Fix: the range deck sets gear for itself. The other benches keep trap with KLU, which takes about a
 quarter less time.
 
+
+## Gain bench: bank B read while its lock turned off
+On the extracted core the gain bench gave bank B 2.0020 to 2.0030 at three corners and 2.0073 at tt
+against 1.9994 to 2.0002 for bank A (`make test`, signoff/spazc_core.toml). B's charge was read
+0.1 ns after its lock control fell, and its parasitic share came from the few mV that its plates
+moved after that, which gave shares from -0.63 to 0.55 where bank A's transfer gives 0.27 to 0.33.
+In the first ns after the control falls the lock is still turning off and out kicks by about
+15 mV, so the charge read there is not yet the one the bank holds: read 0.1, 0.3, 1, 3 and 10 ns
+after the edge on the same run at tt, B's gain is 2.0025, 2.0028, 1.9993, 1.9995 and 1.9996.
+Fix: B's parasitic share comes from its own transfer, as A's does (0.28 to 0.32 at every corner),
+and its charge is the mean over 2 to 10 ns after its lock opens. On the same runs B's gain is then
+1.9995 (tt), 2.0010 (ss_cold), 1.9998 (ss_hot) and 1.9996 (ff_hot), with no change to the circuit.
+Moving the 8 to 9 fF that couple the two banks' top plates in neighbouring array rows to ground
+(an edited copy of the extracted netlist at tt) moved A's gain by -0.0005 and B's by -0.0012, so
+that coupling is not what put B high.
+
+## Detector delay on the drawn core
+With signoff/spazc.toml simulating the extracted core, the offset at tt was 49.9 mV against 0.9 mV
+on the schematic with estimated wire loads (`signoff sim signoff/spazc.toml offset --corner tt`).
+The overshoot bench put it on the detector: 2.07 ns from the true crossing to zc, against 0.81 ns.
+The detector cut from the extracted netlist into its own bench (zcd_delay at tt) gave 2.05 to 2.18
+ns; with the wiring capacitance removed from its second stage (compare 21 fF, mirror 12 fF, zc
+5 fF) it gave 0.94 to 0.98 ns, and with all wiring removed 0.76 to 0.80 ns. The current comparison
+slewed 21 fF of wiring with 15 uA a branch.
+Fix: the second stage is five times wider (XM7 and XM8 10 um, XM9 and XM10 2.5 um, XM20 1.5 um) and
+the output inverter twice, 81 uA a branch at tt and 35 uA at ss_cold; the detector then takes 1.26
+to 1.31 ns at tt, 1.63 to 1.73 ns at ss_cold and 1.04 to 1.07 ns at ff_hot on the redrawn core. A
+width of eight times gained only 0.08 ns more. The compensation capacitor grew from 16.3 to 23.7 fF
+to centre the per-transfer error, which the overshoot bench put at +16.5 (tt), +31.7 (ss_cold),
++29.4 (ss_hot) and +7.3 mV (ff_hot) before it.
+
+## Cs switch boost that could not follow outn down from vdd
+With the drawn core, convert at ss_cold gave code 1023 with ovr for +0.13 V and 259 for -0.2 V
+(391.88 LSB, `signoff sim signoff/spazc.toml convert --corner ss_cold`), and the offset bench there
+showed sub-ADC decisions of 0 for residues of -0.18 and -0.20 V. At the strobe out's common mode
+stood 0.45 to 0.49 V against vcm at 0.54 V, and the StrongARM thresholds scale with the common mode
+of their inputs against that of the taps. The common mode fell because the two sides ramped
+unequally: 20.9 mV/ns on outp and 26.1 mV/ns on outn in transfer 1. Saving the sampling bank's
+bottom plates and boosted gates showed why (the offset deck at ss_cold with those nodes saved): the
+boost capacitor's bottom plate reaches out through an NMOS whose gate is the boosted gate itself,
+which cannot pass a level above that gate less a threshold. With outn preset to vdd the gate sat at
+1.30 V, 0.22 V above outn, and Cs group 1 of the N side stayed at 0.75 to 0.79 V, off outn, until
+outn had fallen below about 0.8 V, 10 ns into the ramp. outn carried less load than outp until then.
+Fix: a PMOS beside each of those NMOS (XMOTP3, XMOTN3), gated by sob, so that the bottom plate
+follows out over its whole range and the gate rides a fixed boost above it.
+The first form of that fix gated the PMOS by sob. Convert then met 3 LSB at every corner (2.44 LSB
+at tt, ss_cold and ss_hot, 1.44 at ff_hot, `make test`), but the range bench read +0.55 V as 741 at
+tt, 768 at ss_cold and 761 at ss_hot, where it read 1023 with ovr before, while +0.55 V alone
+converted to 1023. The schematic gave 660 with the PMOS and 1023 without it (the range deck at tt,
+with and without the two lines). Saving bank A's boost nodes through both conversions (the range
+deck at tt with them saved) showed the N side's capacitor losing 0.2 to 0.4 V at every turn-on
+with outn near vdd, and empty (12 mV) by the sample after the conversion of -0.55 V, with its gate
+at 0.17 V and Cs group 1 at 1.12 V against outn at 0.33 V. The PMOS lifts the bottom plate to
+outn as soon as so rises. XMOXN1, gated by so, pulls the pass gate of XMOTN2 down only to the
+bottom plate, and cannot once the plate is above so less a threshold, so the boosted gate is never
+joined to the capacitor's top, and the capacitor drains through XMOXN2 and XMOXN1 into its own
+bottom plate. Cutting the refill with a PMOS gated by so did not help (640 at tt and 657 at ss_hot,
+and convert at ss_cold 13.44 LSB).
+Fix: the PMOS gates take sobd, which falls about 4 ns after so rises (a slow inverter, XMSD1 to
+XMSD3; delay from a deck of that inverter with its load at three corners, not kept), and rises
+with sob, so the bottom plates are lifted only once the boost has reached the gates. The range
+reads 1023 with ovr again (`signoff sim signoff/spazc.toml range --corner tt`, and ss_hot), but
+convert at ss_cold reads 10.44 LSB, -0.44 V giving 60 against 70
+(`signoff sim signoff/spazc.toml convert --corner ss_cold`); why was not traced.
+
+## Gear stalled too
+With the drawn core and the boost PMOS the range deck, already on gear, stopped at tt with
+"timestep too small" at 347 ns, in the sample before the first conversion (`signoff sim
+signoff/spazc.toml range --corner tt`). The same deck with steps of up to 0.05 ns ran through that
+point, and up to 0.5 ns ran the whole record (code 0, and 1023 with ovr).
+Fix: the range deck's transient steps are 0.5 ns.

@@ -474,22 +474,40 @@ from +10 mV to +50 mV, read from the held levels that the gain post script print
 
 ### Gain on the extracted core
 
-`signoff run signoff/spazc_core.toml` runs the gain bench (build/benches/core_gain.sp, which
-`make layout` makes from benches/gain.sp with the flat node names of the extracted core) on the
-extracted core, with every other block as a schematic. The schematic column is
-`signoff sim signoff/spazc.toml gain --corner C --samples 0` with the same detector.
+`signoff run signoff/spazc_core.toml` runs the gain bench on the extracted core at every corner,
+with every other block as a schematic (`signoff run signoff/spazc_core.toml --only spec`, run on
+the core with the widened detector, the 23.7 fF compensation and the boost PMOS). Bank A's charge
+is read just before its transfer, bank B's as the mean over 2 to 10 ns after its lock opens, and
+each bank's parasitic share comes from its own transfer.
 
-| Corner | A to B, extracted | B to A, extracted | A to B, schematic | B to A, schematic |
+| Corner | A to B | B to A | share A | share B |
 |---|---|---|---|---|
-| tt | 2.0051 | 2.0004 | 2.0044 | 2.0003 |
-| ss_cold | 1.8201 | 2.1011 | 2.0098 | 1.9961 |
-| ss_hot | 2.0005 | 2.0025 | 2.0076 | 1.9940 |
-| ff_hot | 2.0046 | 2.0024 | 2.0070 | 2.0036 |
+| tt | 1.99989 | 1.99903 | 0.314 | 0.308 |
+| ss_cold | 1.99934 | 1.99774 | 0.300 | 0.297 |
+| ss_hot | 1.99994 | 1.99928 | 0.279 | 0.273 |
+| ff_hot | 1.99995 | 1.99915 | 0.336 | 0.329 |
 
-The limit is 1.997 to 2.003. The extracted core meets it at ss_hot only. At tt the layout moves
-the gain by 0.0007 or less, and A to B misses the limit on the schematic as well. At ss_hot and
-ff_hot the extracted core lies closer to 2 than the schematic. At ss_cold and ss_hot the
-parasitic share that the post script reads for bank B differs with the level (0.08 at +0.1 V and
-0.15 at -0.1 V at ss_cold, 0.06 and 0.17 at ss_hot), where the schematic reads 0.09 and 0.12 at
-ss_cold. The held-residue reading assumes a linear Cp, which bank B does not show there, so the
-ss_cold gain of the extracted core is not trusted yet. We have not found the cause.
+The limit is 1.997 to 2.003. The share k = Cp / (Cs + Cf) of 0.27 to 0.34 puts Cp at 0.22 to
+0.27 pF a side, at the 0.25 pF of the plan. Neighbouring rows of the array couple the two banks'
+top plates by 8.3 to 8.9 fF (xap to xbn, xan to xbn, xan to xbp) and 2.7 fF (xap to xbp). In a
+copy of the tt run with those capacitors moved to ground the gains moved by -0.0005 (A) and
+-0.0012 (B), before the bank B reading was mended (doc/failures.md), so the coupling is left as
+drawn.
+
+### Detector and ramp on the drawn core
+
+The overshoot bench on the extracted core (`signoff sim signoff/spazc.toml overshoot --corner C`)
+gives the detector's delay from the true crossing to zc, the lock delay and the differential ramp
+rate inside the whole circuit:
+
+| Corner | Detector (ns) | Lock (ns) | Ramp (mV/ns) | Transfer error (mV) | Strobe shift (mV) |
+|---|---|---|---|---|---|
+| tt | 1.21 | 1.46 | 44.0 | -2.2 | -10.5 |
+| ss_cold | 1.64 | 2.03 | 42.1 | +14.0 | -7.7 |
+| ss_hot | 1.56 | 1.96 | 40.5 | +12.3 | -8.7 |
+| ff_hot | 1.00 | 1.17 | 46.0 | -11.8 | -10.2 |
+
+The detector takes 0.4 to 0.5 ns more than on the schematic, from the wiring of its current
+comparison (compare 25 fF, mirror 15 fF, zc 5 fF) and of its preamp outputs (47 and 52 fF), over
+the 0.9 ns of the plan at every corner but ff_hot. The compensation capacitor is centred on these
+delays.
