@@ -4,7 +4,7 @@ RECORDS := benches/records.toml
 CORNER  ?= tt
 VVP     := build/spazc_seq.vvp
 
-.PHONY: all layout layout-png rtl test test-rtl test-measure test-stress signoff convert zcd-delay zcd-trip gain-nominal \
+.PHONY: all layout gds layout-png rtl test test-rtl test-measure test-stress signoff convert zcd-delay zcd-trip gain-nominal \
 	overshoot switches sampling stress crossed clean
 
 all: rtl
@@ -36,12 +36,26 @@ test-stress:
 	cd tests/stress && tclsh stress.test | tee ../../build/stress_test.log
 	grep -q 'Failed	0$$' build/stress_test.log
 
+# Both configurations run at once, so that the core's short runs fill the cores that the long
+# converter runs leave idle; each one's output is printed when it ends.
 signoff: rtl layout
-	@for config in signoff/*.toml; do \
+	@mkdir -p build/logs; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  cat build/logs/$$name.log; \
+	  rc=$$(cat build/logs/$$name.rc 2>/dev/null || echo missing); \
+	  [ "$$rc" = 0 ] || { echo "$$config: exit $$rc"; status=1; }; \
+	done; \
+	exit $$status
 
 # TRANSISTOR CONVERSION
 convert: rtl layout
@@ -111,7 +125,11 @@ PYTHON_EXE ?= python3
 
 CORE_CELLS := spazc_core spazc_bank spazc_zcd spazc_ramp
 
-layout: build/gds/spazc_core.gds $(CORE_CELLS:%=build/lvs/%.spice) build/extracted/spazc_core_merged.spice
+layout: gds build/extracted/spazc_core_merged.spice
+
+# The drawn core and the cells that LVS compares it with, without the extraction (the planted layout
+# fault builds this alone, so that LVS and not the extraction refuses it).
+gds: build/gds/spazc_core.gds $(CORE_CELLS:%=build/lvs/%.spice)
 
 # Magic's extraction of the core, as signoff makes it, with the fingers of each transistor merged
 # into one device: ngspice then evaluates 124 transistors of the core instead of 273.

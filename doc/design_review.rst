@@ -77,7 +77,8 @@ results table or in the record named.
      - moderate
      - Cp budgeted at 0.25 pF. Since R12 each bank has its own detector input pair, so no
        detector charge is carried from bank to bank and the input reset is gone.
-     - The read of the summing-node capacitance needs the extracted core and is not made yet.
+     - Gain bench on the extracted core: parasitic share 0.27 to 0.34 of Cs + Cf, so Cp is 0.22 to
+       0.27 pF a side at the four corners (doc/records.md). Covered.
    * - R9
      - The wake-up bench took its settled code 1 us after the first, which hid a slow bias line.
      - moderate
@@ -111,6 +112,9 @@ results table or in the record named.
        whose gate is boosted by a fixed level above out.
      - ``make switches`` prints each switch's resistance at its node level at every corner.
        Covered: lock 111 ohm at ss_cold and 45 ohm at ff_hot, Cs to out 259 to 512 ohm at ss_cold (doc/records.md).
+       On the drawn core the Cs switch gates could not follow outn down from vdd; a PMOS now lifts
+       each boost capacitor's bottom plate to out once the boost has reached the gate
+       (doc/failures.md).
    * - R14
      - The d = 0 switch to vcm measured 16.5 kohm at ss_cold, so the MDAC bottom plates sat 96 mV
        apart at the crossing of d = 0 transfers.
@@ -163,8 +167,7 @@ results table or in the record named.
        the code ends at 0.
      - ``make test-rtl`` converts beyond both ends (code 0 below, 1023 with ovr above). The range
        bench converts -0.55 and +0.55 V on transistors at every corner (rows range_low and
-       range_high): code 0 and 1023 except at ss_hot, where the 65 mV offset leaves -0.55 V at
-       code 13. Open at ss_hot, on the pending list.
+       range_high): code 0, and 1023 with ovr, at every corner on the extracted core. Covered.
    * - S2
      - With pd as the only reset, the wake-up bench compared two first codes after a release,
        so a slow bias line moved both alike and passed.
@@ -179,4 +182,6 @@ results table or in the record named.
      - serious
      - A configuration of kind analog for spazc_core, and convert, offset and gain on its
        extracted netlist, failing when it is missing.
-     - Not built yet: the core is not drawn. On the pending list.
+     - ``signoff/spazc.toml`` simulates the extracted core (Magic's extraction with the fingers of
+       each transistor merged) in every bench that holds the core, and ``signoff/spazc_core.toml``
+       judges core_gain on it. Covered; convert at ss_cold is on the pending list.

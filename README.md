@@ -12,7 +12,8 @@ Each bank drives its own input pair of the detector, and the detector's tail is 
 pair of the bank that is the MDAC, so no switch stands between a summing node and the detector.
 A sampling bank's top plates are locked to vtop, a tap 0.135 to 0.165 V above vcm, through NMOS
 switches whose gates are boosted to vcm + 0.88 vdd. The Cs bottom plates reach out through NMOS
-switches boosted by about 0.75 V from vrefp, and d = 0 puts two Cs units on each reference. A
+switches whose gates ride about 0.75 V (0.9 vrefp) above out, up to out at vdd, and d = 0 puts two
+Cs units on each reference. A
 compensation capacitor on each top plate steps by the reference, so the overshoot that the
 detector and lock delays leave is centred between the corners.
 
@@ -48,33 +49,33 @@ transfer, and the code is ready at the rising edge that ends clock 9.
 
 ## Results
 
-Every figure below comes from the schematic (`cells/`), simulated with the wire loads that the
-drawn core's extraction gives. The core is drawn, DRC clean and LVS matched, but only the core's own
-gain row runs on its extracted netlist so far; the whole-converter rows still take the schematic
-core. The model is not built yet. "Run" names the command that made the figure, from the project's
-root; `make test` is the whole of CI, which took 29 min 28 s on a clean clone on 8 cores.
+Every figure below comes from the drawn core's extracted netlist (Magic's extraction through
+`signoff extract`, with the fingers of each transistor merged), with the blocks around the core,
+which are not drawn yet, as schematics. The model is not built yet. "Run" names the command that
+made the figure, from the project's root; `make test` is the whole of CI, whose clean-clone run is
+described under Simulation cost.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
-| convert_tt | 3 LSB | 1.44 LSB | tt | schematic | `make test` |
-| convert | 3 LSB | 1.44 (tt), 4.44 (ss_cold), 1.44 (ss_hot), 2.44 (ff_hot) LSB, not met at ss_cold | every corner | schematic | `make test` |
-| offset | 40 mV | 0.9 (tt), 13.3 (ss_cold), 12.2 (ss_hot), 9.9 (ff_hot) mV | every corner | schematic | `make test` |
-| offset_mismatch | 40 mV | 3.3 to 13.5 mV at tt, 1.1 to 20.2 mV at ss_cold | tt, ss_cold, 10 samples | schematic | `make test` |
-| bank_gain | 1.997 to 2.003 | 1.99881 to 2.00079 (A to B), 1.99961 to 2.00181 (B to A) | tt, 20 samples | schematic | `make test` |
-| core_gain | 1.997 to 2.003 | bank A 1.9994 to 2.0002, bank B 2.0020 to 2.0030 but 2.0073 at tt, not met | every corner | extracted core | `make test` |
-| power | 0.45 mW | 0.315 mW (262 uA) | tt | schematic | `make test` |
-| pd_current | 2 uA | 0.97 uA | ff_hot | schematic | `make test` |
-| wakeup_error | 3 LSB | 0 LSB at every corner | every corner | schematic | `make test` |
-| wakeup_time | 2 us | 0.96 us at every corner | every corner | schematic | `make test` |
-| ramp_loop_stability | 60 deg | 61.3 deg (ff_hot) to 76.3 deg, both ends of outn | every corner | schematic | `make test` |
-| overshoot_variation (stretch) | 0.8 mV | 0.43 (tt), 1.24 (ss_cold), 1.04 (ss_hot), 1.19 (ff_hot) mV, not met | every corner | schematic | `make test` |
+| convert_tt | 3 LSB | 1.44 LSB | tt | extracted core | `make test` |
+| convert | 3 LSB | 1.44 (tt), 10.44 (ss_cold), 1.44 (ss_hot), 2.44 (ff_hot) LSB, not met at ss_cold | every corner | extracted core | `make test` |
+| offset | 40 mV | 2.4 (tt), 11.5 (ss_cold), 10.5 (ss_hot), 11.7 (ff_hot) mV | every corner | extracted core | `make test` |
+| offset_mismatch | 40 mV | 0.1 to 9.2 mV at tt, 3.7 to 21.1 mV at ss_cold | tt, ss_cold, 10 samples | extracted core | `make test` |
+| bank_gain | 1.997 to 2.003 | 1.99940 to 2.00171 (A to B), 1.99867 to 2.00061 (B to A) | tt, 20 samples | extracted core | `make test` |
+| core_gain | 1.997 to 2.003 | CORE_GAIN | every corner | extracted core | `make test` |
+| power | 0.45 mW | 0.375 mW (313 uA) | tt | extracted core | `make test` |
+| pd_current | 2 uA | 1.03 uA | ff_hot | extracted core | `make test` |
+| wakeup_error | 3 LSB | 1 (tt), 2 (ss_cold), 1 (ss_hot), 0 (ff_hot) LSB | every corner | extracted core | `make test` |
+| wakeup_time | 2 us | 0.96 us at every corner | every corner | extracted core | `make test` |
+| ramp_loop_stability | 60 deg | RAMPSTAB, both ends of outn | every corner | ramp schematic | `make test` |
+| overshoot_variation (stretch) | 0.8 mV | 1.02 (tt), 1.35 (ss_cold), 1.45 (ss_hot), 1.90 (ff_hot) mV, not met | every corner | extracted core | `make test` |
 | model_agreement, model_sndr, logic rows | | not built | | | |
 
 Codes of the convert run at tt: -0.44 V gives 57, -0.2 V 303, -0.05 V 457, 0 V 509, +0.13 V 642 and
-+0.44 V 960, all with ovr low. At ss_cold and vdd = 1.32 V, the crossing that the ramp deadline was
-set for, the codes are within 1.44 LSB (`signoff sim signoff/spazc.toml convert --corner ss_cold
---at vdd=1.32`). Inputs of -0.55 V and +0.55 V give code 0 and 1023 with ovr at every corner
-(range bench, rows range_low and range_high of the project).
++0.44 V 960, all with ovr low. At ss_cold the same inputs give 60, 315, 464, 521, 653 and 969: the
+offset is 11.5 mV, and against the same inputs at ss_hot (70, 317, 470, 522, 655, 972) -0.44 V and
+-0.05 V read 10 and 6 LSB low (doc/failures.md). Inputs of -0.55 V and +0.55 V, converted one after the other, give code 0 and
+1023 with ovr at every corner (range bench, rows range_low and range_high of the project).
 
 ### Offset by term
 
@@ -82,21 +83,22 @@ The overshoot bench takes five levels through A to B with d = 0 and splits each 
 where out stood at each event: the true crossing of the summing node (against twice the sampled
 level, which holds the compensation step and the reference switches), the detector edge, the lock
 edge, and the residue that the sampling bank holds. The offset of a conversion follows the error of
-one transfer. The figures are the level at 0 V of residue (`make test`, overshoot bench).
+one transfer. The figures are the level nearest 0 V of residue (`make test`, overshoot bench).
 
 | Corner | Crossing (mV) | Detector (ns, mV) | Lock path (ns, mV) | Sampling (mV) | Transfer error (mV) | Offset (mV) |
 |---|---|---|---|---|---|---|
-| tt | -42.1 | 0.81, +35.2 | 0.26, +7.5 | -2.8 | -2.1 | 0.9 |
-| ss_cold | -43.2 | 1.12, +46.1 | 0.40, +14.3 | -3.8 | +13.4 | 13.3 |
-| ss_hot | -42.8 | 1.12, +44.5 | 0.42, +13.7 | -3.1 | +12.4 | 12.2 |
-| ff_hot | -41.7 | 0.65, +30.0 | 0.18, +2.7 | -2.7 | -11.6 | 9.9 |
+| tt | -61.2 | 1.20, +52.9 | 0.26, +7.9 | -1.0 | -1.4 | -2.4 |
+| ss_cold | -62.9 | 1.59, +68.0 | 0.39, +14.5 | -6.1 | +13.5 | +11.5 |
+| ss_hot | -62.1 | 1.56, +63.4 | 0.40, +13.8 | -2.9 | +12.2 | +10.5 |
+| ff_hot | -60.6 | 1.00, +45.9 | 0.18, +3.6 | +0.6 | -10.6 | -11.7 |
 
-The compensation (16.3 fF a side stepped by Vr) sits between the slow corners, which are late by
-the detector's longer delay, and ff_hot. Over the four corners the crossing term moves by 1.5 mV, the
-detector by 16 mV (0.47 ns), the lock path by 11.6 mV (0.24 ns) and the sampling by 1.1 mV. After
-the lock, out keeps moving until the ramp stops, so the sub-ADC sees out 11 to 43 mV above the held
-residue (strobe_shift_mv), over the 20 mV of the plan but inside the 125 mV redundancy with the
-comparators' offsets.
+The compensation (23.7 fF a side stepped by Vr) sits between the slow corners, which are late by
+the detector's longer delay, and ff_hot. On the drawn core the detector takes 1.0 to 1.6 ns, 0.35
+to 0.5 ns more than on the schematic, from the wiring of its current comparison and preamp outputs
+(doc/records.md). Over the four corners the crossing term moves by 2.3 mV, the detector by 22 mV
+(0.59 ns), the lock path by 10.9 mV (0.22 ns) and the sampling by 6.7 mV. After the lock, out keeps
+moving until the ramp stops, so the sub-ADC sees out 2 to 11 mV below the held residue
+(strobe_shift_mv), inside the 20 mV of the plan.
 
 ## Pins
 
@@ -134,7 +136,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make switches`, `make sampling` | bank switch resistances, sampling lag and lock timing at the locked corners |
 | `make stress` | largest terminal voltages of the bank, the ramp and the input switches at ff_hot |
 | `make -k -j2 crossed` | each block's shortest benches at the crossed corners |
-| `make layout` | draws the core in Magic (build/gds/spazc_core.gds, never committed) |
+| `make layout` | draws the core in Magic (build/gds/spazc_core.gds, never committed), extracts it with `signoff extract` and merges each transistor's fingers (build/extracted/spazc_core_merged.spice, which `signoff/spazc.toml` simulates) |
 
 `.ci/run` installs what it uses, builds the sequencer and runs `make test`. Block records, the
 crossed corners and the core layout are in `doc/records.md`, the design review's findings in
