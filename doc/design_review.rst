@@ -103,7 +103,7 @@ results table or in the record named.
      - No switch between a summing node and the detector. Each bank drives its own input pair,
        and the tail is steered to the MDAC bank's pair.
      - Offset row at every corner in CI. The overshoot bench prints each transfer's error split
-       into crossing, detector, lock path and sampling terms. Covered: offset 2.8 to 11.7 mV over the four corners in CI.
+       into crossing, detector, lock path and sampling terms. Covered: offset 2.4 to 11.7 mV over the four corners in CI, on the extracted core.
    * - R13
      - The lock transmission gate at vcm measured 5.2 kohm and Cs to out 8.8 kohm at ss_cold, so
        the sampling bank's top plates sat 118 mV off vcm during the ramp.
@@ -120,7 +120,7 @@ results table or in the record named.
        apart at the crossing of d = 0 transfers.
      - serious
      - d = 0 puts two Cs units on vrefp and two on vrefn. The switch to vcm is gone.
-     - convert and offset at every corner in CI. Covered at tt, ss_hot and ff_hot; convert at ss_cold is on the pending list (doc/records.md).
+     - convert and offset at every corner in CI. Covered at tt, ss_hot and ff_hot; convert at ss_cold (10.44 LSB on the extracted core) is on the pending list (doc/failures.md).
    * - R15
      - The detector tail sat at 93 mV at ss, 1.08 V, -40 C and lost 20 % of its current.
      - moderate
@@ -131,7 +131,7 @@ results table or in the record named.
      - moderate
      - trap integration with KLU, fewer switching devices, a transfer clock for the timing logic
        that stops in the sample and idle clocks.
-     - Cost a clock and CI time in the README. Covered: about 7 s a clock at tt and 29.5 min of CI on 8 cores.
+     - Cost a clock and CI time in the README. Open: about 8 s a clock at tt on the extracted core and 32.2 min of CI on 8 cores, over the 30 minutes, on the pending list.
    * - R17
      - Cs to out with a boost of vdd would put about 2.5 V on its gate with outn at vdd at ff_hot,
        and 1.6 V across the cascode of its pull-down.

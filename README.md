@@ -62,12 +62,12 @@ described under Simulation cost.
 | offset | 40 mV | 2.4 (tt), 11.5 (ss_cold), 10.5 (ss_hot), 11.7 (ff_hot) mV | every corner | extracted core | `make test` |
 | offset_mismatch | 40 mV | 0.1 to 9.2 mV at tt, 3.7 to 21.1 mV at ss_cold | tt, ss_cold, 10 samples | extracted core | `make test` |
 | bank_gain | 1.997 to 2.003 | 1.99940 to 2.00171 (A to B), 1.99867 to 2.00061 (B to A) | tt, 20 samples | extracted core | `make test` |
-| core_gain | 1.997 to 2.003 | CORE_GAIN | every corner | extracted core | `make test` |
+| core_gain | 1.997 to 2.003 | bank A 1.99919 to 1.99990, bank B 1.99936 to 2.00257 (ss_cold); open only because the blocks around the core are not drawn | every corner | extracted core | `make test` |
 | power | 0.45 mW | 0.375 mW (313 uA) | tt | extracted core | `make test` |
 | pd_current | 2 uA | 1.03 uA | ff_hot | extracted core | `make test` |
 | wakeup_error | 3 LSB | 1 (tt), 2 (ss_cold), 1 (ss_hot), 0 (ff_hot) LSB | every corner | extracted core | `make test` |
 | wakeup_time | 2 us | 0.96 us at every corner | every corner | extracted core | `make test` |
-| ramp_loop_stability | 60 deg | RAMPSTAB, both ends of outn | every corner | ramp schematic | `make test` |
+| ramp_loop_stability | 60 deg | 61.3 deg (ff_hot) to 76.3 deg, both ends of outn | every corner | ramp schematic | `make test` |
 | overshoot_variation (stretch) | 0.8 mV | 1.02 (tt), 1.35 (ss_cold), 1.45 (ss_hot), 1.90 (ff_hot) mV, not met | every corner | extracted core | `make test` |
 | model_agreement, model_sndr, logic rows | | not built | | | |
 
@@ -147,32 +147,35 @@ are printed by CI from `signoff/pending`, each with its reason.
 
 ## Simulation cost
 
-The whole circuit has 403 MOS devices, 55 cap_cmim and 22 rppd. At tt a clock of 62.5 ns costs
-about 7 s of one core (convert at tt, 97 clocks in 11 min 19 s; offset, 17 clocks in 2 min 21 s
-with eight runs sharing the machine). Device evaluation takes most of it, so the split by block
-follows the MOS count: the timing logic 96 devices (24 %), the drivers 80 (20 %), both banks 84
-(21 %), the comparators 58 (14 %), bias, ramp and detector 62 (15 %), the input switches 22 (5 %).
-The timing logic gets its clock only in clocks 1 to 9, so its delay lines stand still in the sample
-and idle clocks.
+The whole circuit has 413 MOS devices, 134 of them in the extracted core once Magic's fingers are
+merged back into one device each (273 as extracted, which cost about 30 % more time: offset at tt
+in 188 s against 134 s, run alone from the same deck, with the offset 1.3 mV apart through a
+different decision path). At tt a clock of 62.5 ns costs about 8 s of one core with the machine
+full (convert at tt, 97 clocks in 14.3 min in the CI run below). Device evaluation takes most of it, so the split by
+block follows the MOS count: the core 134 devices (32 %: banks 94, detector 20, ramp 20), the
+timing logic 96 (23 %), the drivers 80 (19 %), the comparators 58 (14 %), bias and input switches
+44 (11 %). The timing logic gets its clock only in clocks 1 to 9, so its delay lines stand still in
+the sample and idle clocks.
 
 The benches run with trap integration and KLU (`signoff/spazc.toml`), except the range bench,
-which uses gear because trap stalled beyond full scale at ss_hot. Against gear the offset moves by
-0.03 mV at tt (0.94 against 0.97 mV) and 0.05 mV at ss_cold (13.34 against 13.29 mV), and trap
-takes 23 % less time (`signoff sim` of the offset bench with each method).
+which uses gear with steps of up to 0.5 ns because trap stalled beyond full scale at ss_hot and gear
+with 1 ns steps at tt. Against gear the offset moved by 0.03 mV at tt and 0.05 mV at ss_cold
+(`signoff sim` of the offset bench with each method, on the schematic core), and trap takes 23 %
+less time.
 
-| Bench | Simulated time | Runs in CI | CPU time of one run at tt |
+| Bench | Simulated time | Runs in CI | Time of one run at tt in the CI run below |
 |---|---|---|---|
-| convert | 6.03 us (97 clocks) | 4 | 11.3 min |
-| offset | 1.03 us (17 clocks) | 24 | 2.4 min |
-| gain | 0.57 us (9 clocks, no sequencer) | 20 | 2.3 min |
-| overshoot | 1.0 us (16 clocks, no sequencer) | 4 | 3.7 min |
-| wakeup | 3.12 us (50 clocks, 32 of them in power-down) | 4 | 6.4 min |
-| range | 2.03 us (33 clocks) | 4 | 4.2 min |
-| power | 2.38 us (38 clocks) | 1 | 4.6 min |
+| convert | 6.03 us (97 clocks) | 4 | 14.3 min |
+| wakeup | 3.12 us (50 clocks, 32 of them in power-down) | 4 | 7.4 min |
+| range | 2.03 us (33 clocks) | 4 | 5.0 min |
+| power | 2.38 us (38 clocks) | 1 | 5.4 min |
+| overshoot | 1.0 us (16 clocks, no sequencer) | 4 | 3.9 min |
+| offset | 1.03 us (17 clocks) | 24 | 1.9 to 4.2 min (every corner and sample) |
+| gain | 0.57 us (9 clocks, no sequencer) | 20 + 4 | 1.8 to 2.3 min (every sample) |
 | pdown, rampstab | 0.5 us in power-down; two AC runs | 1, 4 | under 1 min |
 
-The whole of CI (`.ci/run` on a clean clone) took 29 min 28 s on 8 cores with 205 CPU-minutes:
-26.5 min for `signoff/spazc.toml` and about 3 min for `signoff/spazc_core.toml` (DRC, LVS,
-extraction, the planted fault and the gain at four corners). On a 2-core machine it would take
-about 105 min, near CI's 120-minute stop. The CPU times of the
-table come from single runs with `time`, several at once on the machine.
+The whole of CI (`.ci/run` on a clean clone of 68f550c with an empty HOME) took 32 min 10 s on 8
+cores with 226 CPU-minutes, over the 30 minutes that CI is allowed (on the pending list as ci-time):
+`signoff/spazc.toml` and `signoff/spazc_core.toml` run at once after the layout, its extraction and
+the planted fault's build. signoff starts the benches in its own order, so the range and wakeup runs
+still start last. On a 2-core machine it would take about 115 min, near CI's 120-minute stop.

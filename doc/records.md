@@ -475,20 +475,19 @@ from +10 mV to +50 mV, read from the held levels that the gain post script print
 ### Gain on the extracted core
 
 `signoff run signoff/spazc_core.toml` runs the gain bench on the extracted core at every corner,
-with every other block as a schematic (`signoff run signoff/spazc_core.toml --only spec`, run on
-the core with the widened detector, the 23.7 fF compensation and the boost PMOS). Bank A's charge
-is read just before its transfer, bank B's as the mean over 2 to 10 ns after its lock opens, and
-each bank's parasitic share comes from its own transfer.
+with every other block as a schematic (`make test`, clean-clone CI of the final commit). Bank A's
+charge is read just before its transfer, bank B's as the mean over 2 to 10 ns after its lock
+opens, and each bank's parasitic share comes from its own transfer.
 
 | Corner | A to B | B to A | share A | share B |
 |---|---|---|---|---|
-| tt | 1.99989 | 1.99903 | 0.314 | 0.308 |
-| ss_cold | 1.99934 | 1.99774 | 0.300 | 0.297 |
-| ss_hot | 1.99994 | 1.99928 | 0.279 | 0.273 |
-| ff_hot | 1.99995 | 1.99915 | 0.336 | 0.329 |
+| tt | 1.99982 | 1.99936 | 0.315 | 0.309 |
+| ss_cold | 1.99919 | 2.00257 | 0.301 | 0.296 |
+| ss_hot | 1.99984 | 1.99966 | 0.279 | 0.274 |
+| ff_hot | 1.99990 | 1.99942 | 0.337 | 0.329 |
 
 The limit is 1.997 to 2.003. The share k = Cp / (Cs + Cf) of 0.27 to 0.34 puts Cp at 0.22 to
-0.27 pF a side, at the 0.25 pF of the plan. Neighbouring rows of the array couple the two banks'
+0.27 pF a side, at the 0.25 pF of the plan. Bank B at ss_cold lies 0.0004 inside the limit. Neighbouring rows of the array couple the two banks'
 top plates by 8.3 to 8.9 fF (xap to xbn, xan to xbn, xan to xbp) and 2.7 fF (xap to xbp). In a
 copy of the tt run with those capacitors moved to ground the gains moved by -0.0005 (A) and
 -0.0012 (B), before the bank B reading was mended (doc/failures.md), so the coupling is left as
@@ -496,18 +495,21 @@ drawn.
 
 ### Detector and ramp on the drawn core
 
-The overshoot bench on the extracted core (`signoff sim signoff/spazc.toml overshoot --corner C`)
-gives the detector's delay from the true crossing to zc, the lock delay and the differential ramp
-rate inside the whole circuit:
+The overshoot bench on the extracted core (`make test`, clean-clone CI of the final commit) gives
+the detector's delay from the true crossing to zc, the lock delay and the differential ramp rate
+inside the whole circuit, at the worst of its five residue levels:
 
 | Corner | Detector (ns) | Lock (ns) | Ramp (mV/ns) | Transfer error (mV) | Strobe shift (mV) |
 |---|---|---|---|---|---|
-| tt | 1.21 | 1.46 | 44.0 | -2.2 | -10.5 |
-| ss_cold | 1.64 | 2.03 | 42.1 | +14.0 | -7.7 |
-| ss_hot | 1.56 | 1.96 | 40.5 | +12.3 | -8.7 |
-| ff_hot | 1.00 | 1.17 | 46.0 | -11.8 | -10.2 |
+| tt | 1.22 | 1.47 | 43.9 | -2.1 | -10.7 |
+| ss_cold | 1.65 | 2.04 | 42.0 | +13.5 | -7.5 |
+| ss_hot | 1.57 | 1.97 | 40.4 | +12.3 | -8.7 |
+| ff_hot | 1.00 | 1.18 | 45.9 | -11.6 | -8.5 |
 
-The detector takes 0.4 to 0.5 ns more than on the schematic, from the wiring of its current
+The detector takes 0.35 to 0.5 ns more than on the schematic, from the wiring of its current
 comparison (compare 25 fF, mirror 15 fF, zc 5 fF) and of its preamp outputs (47 and 52 fF), over
-the 0.9 ns of the plan at every corner but ff_hot. The compensation capacitor is centred on these
+the 0.9 ns of the plan at every corner. The same detector cut from the extracted netlist into a
+copy of the zcd_delay bench (not kept) gave 2.05 to 2.18 ns at tt before its second stage was
+widened, 0.94 to 0.98 ns with the second stage's wiring removed and 0.76 to 0.80 ns with all its
+wiring removed. The compensation capacitor is centred on these
 delays.
