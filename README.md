@@ -137,6 +137,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make stress` | largest terminal voltages of the bank, the ramp and the input switches at ff_hot |
 | `make -k -j2 crossed` | each block's shortest benches at the crossed corners |
 | `make layout` | draws the core in Magic (build/gds/spazc_core.gds, never committed), extracts it with `signoff extract` and merges each transistor's fingers (build/extracted/spazc_core_merged.spice, which `signoff/spazc.toml` simulates) |
+| `make gds` | the drawn core and the cells that LVS compares it with, without the extraction |
 
 `.ci/run` installs what it uses, builds the sequencer and runs `make test`. Block records, the
 crossed corners and the core layout are in `doc/records.md`, the design review's findings in
