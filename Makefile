@@ -132,7 +132,7 @@ layout: gds build/extracted/spazc_core_merged.spice
 gds: build/gds/spazc_core.gds $(CORE_CELLS:%=build/lvs/%.spice)
 
 # Magic's extraction of the core, as signoff makes it, with the fingers of each transistor merged
-# into one device: ngspice then evaluates 124 transistors of the core instead of 273.
+# into one device: ngspice then evaluates 134 transistors of the core instead of 273.
 build/extracted/spazc_core_merged.spice: build/gds/spazc_core.gds $(CORE_CELLS:%=build/lvs/%.spice) \
 		scripts/merge_fingers.tcl
 	$(SIGNOFF) extract signoff/spazc_core.toml spazc_core

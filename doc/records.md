@@ -475,7 +475,7 @@ from +10 mV to +50 mV, read from the held levels that the gain post script print
 ### Gain on the extracted core
 
 `signoff run signoff/spazc_core.toml` runs the gain bench on the extracted core at every corner,
-with every other block as a schematic (`make test`, clean-clone CI of the final commit). Bank A's
+with every other block as a schematic (`make test`, clean-clone CI of 68f550c). Bank A's
 charge is read just before its transfer, bank B's as the mean over 2 to 10 ns after its lock
 opens, and each bank's parasitic share comes from its own transfer.
 
@@ -495,7 +495,7 @@ drawn.
 
 ### Detector and ramp on the drawn core
 
-The overshoot bench on the extracted core (`make test`, clean-clone CI of the final commit) gives
+The overshoot bench on the extracted core (`make test`, clean-clone CI of 68f550c) gives
 the detector's delay from the true crossing to zc, the lock delay and the differential ramp rate
 inside the whole circuit, at the worst of its five residue levels:
 
