@@ -234,3 +234,10 @@ With the drawn core and the boost PMOS the range deck, already on gear, stopped 
 signoff/spazc.toml range --corner tt`). The same deck with steps of up to 0.05 ns ran through that
 point, and up to 0.5 ns ran the whole record (code 0, and 1023 with ovr).
 Fix: the range deck's transient steps are 0.5 ns.
+
+## Planted layout fault refused by the extraction
+The first clean-clone CI run with the extracted core in signoff/spazc.toml (of 5797b89) ended with
+exit 2: the planted array-swap fault's build, `make layout`, now also ran `signoff extract`, whose
+match refused the swapped array, so the build failed and signoff counted no catch.
+Fix: the fault builds `make gds`, the layout and the cells LVS compares it with, and LVS catches it
+(`signoff run signoff/spazc_core.toml --only faults`, and the clean-clone run of 68f550c).
