@@ -66,11 +66,17 @@ XMOXP2 passp gop topp topp sg13_lv_pmos w=0.5u l=0.13u ng=1  ; holds XMOTP2 off 
 * on. That NMOS pulls the pass gate down only to the bottom plate and only while the plate lies a
 * threshold below so; lifted at once to an out near vdd, the plate leaves the pass gate high, the
 * boosted gate is never joined to the capacitor, and the capacitor drains into the plate (code 640
-* to 768 for +0.55 V after a conversion of -0.55 V). sobd falls about 4 ns after so rises, against
-* 2.1 ns for 90 % of the boost at ss_cold, and rises with sob.
-XMSD1 sobd so vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; turns both boost PMOS off within 0.1 ns of so falling
-XMSD2 sobd vdd sdl vss sg13_lv_nmos w=0.3u l=16u ng=1      ; always on, weak and long: sets the delay, its gate on vdd rather than on so
-XMSD3 sdl so vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1       ; switches the slow pull-down with a light load on so
+* to 768 for +0.55 V after a conversion of -0.55 V). Nor may the lift come late: outn sits at vdd
+* from the preset, 1 ns after so rises, until the ramp starts 5 ns after so, and above gon less a
+* threshold only the PMOS carries the plate. sobd = !(so & sdr), with sdr an RC copy of so, falls
+* 2.0 to 4.9 ns after so rises (ff_hot to ss_cold, converter runs), set by rppd and cap_cmim rather
+* than by a long transistor, which took 14 ns at ss_cold, and rises 0.06 to 1.06 ns after so falls.
+XRSD so sdr vss rppd w=0.5u l=19u                           ; 10 kohm
+XCSD sdr vss cap_cmim w=14.1u l=14.1u                      ; 300 fF, 3 ns with XRSD
+XMSD1 sobd so vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; pulls sobd up as so falls, turning both boost PMOS off
+XMSD2 sobd sdr vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    ; second input of the NAND
+XMSD3 sobd sdr sdn vss sg13_lv_nmos w=1u l=0.13u ng=1      ; falls once sdr passes its threshold, two 1 um PMOS gates of load
+XMSD4 sdn so vss vss sg13_lv_nmos w=1u l=0.13u ng=1        ; in series with XMSD3
 
 XCBON topn bottomn cap_cmim w=18u l=18u                      ; mirror of XCBOP
 XMOCN1 topn gon vrefp topn sg13_lv_pmos w=1u l=0.13u ng=1    ; mirror of XMOCP1
