@@ -10,8 +10,10 @@ vinn in_n 0 {vdd/2}
 
 .save v(win) v(a_p2) v(a_n1) v(b_p2) v(b_n1) v(xadc.outp) v(xadc.outn) v(ready)
 
+* The run ends once the last residue is read, 2 ns before the edge that ends transfer 9 (at about
+* 937 ns), rather than at the ready.
 .control
-tran 1n 1030n uic
+tran 1n 950n uic
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -65,9 +65,11 @@ czc zc_done 0 5f
 .save v(xadc.xcore.xbankb_bp1) v(xadc.xcore.xbankb_bp2) v(xadc.xcore.xbankb_bn1) v(xadc.xcore.xbankb_bn2)
 
 * A closed boost loop has no operating point, since its capacitor is open in DC, so the run
-* starts from zero with uic and the supplies step up at time zero.
+* starts from zero with uic and the supplies step up at time zero. The record is written every
+* 0.05 ns, but ngspice may step up to 1 ns where nothing moves: the step otherwise defaults to the
+* 0.05 ns print step, which took 2.6 times as long and moved the per-transfer error by under 0.2 mV.
 .control
-tran 0.05n 1003n uic
+tran 0.05n 1003n 0 1n uic
 linearize
 set wr_singlescale
 set wr_vecnames
