@@ -103,7 +103,7 @@ results table or in the record named.
      - No switch between a summing node and the detector. Each bank drives its own input pair,
        and the tail is steered to the MDAC bank's pair.
      - Offset row at every corner in CI. The overshoot bench prints each transfer's error split
-       into crossing, detector, lock path and sampling terms. Covered: offset 2.4 to 11.7 mV over the four corners in CI, on the extracted core.
+       into crossing, detector, lock path and sampling terms. Covered: offset 2.3 to 12.2 mV over the four corners in CI, on the extracted core.
    * - R13
      - The lock transmission gate at vcm measured 5.2 kohm and Cs to out 8.8 kohm at ss_cold, so
        the sampling bank's top plates sat 118 mV off vcm during the ramp.
@@ -111,16 +111,18 @@ results table or in the record named.
      - Lock NMOS to vtop with its gate boosted to about vtop + vdd. Cs to out through an NMOS
        whose gate is boosted by a fixed level above out.
      - ``make switches`` prints each switch's resistance at its node level at every corner.
-       Covered: lock 111 ohm at ss_cold and 45 ohm at ff_hot, Cs to out 259 to 512 ohm at ss_cold (doc/records.md).
+       Covered: lock 103 ohm at ss_cold and 44 ohm at ff_hot, Cs to out 259 to 521 ohm at ss_cold (doc/records.md).
        On the drawn core the Cs switch gates could not follow outn down from vdd; a PMOS now lifts
-       each boost capacitor's bottom plate to out once the boost has reached the gate
-       (doc/failures.md).
+       each boost capacitor's bottom plate to out once the boost has reached the gate, 2.0 to
+       4.9 ns after so by an RC delay (doc/failures.md).
    * - R14
      - The d = 0 switch to vcm measured 16.5 kohm at ss_cold, so the MDAC bottom plates sat 96 mV
        apart at the crossing of d = 0 transfers.
      - serious
      - d = 0 puts two Cs units on vrefp and two on vrefn. The switch to vcm is gone.
-     - convert and offset at every corner in CI. Covered at tt, ss_hot and ff_hot; convert at ss_cold (10.44 LSB on the extracted core) is on the pending list (doc/failures.md).
+     - convert and offset at every corner in CI. Covered: convert within 1.44 to 2.44 LSB at every
+       corner on the extracted core, once the out switch boost was lifted in time at ss_cold
+       (doc/failures.md).
    * - R15
      - The detector tail sat at 93 mV at ss, 1.08 V, -40 C and lost 20 % of its current.
      - moderate
@@ -184,4 +186,4 @@ results table or in the record named.
        extracted netlist, failing when it is missing.
      - ``signoff/spazc.toml`` simulates the extracted core (Magic's extraction with the fingers of
        each transistor merged) in every bench that holds the core, and ``signoff/spazc_core.toml``
-       judges core_gain on it. Covered; convert at ss_cold is on the pending list.
+       judges core_gain on it. Covered.

@@ -58,24 +58,26 @@ described under Simulation cost.
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
 | convert_tt | 3 LSB | 1.44 LSB | tt | extracted core | `make test` |
-| convert | 3 LSB | 1.44 (tt), 10.44 (ss_cold), 1.44 (ss_hot), 2.44 (ff_hot) LSB, not met at ss_cold | every corner | extracted core | `make test` |
-| offset | 40 mV | 2.4 (tt), 11.5 (ss_cold), 10.5 (ss_hot), 11.7 (ff_hot) mV | every corner | extracted core | `make test` |
-| offset_mismatch | 40 mV | 0.1 to 9.2 mV at tt, 3.7 to 21.1 mV at ss_cold | tt, ss_cold, 10 samples | extracted core | `make test` |
+| convert | 3 LSB | 1.44 (tt), 1.56 (ss_cold), 1.44 (ss_hot), 2.44 (ff_hot) LSB | every corner | extracted core | `make test` |
+| offset | 40 mV | 2.3 (tt), 12.2 (ss_cold), 10.7 (ss_hot), 11.6 (ff_hot) mV | every corner | extracted core | `make test` |
+| offset_mismatch | 40 mV | 0.7 to 10.5 mV at tt, 4.3 to 20.4 mV at ss_cold | tt, ss_cold, 10 samples | extracted core | `make test` |
 | bank_gain | 1.997 to 2.003 | 1.99940 to 2.00171 (A to B), 1.99867 to 2.00061 (B to A) | tt, 20 samples | extracted core | `make test` |
 | core_gain | 1.997 to 2.003 | bank A 1.99919 to 1.99990, bank B 1.99936 to 2.00257 (ss_cold); open only because the blocks around the core are not drawn | every corner | extracted core | `make test` |
-| power | 0.45 mW | 0.375 mW (313 uA) | tt | extracted core | `make test` |
-| pd_current | 2 uA | 1.03 uA | ff_hot | extracted core | `make test` |
+| power | 0.45 mW | 0.377 mW (315 uA) | tt | extracted core | `make test` |
+| pd_current | 2 uA | 1.02 uA | ff_hot | extracted core | `make test` |
 | wakeup_error | 3 LSB | 1 (tt), 2 (ss_cold), 1 (ss_hot), 0 (ff_hot) LSB | every corner | extracted core | `make test` |
 | wakeup_time | 2 us | 0.96 us at every corner | every corner | extracted core | `make test` |
 | ramp_loop_stability | 60 deg | 61.3 deg (ff_hot) to 76.3 deg, both ends of outn | every corner | ramp schematic | `make test` |
-| overshoot_variation (stretch) | 0.8 mV | 1.02 (tt), 1.35 (ss_cold), 1.45 (ss_hot), 1.90 (ff_hot) mV, not met | every corner | extracted core | `make test` |
+| overshoot_variation (stretch) | 0.8 mV | 1.21 (tt), 1.49 (ss_cold), 1.66 (ss_hot), 1.93 (ff_hot) mV, not met | every corner | extracted core | `make test` |
 | model_agreement, model_sndr, logic rows | | not built | | | |
 
 Codes of the convert run at tt: -0.44 V gives 57, -0.2 V 303, -0.05 V 457, 0 V 509, +0.13 V 642 and
-+0.44 V 960, all with ovr low. At ss_cold the same inputs give 60, 315, 464, 521, 653 and 969: the
-offset is 11.5 mV, and against the same inputs at ss_hot (70, 317, 470, 522, 655, 972) -0.44 V and
--0.05 V read 10 and 6 LSB low (doc/failures.md). Inputs of -0.55 V and +0.55 V, converted one after the other, give code 0 and
-1023 with ovr at every corner (range bench, rows range_low and range_high of the project).
++0.44 V 960, all with ovr low. At ss_cold the same inputs give 70, 316, 471, 522, 654 and 971, at
+ss_hot 70, 317, 471, 522, 655 and 973, and at ff_hot 47, 294, 448, 500, 633 and 951. At ss, 1.32 V
+and -40 C they give 58, 304, 458, 509, 642 and 960 (`signoff sim signoff/spazc.toml convert
+--corner ss_cold --at vdd=1.32`). Inputs of -0.55 V and +0.55 V, converted one after the other,
+give code 0 and 1023 with ovr at every corner (range bench, rows range_low and range_high of the
+project).
 
 ### Offset by term
 
@@ -87,17 +89,17 @@ one transfer. The figures are the level nearest 0 V of residue (`make test`, ove
 
 | Corner | Crossing (mV) | Detector (ns, mV) | Lock path (ns, mV) | Sampling (mV) | Transfer error (mV) | Offset (mV) |
 |---|---|---|---|---|---|---|
-| tt | -61.2 | 1.20, +52.9 | 0.26, +7.9 | -1.0 | -1.4 | -2.4 |
-| ss_cold | -62.9 | 1.59, +68.0 | 0.39, +14.5 | -6.1 | +13.5 | +11.5 |
-| ss_hot | -62.1 | 1.56, +63.4 | 0.40, +13.8 | -2.9 | +12.2 | +10.5 |
-| ff_hot | -60.6 | 1.00, +45.9 | 0.18, +3.6 | +0.6 | -10.6 | -11.7 |
+| tt | -61.2 | 1.20, +52.8 | 0.26, +7.8 | -0.9 | -1.4 | -2.3 |
+| ss_cold | -62.9 | 1.58, +67.5 | 0.39, +14.6 | -5.8 | +13.4 | +12.2 |
+| ss_hot | -62.1 | 1.56, +63.3 | 0.40, +13.7 | -2.9 | +12.1 | +10.7 |
+| ff_hot | -60.6 | 1.00, +45.8 | 0.18, +3.6 | +0.6 | -10.6 | -11.6 |
 
 The compensation (23.7 fF a side stepped by Vr) sits between the slow corners, which are late by
 the detector's longer delay, and ff_hot. On the drawn core the detector takes 1.0 to 1.6 ns, 0.35
 to 0.5 ns more than on the schematic, from the wiring of its current comparison and preamp outputs
-(doc/records.md). Over the four corners the crossing term moves by 2.3 mV, the detector by 22 mV
-(0.59 ns), the lock path by 10.9 mV (0.22 ns) and the sampling by 6.7 mV. After the lock, out keeps
-moving until the ramp stops, so the sub-ADC sees out 2 to 11 mV below the held residue
+(doc/records.md). Over the four corners the crossing term moves by 2.3 mV, the detector by 21.7 mV
+(0.58 ns), the lock path by 11.0 mV (0.22 ns) and the sampling by 6.4 mV. After the lock, out keeps
+moving until the ramp stops, so the sub-ADC sees out 1.9 to 10.7 mV below the held residue
 (strobe_shift_mv), inside the 20 mV of the plan.
 
 ## Pins

@@ -151,9 +151,11 @@ than the reference allows, and more so at -0.44 V than at +0.44 V.
 - Attempt 4, the drawn core with the Cs switch boost able to follow outn (below): 2.44 LSB at every
   locked corner but ff_hot (1.44) with the lifting PMOS gated by sob, which broke the over-range;
   with it gated by sobd, 10.44 LSB at ss_cold and 1.44 at tt.
-The row stays on the pending list. Its best figure, 2.44 LSB, came from a circuit that misread
-over-range inputs; the circuit as it stands gives 10.44 LSB at ss_cold. The common-mode fall on out
-and the StrongARM thresholds' dependence on it explained attempts 1 to 3 only in part.
+- Attempt 5, the boost lift set by an RC (below): 1.56 LSB at ss_cold, 1.44 at tt and ss_hot and
+  2.44 at ff_hot, with the over-range read right. The row is met.
+The common-mode fall on out and the StrongARM thresholds' dependence on it explained attempts 1 to
+3 only in part; attempt 4's 10.44 LSB came from the N-side sampling capacitors joining outn late in
+the ramp.
 
 ## Timestep too small beyond full scale
 With trap integration the range bench stopped at ss_hot at 1.56 us, in the conversion of +0.55 V,
@@ -228,12 +230,53 @@ reads 1023 with ovr again (`signoff sim signoff/spazc.toml range --corner tt`, a
 convert at ss_cold reads 10.44 LSB, -0.44 V giving 60 against 70
 (`signoff sim signoff/spazc.toml convert --corner ss_cold`); why was not traced.
 
+## Boost lift late at ss_cold
+With sobd from the slow inverter, convert at ss_cold read 10.44 LSB: -0.44 V gave 60 and -0.05 V
+464 where the zero code and the LSB put 70.4 and 469.8. A copy of the convert deck with -0.05, -0.44
+and 0 V, with the sub-ADC decisions, out, its common mode and both banks' top plates saved, set the
+residue at each strobe against 2 r - d Vr from the one before, at ss_cold and at ss_hot. At ss_hot
+every transfer was within +25 mV of it. At ss_cold some were 92 to 106 mV low: in the conversion of
+-0.05 V the fourth residue was -0.264 V against -0.172 V, the sub-ADC then read it as d = 0 with
+out's common mode at 0.443 V, and the next residues left +-0.5 V. The sub-ADC bench at ss_cold
+gives thresholds of +-125.5 mV with its inputs' common mode at 0.54 V and +-185.5 mV with 26 wrong
+decisions at 0.44 V (`signoff sim benches/records.toml subadc --corner ss_cold --at
+vcm=0.54,0.44,0.40`). Bank A's boost nodes through that transfer (the same copy, nodes saved) showed
+why: so rose 1 ns before the preset took outn to vdd, and sobd fell only 13 to 14 ns later, 6 ns
+into the ramp, because the 16 um long pull-down of the slow inverter carries little current at -40 C
+on slow parts (4 ns at tt). Until then only the NMOS beside the lifting PMOS carried the boost
+capacitor's bottom plate, up to 0.57 V; gon stood at 0.9 to 1.2 V against outn at 1.08 V, and the
+N-side Cs groups stayed at 0.42 to 0.64 V, off outn, until 11 of the ramp's 13 ns had passed (plate
+to out up to 519 mV). outn fell at 40 mV/ns against 21.5 mV/ns on outp and out's common mode fell
+by 100 mV.
+Fix: sobd = !(so & sdr), with sdr a copy of so through 10 kohm of rppd onto 300 fF of cap_cmim
+(XRSD, XCSD, XMSD1 to XMSD4), so the delay comes from an RC that moves little over the corners. In
+the converter sobd then falls 3.1 ns after so at tt, 4.5 to 4.9 ns at ss_cold, 4.0 to 4.5 at ss_hot
+and 2.0 to 2.6 at ff_hot, and the N-side plates keep within 78 mV of outn from 1 ns into the ramp
+at ss_cold and within 7 mV at the other corners (the copy of the convert deck with the boost nodes
+saved). With 400 fF, 4 ns at tt, the plates were still 550 mV off at ss_cold 1 ns into the ramp.
+convert: 1.44 LSB at tt, 1.56 at ss_cold, 1.44 at ss_hot and 2.44 at ff_hot, and 0.44 LSB at ss,
+1.32 V, -40 C; range: code 0, and 1023 with ovr, at every corner (`make signoff`, and `signoff sim
+signoff/spazc.toml convert --corner ss_cold --at vdd=1.32`). Out's common mode at the ramp's stop is
+still 0.47 V at ss_cold against 0.54 V at vcm (0.55 V at tt), from the ramp's sink outrunning its
+source there.
+
 ## Gear stalled too
 With the drawn core and the boost PMOS the range deck, already on gear, stopped at tt with
 "timestep too small" at 347 ns, in the sample before the first conversion (`signoff sim
 signoff/spazc.toml range --corner tt`). The same deck with steps of up to 0.05 ns ran through that
 point, and up to 0.5 ns ran the whole record (code 0, and 1023 with ovr).
 Fix: the range deck's transient steps are 0.5 ns.
+
+## Gain bench stopped on vrefp
+To save time the gain deck's steps were allowed up to 1 ns (the default is its 0.05 ns print step).
+With the boost lift set by an RC, 4 of the 20 mismatch samples at tt then stopped with "timestep
+too small" on vrefp, at 255 to 520 ns (`make signoff`); with steps of up to 0.5 ns 2 of 20 did
+(`signoff sim signoff/spazc.toml gain --corner tt --samples 20`), and with gear and steps of up to
+1 ns all 20 ran but the nominal run at ss_hot stopped the same way (`signoff sim
+signoff/spazc_core.toml gain --corner ss_hot`). With 0.05 ns steps and trap all 20 samples and all
+four corners ran.
+Fix: the gain deck keeps its 0.05 ns steps. The overshoot deck, which has no mismatch run, steps
+up to 1 ns and ran at every corner.
 
 ## Planted layout fault refused by the extraction
 The first clean-clone CI run with the extracted core in signoff/spazc.toml (of 5797b89) ended with

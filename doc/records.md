@@ -17,17 +17,18 @@ from .noise, referred to the input by the low-frequency gain of the comparison n
 
 | Corner | Trip at 1.08 V (mV) | Trip at 1.32 V (mV) | Input capacitance, selected and idle, 1.08 V (fF) | Current at the trip, 1.08 and 1.32 V (uA) | Noise at 1.08 V (uV rms) |
 |---|---|---|---|---|---|
-| tt | -0.01 | -1.22 | 129 and 33 | 220 and 251 | 124 |
-| ss_cold | +0.14 | -0.78 | 137 and 32 | 188 and 214 | 94 |
-| ss_hot | +1.57 | -0.01 | 119 and 33 | 216 and 244 | 173 |
-| ff_hot | -0.16 | -1.64 | 124 and 34 | 253 and 289 | 173 |
-| sf | +0.11 | -1.14 | 126 and 33 | 217 and 248 | 126 |
-| fs | -0.13 | -1.26 | 132 and 34 | 222 and 253 | 126 |
+| tt | -0.32 | -1.55 | 129 and 33 | 324 and 397 | 90 |
+| ss_cold | -0.13 | -1.13 | 138 and 32 | 244 and 306 | 68 |
+| ss_hot | +1.07 | -0.46 | 119 and 33 | 325 and 395 | 118 |
+| ff_hot | -0.50 | -1.92 | 124 and 34 | 406 and 493 | 122 |
+| sf | -0.28 | -1.54 | 126 and 33 | 328 and 402 | 92 |
+| fs | -0.39 | -1.52 | 132 and 34 | 317 and 390 | 90 |
 
-Every trip point is within the 2 mV budget. At tt and 1.2 V (`signoff sim benches/records.toml
-zcd_trip --corner tt`) the trip is -0.64 mV and the detector draws 234 uA at the trip point and
-233 uA with both inputs at vtop, of which 196 uA is the tail. The rest is the second stage, about
-15 uA a branch.
+Every trip point is within the 2 mV budget, and the noise within its 150 uV. At tt and 1.2 V
+(`signoff sim benches/records.toml zcd_trip --corner tt`) the trip is -0.96 mV and the detector
+draws 359 uA at the trip point and 355 uA with both inputs at vtop, of which 196 uA is the tail.
+The rest is the second stage, about 80 uA a branch since it was widened for the drawn core's
+wiring (doc/failures.md).
 
 With both inputs at vtop the tail drain sits at 198 mV at ss_cold, 74 mV above the saturation
 voltage that the model reports for the tail (124 mV), and the tail carries 173 uA. The tail is
@@ -35,16 +36,17 @@ saturated there. It carries less than 200 uA because its drain is 0.22 V below t
 diode's and the 20 units' output conductance is about 0.12 uA/mV. At tt the drain is
 at 316 mV (saturation voltage 154 mV) and the tail carries 196 uA.
 
-Idle (both enables low) the detector draws at most 0.13 uA (ff_hot, 1.32 V) with zc at vss, and
-0.11 uA there once vbz is clamped by the bias cell's power-down.
+Idle (both enables low) the detector draws at most 0.18 uA (ff_hot, 1.32 V) with zc at vss, and
+0.16 uA there once vbz is clamped by the bias cell's power-down.
 
-The random trip offset over 10 samples at tt is 3.3 mV sigma for pair A (-7.1 to +5.4 mV) and
-2.6 mV sigma for pair B, against a budget of 1.0 mV. The pair alone accounts for about 1.6 mV
-(24 um by 0.5 um a device), and the small second-stage mirrors for most of the rest. A trial with
-four times the area in the PMOS load diodes and copies and in the NMOS mirror reached 2.4 mV but
-slowed the detector by 0.3 ns at tt and ss_cold, so it was not kept. Reaching 1.0 mV needs about
-four times the pair area as well, which by the same scaling costs roughly 0.5 pF a side at the
-input (an estimate, not simulated).
+The random trip offset over 10 samples at tt is 2.3 mV sigma for pair A (-4.8 to +3.2 mV) and
+1.7 mV sigma for pair B (-3.7 to +1.1 mV), against a budget of 1.0 mV; before the second stage was
+widened it was 3.3 and 2.6 mV. The pair alone accounts for about 1.6 mV (24 um by 0.5 um a
+device), and the second-stage mirrors for most of the rest. A trial with four times the area in
+the PMOS load diodes and copies and in the NMOS mirror, on the narrower second stage, reached
+2.4 mV but slowed the detector by 0.3 ns at tt and ss_cold, so it was not kept. Reaching 1.0 mV
+needs about four times the pair area as well, which by the same scaling costs roughly 0.5 pF a
+side at the input (an estimate, not simulated).
 
 ## Detector delay
 
@@ -60,21 +62,23 @@ floating plates between just before and 0.9 ns after the tail moves.
 
 | Corner | Delay (ns) | Tail drain, saturation voltage (mV) | Tail current (uA) | Plate common mode at the crossing (V) | Steering step, common mode (mV) |
 |---|---|---|---|---|---|
-| tt | 0.84 to 0.89 | 304, 154 | 194 | 0.733 | -16.3 |
-| ss_cold | 1.12 to 1.21 | 188, 124 | 171 | 0.676 | -13.8 |
-| ss_hot | 1.15 to 1.26 | 226, 181 | 184 | 0.675 | -14.7 |
-| ff_hot | 0.66 to 0.68 | 417, 181 | 212 | 0.790 | -19.5 |
+| tt | 0.80 to 0.84 | 304, 154 | 193 | 0.733 | -16.2 |
+| ss_cold | 1.05 to 1.12 | 188, 124 | 171 | 0.676 | -13.7 |
+| ss_hot | 1.07 to 1.14 | 225, 181 | 184 | 0.675 | -14.5 |
+| ff_hot | 0.65 to 0.66 | 417, 181 | 212 | 0.790 | -19.4 |
 
-The slow corners miss the 0.9 ns budget by up to 0.36 ns. Most of the delay is the comparison node
-slewing from near vdd to the inverter threshold with about 15 uA a branch. Doubling the branch
-current gained about 0.1 ns at ss_cold (1.04 to 1.11 ns) for 30 uA more, and a lower mirror
-voltage or a skewed output gate bought speed only by moving the trip point by 2 to 6 mV, which
-the trip budget does not allow.
+The slow corners miss the 0.9 ns budget by up to 0.24 ns on the schematic, and every corner misses
+it on the drawn core (section Detector and ramp on the drawn core). Most of the delay is the
+comparison node slewing from near vdd to the inverter threshold. Five times the second stage's
+width and current (from about 15 to 80 uA a branch) gained 0.01 to 0.12 ns here and about 0.85 ns
+on the drawn core, where it slews the comparison node's wiring. A lower mirror voltage or a skewed
+output gate bought speed only by moving the trip point by 2 to 6 mV, which the trip budget does not
+allow.
 
-Without mismatch the steering puts no differential step on the floating plates (below 0.02 mV at
-every corner). Over 10 samples at tt the differential step ranges from -0.36 to +0.16 mV
-(0.15 mV sigma), and the common-mode step is -16.6 to -15.9 mV. The delay over the same samples
-spreads from 0.36 to 1.21 ns, because each sample's random offset shifts the trip along the
+Without mismatch the steering puts no differential step on the floating plates (below 0.05 mV at
+every corner). Over 10 samples at tt the differential step ranges from -0.33 to +0.17 mV
+(0.15 mV sigma), and the common-mode step is -16.4 to -15.7 mV. The delay over the same samples
+spreads from 0.58 to 0.99 ns, because each sample's random offset shifts the trip along the
 16 mV/ns slope.
 
 ## Ramp
@@ -95,8 +99,8 @@ sink current.
 
 The current was raised for the drawn core, whose wiring puts about 0.3 pF more on each side of out
 than the schematic estimates had, so the rates above are those of the lighter bench load. In the
-whole circuit the overshoot bench reads 43.5 mV/ns at tt, 40.8 at ss_cold, 39.6 at ss_hot and
-46.4 at ff_hot (`make test`). The source was widened
+whole circuit the overshoot bench reads 43.9 mV/ns at tt, 41.9 at ss_cold, 40.4 at ss_hot and
+45.9 at ff_hot (`make signoff`). The source was widened
 14 % more than the sink, because with equal scaling it came out 17 % weaker than the sink at
 ss_cold, and out's common mode then fell about 70 mV during a ramp.
 
@@ -148,13 +152,13 @@ four groups and both sides give equal figures, so one of each is listed.
 
 | Corner | Lock at vtop (ohm) | Out switch at vcm - 0.3, vcm, vcm + 0.3 V (ohm) | To vrefp, PMOS (ohm) | To vrefn, NMOS (ohm) | Lock boost (V) | Out boost (V) |
 |---|---|---|---|---|---|---|
-| tt | 56 | 151, 184, 223 | 496 | 402 | 0.90 | 0.75 |
-| ss_cold | 111 | 259, 373, 512 | 787 | 706 | 0.81 | 0.71 |
-| ss_hot | 94 | 211, 303, 388 | 743 | 622 | 0.81 | 0.70 |
-| ff_hot | 45 | 112, 128, 145 | 349 | 309 | 0.99 | 0.78 |
+| tt | 56 | 151, 185, 224 | 496 | 402 | 0.90 | 0.75 |
+| ss_cold | 103 | 259, 379, 521 | 787 | 703 | 0.81 | 0.71 |
+| ss_hot | 94 | 195, 307, 394 | 744 | 621 | 0.81 | 0.70 |
+| ff_hot | 44 | 113, 129, 146 | 349 | 309 | 0.99 | 0.78 |
 
 The lock is 24 um wide, with its boost capacitor lifted from vcm, so the lock boost is its gate
-above vtop. It stays under 150 ohm at every corner, with the plate 9 mV from vtop at ss_cold. A
+above vtop. It stays under 150 ohm at every corner, with the plate 8.3 mV from vtop at ss_cold. A
 reference switch settles a group of 200 fF with a time constant of 0.16 ns at ss_cold.
 
 ## Bank sampling lag and lock
@@ -169,12 +173,12 @@ channel resistance at ten times its value during the ramp.
 
 | Corner | Sampling lag (ns) | Lock opening (ns) | Lock closing (ns) | Out switch closing (ns) | Boost refill from empty (ns) | Lock current in the preset (mA) | Boost dip in the preset (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.040 | 0.039 | 0.33 | 1.50 | 11.0 | 1.19 | 4.7 |
-| ss_cold | 0.100 | 0.046 | 0.49 | 2.23 | 20.4 | 1.07 | 7.4 |
-| ss_hot | 0.088 | 0.051 | 0.53 | 1.73 | 18.6 | 1.19 | 32.3 |
-| ff_hot | 0.025 | 0.034 | 0.26 | 0.96 | 7.0 | 1.19 | 1.7 |
+| tt | 0.043 | 0.039 | 0.33 | 1.53 | 11.0 | 1.19 | 4.9 |
+| ss_cold | 0.105 | 0.046 | 0.49 | 2.30 | 20.4 | 1.06 | 3.7 |
+| ss_hot | 0.092 | 0.051 | 0.53 | 1.81 | 18.6 | 1.19 | 30.5 |
+| ff_hot | 0.026 | 0.034 | 0.26 | 0.98 | 7.0 | 1.19 | 1.7 |
 
-The lag changes by 0.075 ns over the corners, inside the 0.1 ns of the offset budget, and the lock
+The lag changes by 0.079 ns over the corners, inside the 0.1 ns of the offset budget, and the lock
 opens within 0.051 ns at every corner. The closing times run to 90 % of the settled boost. The
 boost holds through the preset, while the p-side plate moves up to 75 mV off vtop. The lag was
 run with out crossing vcm only. Away from vcm the out switch resistance changes by 110 to 140 ohm
@@ -186,20 +190,21 @@ at ss_cold, in opposite directions on the p and n sides.
 one of the next section. The bank samples,
 takes a preset edge through its locks, then serves as the MDAC for d = +1, -1 and 0, and is powered
 down, with out held at vss and at vdd in each state. A post script reads every node of the bank
-and prints the largest gate-source, gate-drain and drain-source voltage over its 42 MOS devices.
+and prints the largest gate-source, gate-drain and drain-source voltage over its 48 MOS devices.
 The held figures leave out the 1.5 ns after each control edge but keep the preset edges.
 
 | Figure | Held states and preset edges | Whole record |
 |---|---|---|
-| Gate-source (V) | 1.325 (XMODP1) | 1.783 (XMLX1) |
-| Gate-drain (V) | 1.330 (XMODP1) | 1.725 (XMOXP1) |
-| Drain-source (V) | 1.321 (XMOTP1) | 1.713 (XMOTN1) |
+| Gate-source (V) | 1.325 (XMODP1) | 1.664 (XMLX1) |
+| Gate-drain (V) | 1.330 (XMODP1) | 1.727 (XMOTP3) |
+| Drain-source (V) | 1.321 (XMOTP1) | 1.707 (XMOTN1) |
 
 While held, the worst case is the cascode of the out switch pull-down. A preset edge couples
 through the overlap of the off switches and pulls its drain 10 mV below vss for a few 100 ps.
 The whole record is not within 1.32 V. When a boost switches on, the bottom plate of its capacitor
 floats between lkb (or sob) falling and the gate reaching the bottom-plate switch, and it dips to
-about -0.46 V for about 0.1 ns. That puts 1.7 to 1.8 V across the pass devices. A control order
+about -0.46 V for about 0.1 ns. That puts 1.66 to 1.73 V across the pass devices and the lifting
+PMOS XMOTP3 over the whole record (`make stress` on the bank as it stands). A control order
 in which lk rises before lkb falls would remove the dip. A helper NMOS from the bottom plate to
 vtop, gated by lk, was tried and removed, because it lifted the plate before the gate had charged
 and left the n-side out boost stuck off at ff_hot. The dip is not fixed yet.
@@ -221,7 +226,7 @@ preset's pull of out to the rails.
 |---|---|---|---|---|
 | Gate-source at ff_hot (V) | 1.320 (XMSN) | 1.334 (XMSPN) | 1.320 (XMC1) | 1.598 (XMX1) |
 | Gate-drain at ff_hot (V) | 1.340 (XMN2D) | 1.348 (XMN2D) | 1.320 (XMI1) | 1.546 (XMX1) |
-| Drain-source at ff_hot (V) | 1.464 (XMP2) | 1.464 (XMP2) | 1.320 (XMI2) | 1.394 (XMD1) |
+| Drain-source at ff_hot (V) | 1.459 (XMP2) | 1.459 (XMP2) | 1.320 (XMI2) | 1.394 (XMD1) |
 | Gate-source at tt (V) | 1.200 | 1.212 | 1.200 | 1.537 |
 | Gate-drain at tt (V) | 1.291 | 1.332 | 1.200 | 1.509 |
 | Drain-source at tt (V) | 1.403 | 1.403 | 1.200 | 1.406 |
@@ -230,7 +235,7 @@ The script also lists every device and kind beyond 1.32 V with its state and its
 current while beyond. A reading within 5 mV over the limit comes from out held through 50 ohm
 against the ramp current and is named but not counted. At ff_hot these exceed 1.325 V:
 
-- XMP2, the source cascode, 1.464 V drain-source in power-down, held. When vbp and vbpc are
+- XMP2, the source cascode, 1.459 V drain-source in power-down, held. When vbp and vbpc are
   clamped to vdd, px floats between two off devices and the overlap of XMP1 (55 um) lifts it
   0.14 V above vdd, while qp sits at vss through the dump. px has decayed only to 1.366 V at the
   end of each 24 ns of power-down in the bench, and a longer power-down was not simulated. XMP2's gate is at vdd and it carries up to 2.4 uA of subthreshold current as
@@ -252,23 +257,24 @@ claims the exception. Nothing has been changed in either cell.
 ## Per-transfer error by term
 
 The overshoot bench (`signoff sim signoff/spazc.toml overshoot --corner C`, part of `make test`)
-takes five levels through A to B with d = 0. For each transfer it reads out at the true crossing of
-the MDAC top plates, at the detector edge, at the lock edge and, from the sampling bank's plates,
-the residue held, and splits the error against twice the sampled level into those four steps. The
-crossing term holds the compensation step and the MDAC reference switches. Figures at 0 V of
-residue, with the range over the five levels from -0.4 to +0.4 V.
+takes five levels through A to B with d = 0 on the extracted core. For each transfer it reads out
+at the true crossing of the MDAC top plates, at the detector edge, at the lock edge and, from the
+sampling bank's plates, the residue held, and splits the error against twice the sampled level
+into those four steps. The crossing term holds the compensation step and the MDAC reference
+switches. Figures at the level nearest 0 V of residue, with the range over the five levels from
+-0.4 to +0.4 V (`make signoff`).
 
 | Corner | Crossing (mV) | Detector (ns) | Detector (mV) | Lock path (ns) | Lock path (mV) | Sampling (mV) | Error (mV) | Error over the levels (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -42.05 | 0.81 | +35.2 | 0.26 | +7.5 | -2.8 | -2.1 | -2.6 to -2.1 |
-| ss_cold | -43.19 | 1.12 | +46.1 | 0.40 | +14.3 | -3.8 | +13.4 | +12.6 to +13.8 |
-| ss_hot | -42.79 | 1.12 | +44.5 | 0.42 | +13.7 | -3.1 | +12.4 | +11.3 to +12.4 |
-| ff_hot | -41.65 | 0.65 | +30.0 | 0.18 | +2.7 | -2.7 | -11.6 | -12.3 to -11.2 |
+| tt | -61.23 | 1.20 | +52.8 | 0.26 | +7.8 | -0.9 | -1.4 | -2.2 to -1.0 |
+| ss_cold | -62.92 | 1.58 | +67.5 | 0.39 | +14.6 | -5.8 | +13.4 | +11.9 to +13.4 |
+| ss_hot | -62.05 | 1.56 | +63.3 | 0.40 | +13.7 | -2.9 | +12.1 | +10.6 to +12.2 |
+| ff_hot | -60.59 | 1.00 | +45.8 | 0.18 | +3.6 | +0.6 | -10.6 | -11.6 to -9.7 |
 
-Over the corners the crossing term spreads by 1.5 mV, the detector by 0.47 ns (16 mV), the lock path
-by 0.24 ns (11.6 mV) and the sampling by 1.1 mV, so the detector and the lock path make almost all
-of the spread. The ramp rate in the whole circuit is 43.5 (tt), 40.8 (ss_cold), 39.6 (ss_hot) and
-46.4 (ff_hot) mV/ns.
+Over the corners the crossing term spreads by 2.3 mV, the detector by 0.58 ns (21.7 mV), the lock
+path by 0.22 ns (11.0 mV) and the sampling by 6.4 mV, so the detector and the lock path make most
+of the spread. The ramp rate in the whole circuit is 43.9 (tt), 41.9 (ss_cold), 40.4 (ss_hot) and
+45.9 (ff_hot) mV/ns.
 
 ## Crossed corners
 
@@ -277,7 +283,9 @@ each block's short benches once at each of them. They are corners of `benches/re
 `make -k -j2 crossed` runs all of them, two at a time with one ngspice thread each. One run is
 `signoff sim benches/records.toml BENCH --corner C -j 1 --out build/signoff/BENCH_C`, and its
 figures are kept in `build/crossed/BENCH/C.log`. Every figure is from the schematic, without
-mismatch. The locked corners are not repeated here, and their figures are in the sections above.
+mismatch, and from the cells as they stand: every bench of `make crossed` was run again after the
+detector's second stage was widened and the bank's boost lift changed. The locked corners are not
+repeated here, and their figures are in the sections above.
 
 | Corner | Process | Supply (V) | Temperature (C) | rppd and cap_cmim |
 |---|---|---|---|---|
@@ -306,58 +314,57 @@ value is given. The delay is the range over top-plate slopes of 14 to 18 mV/ns.
 
 | Corner | Trip (mV) | Delay (ns) | Tail drain, saturation voltage (mV) | Tail current (uA) | Noise (uV rms) | Result |
 |---|---|---|---|---|---|---|
-| Budget | within +-2 | 0.5 to 0.9 | | | | |
-| ss_cold_hv | -0.78 | 0.90 to 0.95 | 298, 124 | 184 | 81 | delay misses |
-| ff_hot_lv | -0.16 | 0.81 to 0.86 | 305, 181 | 201 | 173 | pass |
-| ss_cold_bcs | -0.76 | 1.69 to 1.79 | 189, 124 | 170 | 64 | delay misses |
-| ff_hot_wcs | +0.05 | 0.68 to 0.72 | 417, 181 | 212 | 171 | pass |
-| sf_lv | +0.11 | 0.92 to 0.98 | 229, 154 | 183 | 126 | delay misses |
-| sf_hv | -1.14 | 0.75 to 0.78 | 340, 153 | 194 | 113 | pass |
-| fs_lv | -0.13 | 0.97 to 1.04 | 267, 154 | 192 | 126 | delay misses |
-| fs_hv | -1.26 | 0.79 to 0.82 | 378, 154 | 204 | 107 | pass |
-| sf_lv_cold | -0.32 | 0.93 to 0.99 | 209, 125 | 175 | 93 | delay misses |
-| sf_lv_hot | +1.06 | 0.94 to 1.02 | 247, 181 | 189 | 169 | delay misses |
-| fs_lv_cold | -0.40 | 0.97 to 1.04 | 246, 125 | 185 | 88 | delay misses |
-| fs_lv_hot | +0.38 | 1.03 to 1.10 | 284, 181 | 197 | 190 | delay misses |
+| Budget | within +-2 | 0.5 to 0.9 | | | under 150 | |
+| ss_cold_hv | -1.12 | 0.85 to 0.89 | 298, 124 | 183 | 64 | pass |
+| ff_hot_lv | -0.50 | 0.76 to 0.79 | 305, 181 | 201 | 122 | pass |
+| ss_cold_bcs | -1.02 | 1.50 to 1.57 | 189, 124 | 170 | 48 | delay misses |
+| ff_hot_wcs | -0.38 | 0.67 to 0.70 | 417, 181 | 212 | 124 | pass |
+| sf_lv | -0.28 | 0.87 to 0.91 | 229, 154 | 183 | 92 | delay misses |
+| sf_hv | -1.54 | 0.73 to 0.74 | 340, 153 | 194 | 87 | pass |
+| fs_lv | -0.39 | 0.91 to 0.96 | 266, 154 | 192 | 90 | delay misses |
+| fs_hv | -1.52 | 0.76 to 0.78 | 378, 154 | 204 | 83 | pass |
+| sf_lv_cold | -0.65 | 0.88 to 0.92 | 209, 125 | 175 | 69 | delay misses |
+| sf_lv_hot | +0.52 | 0.88 to 0.94 | 247, 181 | 188 | 119 | delay misses |
+| fs_lv_cold | -0.60 | 0.92 to 0.97 | 246, 125 | 185 | 66 | delay misses |
+| fs_lv_hot | +0.02 | 0.93 to 0.98 | 284, 181 | 197 | 127 | delay misses |
 
-The trip point holds within 1.3 mV everywhere. The delay misses at every 1.08 V crossing except
-ff_hot_lv, by 0.08 to 0.20 ns on sf and fs, and at ss_cold_hv by 0.05 ns. The worst case is
-ss_cold_bcs, at 1.69 to 1.79 ns. That is 0.55 ns slower than ss_cold with the same transistors and
-supply, so there the rppd corner sets most of the delay. On ff the rppd corner matters little,
-and ff_hot_wcs is 0.04 ns slower than ff_hot. The tail stays saturated at every crossing. The noise
-is over the 150 uV that the noise budget allows at ff_hot_lv, ff_hot_wcs, sf_lv_hot and fs_lv_hot,
-as it is at ss_hot and ff_hot.
+The trip point holds within 1.6 mV and the noise within 127 uV everywhere, and the tail stays
+saturated at every crossing. With the wider second stage the delay meets 0.9 ns at 1.32 V and at
+ff_hot_lv, and misses at the other 1.08 V crossings by up to 0.08 ns. The worst case is still
+ss_cold_bcs, 1.50 to 1.57 ns against 1.05 to 1.12 ns at ss_cold: the low-value rppd corner sets it.
+On the drawn core the detector is 0.35 to 0.5 ns slower than on the schematic at the locked corners
+(section Detector and ramp on the drawn core); the crossings were run on the schematic only.
 
 ### Ramp and bias
 
 Benches ramp, ramp_pd and rampstab. The rate change is the spread over six 0.2 V steps from -0.6 to
-+0.6 V, the stop delay runs from run at vdd/2 to the last time the current into either load falls through
-10 % of its ramp value,
-and the phase margin is the range over outn at 0.26 V and at vdd - 0.1 V. The leakage is that of
-bias and ramp together with pd high, and has no block budget of its own.
++0.6 V, the stop delay runs from run at vdd/2 to the last time the current into either load falls
+through 10 % of its ramp value, and the phase margin is the range over outn at 0.26 V and at
+vdd - 0.1 V. The leakage is that of bias and ramp together with pd high, and has no block budget of
+its own. The rates are those of the bench's lighter load, as in the ramp section above; in the
+whole circuit they are about 8 mV/ns lower.
 
 | Corner | Rate (mV/ns) | Rate change (%) | Stop delay (ns) | Bias settling after pd (ns) | Phase margin (degrees) | Source switch (ohm) | Leakage in power-down (nA) | Result |
 |---|---|---|---|---|---|---|---|---|
-| Budget | 35 to 45 | under 1 | under 0.2 | within 200 | 60 or more | | | |
-| ss_cold_hv | 38.33 | 0.39 | 0.249 | 66 | 60.9 to 65.2 | 239 | 0.41 | stop misses |
-| ff_hot_lv | 43.51 | 0.91 | 0.225 | 66 | 62.4 to 66.1 | 148 | 137 | stop misses |
-| ss_cold_bcs | 45.43 | 1.71 | 0.297 | 74 | 62.8 to 67.1 | 1545 | 0.33 | rate, rate change and stop miss |
-| ff_hot_wcs | 36.81 | 0.52 | 0.309 | 66 | 61.1 to 65.0 | 83 | 150 | stop misses |
-| sf_lv | 40.41 | 0.78 | 0.248 | 66 | 64.1 to 73.9 | 299 | 2.2 | stop misses |
-| sf_hv | 40.92 | 0.25 | 0.283 | 65 | 61.5 to 67.9 | 121 | 3.1 | stop misses |
-| fs_lv | 40.41 | 0.72 | 0.225 | 67 | 62.5 to 65.9 | 343 | 6.3 | stop misses |
-| fs_hv | 40.84 | 0.42 | 0.290 | 67 | 61.2 to 64.5 | 135 | 7.5 | stop misses |
-| sf_lv_cold | 41.14 | 0.85 | 0.244 | 63 | 65.3 to 76.8 | 444 | 0.57 | stop misses |
-| sf_lv_hot | 39.88 | 0.88 | 0.252 | 69 | 63.9 to 73.7 | 229 | 23 | stop misses |
-| fs_lv_cold | 41.12 | 0.73 | 0.225 | 63 | 61.9 to 64.7 | 526 | 0.77 | stop misses |
-| fs_lv_hot | 39.87 | 0.97 | 0.231 | 70 | 62.9 to 66.5 | 258 | 67 | stop misses |
+| Budget | | under 1 | under 0.2 | within 200 | 60 or more | | | |
+| ss_cold_hv | 49.98 | 0.40 | 0.220 | 71 | 61.1 to 66.9 | 239 | 0.42 | stop misses |
+| ff_hot_lv | 54.17 | 2.79 | 0.276 | 72 | 62.4 to 67.0 | 148 | 144 | rate change and stop miss |
+| ss_cold_bcs | 57.90 | 2.77 | 0.369 | 77 | 63.5 to 69.5 | 1510 | 0.35 | rate change and stop miss |
+| ff_hot_wcs | 47.05 | 0.38 | 0.190 | 72 | 61.0 to 65.6 | 83 | 159 | pass |
+| sf_lv | 51.40 | 0.72 | 0.321 | 71 | 65.3 to 78.4 | 299 | 2.3 | stop misses |
+| sf_hv | 52.39 | 0.32 | 0.205 | 71 | 61.8 to 70.0 | 121 | 3.2 | stop misses |
+| fs_lv | 51.44 | 0.82 | 0.288 | 73 | 62.6 to 66.8 | 342 | 6.5 | stop misses |
+| fs_hv | 52.32 | 0.41 | 0.194 | 72 | 61.2 to 65.0 | 135 | 7.8 | pass |
+| sf_lv_cold | 52.99 | 0.47 | 0.321 | 68 | 67.5 to 83.0 | 443 | 0.60 | stop misses |
+| sf_lv_hot | 50.23 | 1.70 | 0.331 | 75 | 64.7 to 77.7 | 229 | 24 | rate change and stop miss |
+| fs_lv_cold | 53.02 | 0.69 | 0.287 | 68 | 62.1 to 65.7 | 525 | 0.96 | stop misses |
+| fs_lv_hot | 50.23 | 1.82 | 0.300 | 76 | 62.9 to 67.2 | 258 | 69 | rate change and stop miss |
 
-The stop delay misses at every crossing, as at the locked corners, by 0.02 to 0.11 ns. ss_cold_bcs
-is the one corner where the rate leaves its range. The low-value load caps speed it to 45.4 mV/ns
-with a little less current than at ss_cold. The source's transmission gate is at 1.5 kohm there, as
-at ss_cold, where the rate change is traced to it, and the rate changes by 1.7 %. The rate at 1.32 V on
-slow parts (36.8 mV/ns at ff_hot_wcs, 38.3 mV/ns at ss_cold_hv) still covers the span of 1.88 V
-within 54 ns. The smallest phase margin is 60.9 degrees, at ss_cold_hv with outn low.
+The stop delay misses at ten of the twelve crossings, by 0.005 to 0.17 ns (ss_cold_bcs), and the rate
+changes by 1.7 to 2.8 % at the hot 1.08 V crossings and at ss_cold_bcs, where the source's
+transmission gate is at 1.5 kohm, as at ss_cold. The smallest phase margin is 61.0 degrees, at
+ff_hot_wcs. The ZCD deadline holds at 1.32 V on slow parts: the whole converter at ss, 1.32 V and
+-40 C converts the six inputs within 0.44 LSB (below).
 
 ### Bank
 
@@ -368,22 +375,22 @@ listed.
 | Corner | Lock at vtop (ohm) | Lock during the ramp (ohm) | Out switch at vcm - 0.3, vcm, vcm + 0.3 V (ohm) | Sampling lag (ns) | Lock opening (ns) | Result |
 |---|---|---|---|---|---|---|
 | Budget | under 150 | under 150 | | change under 0.1 over corners | under 0.15 | |
-| ss_cold_hv | 49 | 47 | 152, 187, 227 | 0.042 | 0.036 | pass |
-| ff_hot_lv | 75 | 73 | 149, 178, 213 | 0.050 | 0.040 | pass |
-| ss_cold_bcs | 91 | 85 | 300, 433, 620 | 0.075 | 0.045 | pass |
-| ff_hot_wcs | 52 | 51 | 106, 120, 134 | 0.044 | 0.032 | pass |
-| sf_lv | 80 | 77 | 218, 287, 373 | 0.068 | 0.044 | pass |
-| sf_hv | 51 | 50 | 138, 166, 197 | 0.038 | 0.034 | pass |
-| fs_lv | 72 | 69 | 162, 200, 247 | 0.055 | 0.043 | pass |
-| fs_hv | 49 | 48 | 112, 131, 151 | 0.034 | 0.034 | pass |
-| sf_lv_cold | 81 | 76 | 248, 344, 468 | 0.073 | 0.042 | pass |
-| sf_lv_hot | 84 | 81 | 208, 266, 334 | 0.069 | 0.045 | pass |
-| fs_lv_cold | 72 | 68 | 179, 229, 292 | 0.056 | 0.041 | pass |
-| fs_lv_hot | 76 | 74 | 161, 197, 237 | 0.058 | 0.043 | pass |
+| ss_cold_hv | 43 | 40 | 148, 182, 221 | 0.039 | 0.038 | pass |
+| ff_hot_lv | 71 | 65 | 150, 179, 214 | 0.048 | 0.042 | pass |
+| ss_cold_bcs | 118 | 94 | 293, 445, 640 | 0.094 | 0.045 | pass |
+| ff_hot_wcs | 42 | 40 | 106, 120, 135 | 0.034 | 0.036 | pass |
+| sf_lv | 89 | 77 | 217, 291, 379 | 0.076 | 0.044 | pass |
+| sf_hv | 45 | 41 | 139, 166, 198 | 0.032 | 0.037 | pass |
+| fs_lv | 74 | 66 | 162, 202, 249 | 0.058 | 0.043 | pass |
+| fs_hv | 41 | 39 | 113, 131, 152 | 0.028 | 0.036 | pass |
+| sf_lv_cold | 97 | 81 | 244, 351, 478 | 0.085 | 0.042 | pass |
+| sf_lv_hot | 88 | 78 | 207, 268, 339 | 0.074 | 0.047 | pass |
+| fs_lv_cold | 78 | 68 | 180, 231, 294 | 0.064 | 0.042 | pass |
+| fs_lv_hot | 74 | 68 | 161, 198, 239 | 0.059 | 0.046 | pass |
 
-Over the crossed and the locked corners together the sampling lag runs from 0.034 ns (fs_hv) to
-0.090 ns (ss_cold), a change of 0.056 ns. The out switch is highest at ss_cold_bcs, with 620 ohm at
-vcm + 0.3 V against 511 ohm at ss_cold, and its boost is 0.70 V there.
+Over the crossed and the locked corners together the sampling lag runs from 0.026 ns (ff_hot) to
+0.105 ns (ss_cold), a change of 0.079 ns. The out switch is highest at ss_cold_bcs, with 640 ohm at
+vcm + 0.3 V against 495 ohm at ss_cold.
 
 ### Sub-ADC
 
@@ -397,7 +404,7 @@ overdrive past the threshold found.
 | ss_cold_hv | +125.5, -125.5 | 0.40 | 0 | 2.7 | pass |
 | ff_hot_lv | +125.5, -125.5 | 0.41 | 0 | 1.6 | pass |
 | ss_cold_bcs | +125.5, -125.5 | 0.74 | 0 | 2.3 | pass |
-| ff_hot_wcs | +124.5, -124.5 | 0.30 | 0 | 2.0 | pass |
+| ff_hot_wcs | +125.5, -125.5 | 0.30 | 0 | 2.0 | pass |
 | sf_lv | +125.5, -125.5 | 0.54 | 0 | 2.0 | pass |
 | sf_hv | +125.5, -125.5 | 0.34 | 0 | 2.4 | pass |
 | fs_lv | +125.5, -125.5 | 0.53 | 0 | 1.9 | pass |
@@ -407,8 +414,18 @@ overdrive past the threshold found.
 | fs_lv_cold | +125.5, -125.5 | 0.54 | 0 | 2.2 | pass |
 | fs_lv_hot | +125.5, -125.5 | 0.53 | 0 | 1.7 | pass |
 
-The comparators hold their budget at every crossing without mismatch. ss_cold_bcs is again the
-slowest corner. The mismatch spread of the thresholds was not run at any crossed corner.
+The comparators hold their budget at every crossing with their inputs at vcm. They do not with
+the inputs' common mode low: at ss_cold with 0.44 V on both inputs the thresholds are +-185.5 mV
+and 26 decisions are wrong (`signoff sim benches/records.toml subadc --corner ss_cold --at
+vcm=0.54,0.44,0.40`), and out's common mode at the strobe is 0.46 to 0.47 V at ss_cold in the
+converter. The mismatch spread of the thresholds was not run at any crossed corner.
+
+### Whole converter at ss, 1.32 V, -40 C
+
+`signoff sim signoff/spazc.toml convert --corner ss_cold --at vdd=1.32` (design review R6): the six
+inputs give 58, 304, 458, 509, 642 and 960 with ovr low, within 0.44 LSB, so every transfer
+crossed before its judging edge.
+
 ## Core layout
 
 `make layout` runs layout/spazc_core.tcl in Magic and writes build/gds/spazc_core.gds, which is
@@ -440,20 +457,21 @@ between the channels.
 | DRC, kit KLayout deck, one thread | 0 errors | `signoff run signoff/spazc_core.toml` |
 | LVS | match | `signoff run signoff/spazc_core.toml` |
 | Planted fault (two unit capacitors swapped) | fails LVS | `signoff run signoff/spazc_core.toml` |
-| Area | 112,271 um2 | `signoff run signoff/spazc_core.toml` |
-| Extracted wiring capacitance, all nets | 2,120 fF | `signoff run signoff/spazc_core.toml` |
+| Area | 141,060 um2 | `signoff run signoff/spazc_core.toml` (`make signoff`) |
+| Extracted wiring capacitance, all nets | 2,407 fF | `signoff extract signoff/spazc_core.toml spazc_core` (`make layout`) |
 
 ### Summing nodes and wire loads
 
 The capacitances below are the sums of the coupling capacitors of each net in the extracted
-netlist (`signoff extract signoff/spazc_core.toml`, then build/extracted/spazc_core.spice).
+netlist (`signoff extract signoff/spazc_core.toml`, then build/extracted/spazc_core.spice), read
+from the core as it stands.
 
 | Net | Wiring (fF) | To vss (fF) | To the other summing nodes (fF) | To out (fF) |
 |---|---|---|---|---|
-| xap | 83.5 | 48.1 | 16.1 | 4.1 |
-| xan | 79.9 | 39.0 | 21.5 | 4.1 |
-| xbp | 74.5 | 39.8 | 15.5 | 4.2 |
-| xbn | 80.9 | 39.8 | 22.0 | 4.1 |
+| xap | 89.1 | 50.5 | 16.2 | 4.1 |
+| xan | 85.3 | 41.6 | 21.7 | 4.1 |
+| xbp | 79.7 | 42.3 | 15.6 | 4.1 |
+| xbn | 86.0 | 42.3 | 22.1 | 4.0 |
 
 The coupling to out is about what each side's Cs units have to their own bottom plates (4.1 to
 4.4 fF), so it acts as a slightly larger unit for Cf and Cs alike, and the ratio of Cs to Cf
@@ -463,7 +481,7 @@ while it is the MDAC. On the extracted core k is 0.21 to 0.25 for bank A at ever
 bank B at tt and ff_hot (0.22 at tt, so Cp is about 0.18 pF), against 0.13 on the schematic at
 tt. That is inside the 0.25 pF a side of the plan.
 
-The wire loads elsewhere are larger than the schematic estimates. Each out carries 160 fF of
+The wire loads elsewhere are larger than the schematic estimates. Each out carries 167 to 177 fF of
 wiring (20 fF estimated), and each Cs bottom plate group 61 to 89 fF (5 fF estimated). The lock
 boost gate carries 28 fF and the out switch boost gates 35 to 41 fF. The sampling bank's bottom
 plates hang on out during a transfer, so we estimate that the ramp sees about 0.3 pF more per
