@@ -69,15 +69,16 @@ results table or in the record named.
      - moderate
      - Ramp stop in parallel with the lock, lock-to-stop under 0.2 ns.
      - The overshoot bench prints, at every corner in CI, out at the sub-ADC strobe against the
-       held residue for residues from -0.4 to +0.4 V: 11 to 26 mV at ss_cold and 18 to 43 mV at
-       ff_hot, over the 20 mV budget but inside the redundancy. Open on the budget.
+       held residue for residues from -0.4 to +0.4 V: 1.9 to 10.7 mV below it over the four
+       corners on the extracted core, inside the 20 mV budget. Covered. The ramp stop itself
+       misses its 0.2 ns at the slow corners (pending as ramp-budgets).
    * - R8
      - 1/beta was taken as 2.25 with 0.1 pF at the summing node, and the detector input charge
        carried from bank to bank added 4 mV.
      - moderate
      - Cp budgeted at 0.25 pF. Since R12 each bank has its own detector input pair, so no
        detector charge is carried from bank to bank and the input reset is gone.
-     - Gain bench on the extracted core: parasitic share 0.27 to 0.34 of Cs + Cf, so Cp is 0.22 to
+     - Gain bench on the extracted core: parasitic share 0.28 to 0.34 of Cs + Cf, so Cp is 0.22 to
        0.27 pF a side at the four corners (doc/records.md). Covered.
    * - R9
      - The wake-up bench took its settled code 1 us after the first, which hid a slow bias line.
@@ -133,7 +134,8 @@ results table or in the record named.
      - moderate
      - trap integration with KLU, fewer switching devices, a transfer clock for the timing logic
        that stops in the sample and idle clocks.
-     - Cost a clock and CI time in the README. Open: about 8 s a clock at tt on the extracted core and 32.2 min of CI on 8 cores, over the 30 minutes, on the pending list.
+     - Cost a clock and CI time in the README. Open: about 9.6 s a clock at tt on the extracted core and
+       31.1 min of CI on 8 cores, over the 30 minutes, on the pending list.
    * - R17
      - Cs to out with a boost of vdd would put about 2.5 V on its gate with outn at vdd at ff_hot,
        and 1.6 V across the cascode of its pull-down.

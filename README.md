@@ -61,8 +61,8 @@ described under Simulation cost.
 | convert | 3 LSB | 1.44 (tt), 1.56 (ss_cold), 1.44 (ss_hot), 2.44 (ff_hot) LSB | every corner | extracted core | `make test` |
 | offset | 40 mV | 2.3 (tt), 12.2 (ss_cold), 10.7 (ss_hot), 11.6 (ff_hot) mV | every corner | extracted core | `make test` |
 | offset_mismatch | 40 mV | 0.7 to 10.5 mV at tt, 4.3 to 20.4 mV at ss_cold | tt, ss_cold, 10 samples | extracted core | `make test` |
-| bank_gain | 1.997 to 2.003 | 1.99940 to 2.00171 (A to B), 1.99867 to 2.00061 (B to A) | tt, 20 samples | extracted core | `make test` |
-| core_gain | 1.997 to 2.003 | bank A 1.99919 to 1.99990, bank B 1.99936 to 2.00257 (ss_cold); open only because the blocks around the core are not drawn | every corner | extracted core | `make test` |
+| bank_gain | 1.997 to 2.003 | 1.99857 to 2.00119 (A to B), 1.99854 to 2.00083 (B to A) | tt, 20 samples | extracted core | `make test` |
+| core_gain | 1.997 to 2.003 | bank A 1.99916 to 1.99988, bank B 1.99822 (ss_cold) to 1.99967; open only because the blocks around the core are not drawn | every corner | extracted core | `make test` |
 | power | 0.45 mW | 0.377 mW (315 uA) | tt | extracted core | `make test` |
 | pd_current | 2 uA | 1.02 uA | ff_hot | extracted core | `make test` |
 | wakeup_error | 3 LSB | 1 (tt), 2 (ss_cold), 1 (ss_hot), 0 (ff_hot) LSB | every corner | extracted core | `make test` |
@@ -150,35 +150,43 @@ are printed by CI from `signoff/pending`, each with its reason.
 
 ## Simulation cost
 
-The whole circuit has 413 MOS devices, 134 of them in the extracted core once Magic's fingers are
+The whole circuit has 415 MOS devices, 136 of them in the extracted core once Magic's fingers are
 merged back into one device each (273 as extracted, which cost about 30 % more time: offset at tt
 in 188 s against 134 s, run alone from the same deck, with the offset 1.3 mV apart through a
-different decision path). At tt a clock of 62.5 ns costs about 8 s of one core with the machine
-full (convert at tt, 97 clocks in 14.3 min in the CI run below). Device evaluation takes most of it, so the split by
-block follows the MOS count: the core 134 devices (32 %: banks 94, detector 20, ramp 20), the
-timing logic 96 (23 %), the drivers 80 (19 %), the comparators 58 (14 %), bias and input switches
-44 (11 %). The timing logic gets its clock only in clocks 1 to 9, so its delay lines stand still in
-the sample and idle clocks.
+different decision path). At tt a clock of 62.5 ns costs about 9.6 s of one core with the machine
+full (convert at tt, 97 clocks in 15.5 min in the CI run below). Device evaluation takes most of it,
+so the split by block follows the MOS count: the core 136 devices (33 %: banks 96, detector 20,
+ramp 20), the timing logic 96 (23 %), the drivers 80 (19 %), the comparators 58 (14 %), bias and
+input switches 44 (11 %). The timing logic gets its clock only in clocks 1 to 9, so its delay lines
+stand still in the sample and idle clocks.
 
 The benches run with trap integration and KLU (`signoff/spazc.toml`), except the range bench,
 which uses gear with steps of up to 0.5 ns because trap stalled beyond full scale at ss_hot and gear
 with 1 ns steps at tt. Against gear the offset moved by 0.03 mV at tt and 0.05 mV at ss_cold
 (`signoff sim` of the offset bench with each method, on the schematic core), and trap takes 23 %
-less time.
+less time. The overshoot bench steps up to 1 ns between events (its 0.05 ns print step otherwise
+sets the largest step): 2.6 times faster, with the per-transfer error within 0.2 mV. The same for
+the gain bench halved its time but stopped 2 to 4 of its 20 samples with "timestep too small" on
+vrefp, and a relative tolerance of 2e-4 (`make signoff`: 22 min 53 s, 172 CPU-minutes) stopped the
+wakeup run at ss_cold and the overshoot run at tt the same way and moved the overshoot figures by
+up to 1.8 mV, so neither is used (doc/failures.md).
 
-| Bench | Simulated time | Runs in CI | Time of one run at tt in the CI run below |
+| Bench | Simulated time | Runs in CI | Time of one run in the CI run below |
 |---|---|---|---|
-| convert | 6.03 us (97 clocks) | 4 | 14.3 min |
-| wakeup | 3.12 us (50 clocks, 32 of them in power-down) | 4 | 7.4 min |
-| range | 2.03 us (33 clocks) | 4 | 5.0 min |
+| convert | 6.03 us (97 clocks) | 4 | 14.4 to 16.0 min |
+| wakeup | 3.12 us (50 clocks, the first 100 ns in power-down) | 4 | 7.2 to 7.7 min |
+| range | 2.03 us (33 clocks) | 4 | 5.0 to 5.8 min |
 | power | 2.38 us (38 clocks) | 1 | 5.4 min |
-| overshoot | 1.0 us (16 clocks, no sequencer) | 4 | 3.9 min |
-| offset | 1.03 us (17 clocks) | 24 | 1.9 to 4.2 min (every corner and sample) |
-| gain | 0.57 us (9 clocks, no sequencer) | 20 + 4 | 1.8 to 2.3 min (every sample) |
+| offset | 0.95 us (15 clocks, to the last residue) | 24 | 2.1 to 4.0 min (every corner and sample) |
+| gain | 0.57 us (9 clocks, no sequencer) | 20 + 4 | 1.9 to 2.4 min (samples), 4.3 to 5.4 min (corners, in `signoff/spazc_core.toml`) |
+| overshoot | 1.0 us (16 clocks, no sequencer) | 4 | 1.1 to 1.5 min |
 | pdown, rampstab | 0.5 us in power-down; two AC runs | 1, 4 | under 1 min |
 
-The whole of CI (`.ci/run` on a clean clone of 68f550c with an empty HOME) took 32 min 10 s on 8
-cores with 226 CPU-minutes, over the 30 minutes that CI is allowed (on the pending list as ci-time):
-`signoff/spazc.toml` and `signoff/spazc_core.toml` run at once after the layout, its extraction and
-the planted fault's build. signoff starts the benches in its own order, so the range and wakeup runs
-still start last. On a 2-core machine it would take about 115 min, near CI's 120-minute stop.
+The whole of CI (`.ci/run` on a clean clone of 7c5a6fa with an empty HOME) took 31 min 7 s on 8
+cores with 229 CPU-minutes, over the 30 minutes that CI is allowed (on the pending list as
+ci-time): `signoff/spazc.toml` and `signoff/spazc_core.toml` run at once after the layout, its
+extraction and the planted fault's build, and signoff starts the range runs last. The previous
+clean-clone run, of 68f550c, took 32 min 10 s with 226 CPU-minutes; the offset and overshoot runs
+are shorter now, but the same offset run of the same netlist at tt took 119 s of analysis in one
+run and 142 s in another on this machine, so run times here vary by about a fifth. On a 2-core machine CI would take about
+115 min, near its 120-minute stop.

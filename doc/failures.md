@@ -278,6 +278,18 @@ four corners ran.
 Fix: the gain deck keeps its 0.05 ns steps. The overshoot deck, which has no mismatch run, steps
 up to 1 ns and ran at every corner.
 
+## Looser tolerance stopped on vrefp too
+To bring CI under 30 minutes, `make signoff` ran with a relative tolerance of 2e-4 for every bench
+but the gain deck: 22 min 53 s and 172 CPU-minutes against 229 for the clean-clone CI of 7c5a6fa.
+The wakeup run at ss_cold stopped at 1.56 us and the overshoot run at tt with "timestep too small"
+on vrefp, as the gain deck had with longer steps, and the overshoot figures moved by up to 1.8 mV
+(strobe shift at ff_hot) against 0.3 LSB allowed for a change of options, while the convert codes
+moved by 1 LSB at two inputs at ss_hot. Not kept; CI stays at 31 min 7 s (pending as ci-time).
+vrefp carries the boost refill PMOS of every out switch, whose bulk is the boosted top plate: when
+a boost's bottom plate dips below vss at turn-on (section Bank terminal voltages of doc/records.md)
+the top plate can fall below vrefp and forward-bias that junction, a likely source of the stiff
+steps, not yet shown.
+
 ## Planted layout fault refused by the extraction
 The first clean-clone CI run with the extracted core in signoff/spazc.toml (of 5797b89) ended with
 exit 2: the planted array-swap fault's build, `make layout`, now also ran `signoff extract`, whose

@@ -493,19 +493,20 @@ from +10 mV to +50 mV, read from the held levels that the gain post script print
 ### Gain on the extracted core
 
 `signoff run signoff/spazc_core.toml` runs the gain bench on the extracted core at every corner,
-with every other block as a schematic (`make test`, clean-clone CI of 68f550c). Bank A's
+with every other block as a schematic (`make test`, clean-clone CI of 7c5a6fa). Bank A's
 charge is read just before its transfer, bank B's as the mean over 2 to 10 ns after its lock
 opens, and each bank's parasitic share comes from its own transfer.
 
 | Corner | A to B | B to A | share A | share B |
 |---|---|---|---|---|
-| tt | 1.99982 | 1.99936 | 0.315 | 0.309 |
-| ss_cold | 1.99919 | 2.00257 | 0.301 | 0.296 |
-| ss_hot | 1.99984 | 1.99966 | 0.279 | 0.274 |
-| ff_hot | 1.99990 | 1.99942 | 0.337 | 0.329 |
+| tt | 1.99980 | 1.99936 | 0.315 | 0.310 |
+| ss_cold | 1.99916 | 1.99822 | 0.301 | 0.298 |
+| ss_hot | 1.99981 | 1.99967 | 0.280 | 0.275 |
+| ff_hot | 1.99988 | 1.99925 | 0.337 | 0.330 |
 
 The limit is 1.997 to 2.003. The share k = Cp / (Cs + Cf) of 0.27 to 0.34 puts Cp at 0.22 to
-0.27 pF a side, at the 0.25 pF of the plan. Bank B at ss_cold lies 0.0004 inside the limit. Neighbouring rows of the array couple the two banks'
+0.27 pF a side, at the 0.25 pF of the plan. Bank B at ss_cold read 2.00257 before the boost lift
+was timed by an RC, when its N-side plates joined outn late, and reads 1.99822 now. Neighbouring rows of the array couple the two banks'
 top plates by 8.3 to 8.9 fF (xap to xbn, xan to xbn, xan to xbp) and 2.7 fF (xap to xbp). In a
 copy of the tt run with those capacitors moved to ground the gains moved by -0.0005 (A) and
 -0.0012 (B), before the bank B reading was mended (doc/failures.md), so the coupling is left as
@@ -513,16 +514,16 @@ drawn.
 
 ### Detector and ramp on the drawn core
 
-The overshoot bench on the extracted core (`make test`, clean-clone CI of 68f550c) gives
+The overshoot bench on the extracted core (`make test`, clean-clone CI of 7c5a6fa) gives
 the detector's delay from the true crossing to zc, the lock delay and the differential ramp rate
 inside the whole circuit, at the worst of its five residue levels:
 
 | Corner | Detector (ns) | Lock (ns) | Ramp (mV/ns) | Transfer error (mV) | Strobe shift (mV) |
 |---|---|---|---|---|---|
-| tt | 1.22 | 1.47 | 43.9 | -2.1 | -10.7 |
-| ss_cold | 1.65 | 2.04 | 42.0 | +13.5 | -7.5 |
-| ss_hot | 1.57 | 1.97 | 40.4 | +12.3 | -8.7 |
-| ff_hot | 1.00 | 1.18 | 45.9 | -11.6 | -8.5 |
+| tt | 1.21 | 1.47 | 43.9 | -2.2 | -10.7 |
+| ss_cold | 1.65 | 2.04 | 41.9 | +13.4 | -7.5 |
+| ss_hot | 1.57 | 1.96 | 40.4 | +12.2 | -8.7 |
+| ff_hot | 1.00 | 1.18 | 45.9 | -11.6 | -8.3 |
 
 The detector takes 0.35 to 0.5 ns more than on the schematic, from the wiring of its current
 comparison (compare 25 fF, mirror 15 fF, zc 5 fF) and of its preamp outputs (47 and 52 fF), over
