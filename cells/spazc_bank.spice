@@ -67,10 +67,11 @@ XMOXP2 passp gop topp topp sg13_lv_pmos w=0.5u l=0.13u ng=1  ; holds XMOTP2 off 
 * threshold below so; lifted at once to an out near vdd, the plate leaves the pass gate high, the
 * boosted gate is never joined to the capacitor, and the capacitor drains into the plate (code 640
 * to 768 for +0.55 V after a conversion of -0.55 V). Nor may the lift come late: outn sits at vdd
-* from the preset, 1 ns after so rises, until the ramp starts 5 ns after so, and above gon less a
-* threshold only the PMOS carries the plate. sobd = !(so & sdr), with sdr an RC copy of so, falls
-* 2.0 to 4.9 ns after so rises (ff_hot to ss_cold, converter runs), set by rppd and cap_cmim rather
-* than by a long transistor, which took 14 ns at ss_cold, and rises 0.06 to 1.06 ns after so falls.
+* from the preset, 1 ns after so rises, until the ramp starts 3.5 to 5 ns after so, and above gon
+* less a threshold only the PMOS carries the plate. sobd = !(so & sdr), with sdr an RC copy of so,
+* falls 2.0 to 4.9 ns after so rises (ff_hot to ss_cold, converter runs), set by rppd and cap_cmim
+* rather than by a long transistor, which took 14 ns at ss_cold, and rises 0.06 to 1.06 ns after so
+* falls.
 XRSD so sdr vss rppd w=0.5u l=19u                           ; 10 kohm
 XCSD sdr vss cap_cmim w=14.1u l=14.1u                      ; 300 fF, 3 ns with XRSD
 XMSD1 sobd so vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; pulls sobd up as so falls, turning both boost PMOS off
