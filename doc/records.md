@@ -342,7 +342,7 @@ Benches ramp, ramp_pd and rampstab. The rate change is the spread over six 0.2 V
 through 10 % of its ramp value, and the phase margin is the range over outn at 0.26 V and at
 vdd - 0.1 V. The leakage is that of bias and ramp together with pd high, and has no block budget of
 its own. The rates are those of the bench's lighter load, as in the ramp section above; in the
-whole circuit they are about 8 mV/ns lower.
+whole circuit they are 6 to 10 mV/ns lower at the locked corners.
 
 | Corner | Rate (mV/ns) | Rate change (%) | Stop delay (ns) | Bias settling after pd (ns) | Phase margin (degrees) | Source switch (ohm) | Leakage in power-down (nA) | Result |
 |---|---|---|---|---|---|---|---|---|
