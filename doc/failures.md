@@ -133,7 +133,7 @@ its lock opened in A to B. The run pulse before the preset remains in the timing
 converter it comes only in a transfer that follows one without a detector edge, the first one
 included, where every bank is either floating or locked, so it moves no held charge.
 
-## Codes at ss_cold, three attempts
+## Codes at ss_cold, five attempts
 The row convert asks for 3 LSB at every corner. At ss_cold the two ends of the range read wider
 than the reference allows, and more so at -0.44 V than at +0.44 V.
 - Attempt 1, the revised circuit as first assembled: 6.44 LSB at ss_cold and 3.44 at tt
