@@ -182,11 +182,13 @@ up to 1.8 mV, so neither is used (doc/failures.md).
 | overshoot | 1.0 us (16 clocks, no sequencer) | 4 | 1.1 to 1.5 min |
 | pdown, rampstab | 0.5 us in power-down; two AC runs | 1, 4 | under 1 min |
 
-The whole of CI (`.ci/run` on a clean clone of 7c5a6fa with an empty HOME) took 31 min 7 s on 8
-cores with 229 CPU-minutes, over the 30 minutes that CI is allowed (on the pending list as
-ci-time): `signoff/spazc.toml` and `signoff/spazc_core.toml` run at once after the layout, its
-extraction and the planted fault's build, and signoff starts the range runs last. The previous
-clean-clone run, of 68f550c, took 32 min 10 s with 226 CPU-minutes; the offset and overshoot runs
-are shorter now, but the same offset run of the same netlist at tt took 119 s of analysis in one
-run and 142 s in another on this machine, so run times here vary by about a fifth. On a 2-core machine CI would take about
-115 min, near its 120-minute stop.
+The whole of CI (`.ci/run` on a clean clone with an empty HOME) took 29 min 28 s on 8 cores with
+217 CPU-minutes for ed33aad, and 31 min 7 s with 229 CPU-minutes for 7c5a6fa, whose cells, benches
+and configurations are the same; every figure of the two runs is the same. So CI sits at the 30
+minutes that it is allowed, with no margin (on the pending list as ci-time). `signoff/spazc.toml` and
+`signoff/spazc_core.toml` run at once after the layout, its extraction and the planted fault's
+build, and signoff starts the range runs last. The previous clean-clone run, of 68f550c, took
+32 min 10 s with 226 CPU-minutes; the offset and overshoot runs are shorter now, but the same
+offset run of the same netlist at tt took 119 s of analysis in one run and 142 s in another on
+this machine, so run times here vary by about a fifth. On a 2-core machine CI would take about
+110 to 115 min, near its 120-minute stop.

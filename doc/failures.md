@@ -284,7 +284,8 @@ but the gain deck: 22 min 53 s and 172 CPU-minutes against 229 for the clean-clo
 The wakeup run at ss_cold stopped at 1.56 us and the overshoot run at tt with "timestep too small"
 on vrefp, as the gain deck had with longer steps, and the overshoot figures moved by up to 1.8 mV
 (strobe shift at ff_hot) against 0.3 LSB allowed for a change of options, while the convert codes
-moved by 1 LSB at two inputs at ss_hot. Not kept; CI stays at 31 min 7 s (pending as ci-time).
+moved by 1 LSB at two inputs at ss_hot. Not kept; CI took 31 min 7 s and 29 min 28 s in two
+clean-clone runs without it (pending as ci-time).
 vrefp carries the boost refill PMOS of every out switch, whose bulk is the boosted top plate: when
 a boost's bottom plate dips below vss at turn-on (section Bank terminal voltages of doc/records.md)
 the top plate can fall below vrefp and forward-bias that junction, a likely source of the stiff
