@@ -286,10 +286,11 @@ on vrefp, as the gain deck had with longer steps, and the overshoot figures move
 (strobe shift at ff_hot) against 0.3 LSB allowed for a change of options, while the convert codes
 moved by 1 LSB at two inputs at ss_hot. Not kept; CI took 31 min 7 s and 29 min 28 s in two
 clean-clone runs without it (pending as ci-time).
-vrefp carries the boost refill PMOS of every out switch, whose bulk is the boosted top plate: when
-a boost's bottom plate dips below vss at turn-on (section Bank terminal voltages of doc/records.md)
-the top plate can fall below vrefp and forward-bias that junction, a likely source of the stiff
-steps, not yet shown.
+vrefp carries the boost refill PMOS of every out switch, whose bulk is the boosted top plate, so a
+top plate below vrefp would forward-bias that junction. In the gain run that stopped at ss_hot (gear,
+steps up to 1 ns, with vrefp and both banks' boost plates saved) every boosted plate stood 0.3 to
+0.4 V above vrefp and every saved node was still when the step collapsed at 161.16 ns, 4.7 ns after
+arm rose, so that junction is not the cause there; the cause was not found.
 
 ## Planted layout fault refused by the extraction
 The first clean-clone CI run with the extracted core in signoff/spazc.toml (of 5797b89) ended with
