@@ -62,7 +62,7 @@ xloadn xn 0 cap_cmim w=10.3u l=10.3u
 .ic v(xdut.topl)=0 v(xdut.bottoml)=0 v(xdut.topp)=0 v(xdut.bottomp)=0 v(xdut.topn)=0
 + v(xdut.bottomn)=0
 
-.save v(outp) v(outn) v(xp) v(xn) v(vtop) v(vrefp) v(lk) v(lkb) v(so) v(xdut.gl) v(xdut.gop) v(xdut.topl)
+.save v(outp) v(outn) v(xp) v(xn) v(vtop) v(vrefp) v(lk) v(lkb) v(so) v(xdut.sobd) v(xdut.gl) v(xdut.gop) v(xdut.topl)
 + v(xdut.topp) v(xdut.topn) @n.xdut.xmlp.nsg13_lv_nmos[ids] @n.xdut.xmln.nsg13_lv_nmos[ids]
 .csparam vsupply={vdd}
 .csparam tsamplec={tsample}
@@ -107,6 +107,13 @@ let lockclose = (tlockon - tlk)*1e9
 let outclose = (touton - tso)*1e9
 echo "lock_close_ns = $&lockclose"
 echo "out_switch_close_ns = $&outclose"
+
+* BOOST LIFT
+* sobd gates the PMOS that lifts each out boost capacitor's bottom plate to out. It must fall
+* after the boost has reached the switch gates and before the ramp starts.
+meas tran tsobd when v(xdut.sobd)=$&half fall=1 from=$&tsamplec > /dev/null
+let liftdelay = (tsobd - tso)*1e9
+echo "lift_delay_ns = $&liftdelay"
 
 * PRESET THROUGH THE LOCK
 let presetend = trampc

@@ -171,15 +171,18 @@ points on the free ramp give the level that the held charge stands for. The lag 
 that level on the ramp to lkb at vdd/2. The lock opening runs from lkb at vdd/2 to the lock
 channel resistance at ten times its value during the ramp.
 
-| Corner | Sampling lag (ns) | Lock opening (ns) | Lock closing (ns) | Out switch closing (ns) | Boost refill from empty (ns) | Lock current in the preset (mA) | Boost dip in the preset (mV) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.043 | 0.039 | 0.33 | 1.53 | 11.0 | 1.19 | 4.9 |
-| ss_cold | 0.105 | 0.046 | 0.49 | 2.30 | 20.4 | 1.06 | 3.7 |
-| ss_hot | 0.092 | 0.051 | 0.53 | 1.81 | 18.6 | 1.19 | 30.5 |
-| ff_hot | 0.026 | 0.034 | 0.26 | 0.98 | 7.0 | 1.19 | 1.7 |
+| Corner | Sampling lag (ns) | Lock opening (ns) | Lock closing (ns) | Out switch closing (ns) | Boost lift (ns) | Boost refill from empty (ns) | Lock current in the preset (mA) | Boost dip in the preset (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.043 | 0.039 | 0.33 | 1.53 | 2.25 | 11.0 | 1.19 | 4.9 |
+| ss_cold | 0.105 | 0.046 | 0.49 | 2.30 | 3.28 | 20.4 | 1.06 | 3.7 |
+| ss_hot | 0.092 | 0.051 | 0.53 | 1.81 | 2.99 | 18.6 | 1.19 | 30.5 |
+| ff_hot | 0.026 | 0.034 | 0.26 | 0.98 | 1.68 | 7.0 | 1.19 | 1.7 |
 
 The lag changes by 0.079 ns over the corners, inside the 0.1 ns of the offset budget, and the lock
-opens within 0.051 ns at every corner. The closing times run to 90 % of the settled boost. The
+opens within 0.051 ns at every corner. The closing times run to 90 % of the settled boost. The boost
+lift is sobd falling through vdd/2 after so rises: it must come after the out switch has closed,
+or the boost capacitor drains into its own bottom plate (doc/failures.md), and it does, by 0.7 to
+1.2 ns. In the converter on the drawn core it comes later, 2.0 to 4.9 ns after so. The
 boost holds through the preset, while the p-side plate moves up to 75 mV off vtop. The lag was
 run with out crossing vcm only. Away from vcm the out switch resistance changes by 110 to 140 ohm
 at ss_cold, in opposite directions on the p and n sides.
@@ -342,11 +345,13 @@ Benches ramp, ramp_pd and rampstab. The rate change is the spread over six 0.2 V
 through 10 % of its ramp value, and the phase margin is the range over outn at 0.26 V and at
 vdd - 0.1 V. The leakage is that of bias and ramp together with pd high, and has no block budget of
 its own. The rates are those of the bench's lighter load, as in the ramp section above; in the
-whole circuit they are 6 to 10 mV/ns lower at the locked corners.
+whole circuit they are 6 to 10 mV/ns lower at the locked corners. The whole circuit was not run at
+the crossings; by that offset ss_cold_bcs (57.9 mV/ns here) and ff_hot_lv (54.2) would lie above
+45 mV/ns there, an estimate that the Result column does not count.
 
 | Corner | Rate (mV/ns) | Rate change (%) | Stop delay (ns) | Bias settling after pd (ns) | Phase margin (degrees) | Source switch (ohm) | Leakage in power-down (nA) | Result |
 |---|---|---|---|---|---|---|---|---|
-| Budget | | under 1 | under 0.2 | within 200 | 60 or more | | | |
+| Budget | 35 to 45 in the whole circuit | under 1 | under 0.2 | within 200 | 60 or more | | | |
 | ss_cold_hv | 49.98 | 0.40 | 0.220 | 71 | 61.1 to 66.9 | 239 | 0.42 | stop misses |
 | ff_hot_lv | 54.17 | 2.79 | 0.276 | 72 | 62.4 to 67.0 | 148 | 144 | rate change and stop miss |
 | ss_cold_bcs | 57.90 | 2.77 | 0.369 | 77 | 63.5 to 69.5 | 1510 | 0.35 | rate change and stop miss |
@@ -390,7 +395,7 @@ listed.
 
 Over the crossed and the locked corners together the sampling lag runs from 0.026 ns (ff_hot) to
 0.105 ns (ss_cold), a change of 0.079 ns. The out switch is highest at ss_cold_bcs, with 640 ohm at
-vcm + 0.3 V against 495 ohm at ss_cold.
+vcm + 0.3 V against 521 ohm at ss_cold.
 
 ### Sub-ADC
 
@@ -417,13 +422,14 @@ overdrive past the threshold found.
 The comparators hold their budget at every crossing with their inputs at vcm. They do not with
 the inputs' common mode low: at ss_cold with 0.44 V on both inputs the thresholds are +-185.5 mV
 and 26 decisions are wrong (`signoff sim benches/records.toml subadc --corner ss_cold --at
-vcm=0.54,0.44,0.40`), and out's common mode at the strobe is 0.46 to 0.47 V at ss_cold in the
-converter. The mismatch spread of the thresholds was not run at any crossed corner.
+vcm=0.54,0.44,0.40`), and out's common mode at the ramp's stop is 0.47 V at ss_cold in the
+converter (a copy of the convert deck with out and the boost nodes saved, not kept). The mismatch
+spread of the thresholds was not run at any crossed corner.
 
 ### Whole converter at ss, 1.32 V, -40 C
 
-`signoff sim signoff/spazc.toml convert --corner ss_cold --at vdd=1.32` (design review R6): the six
-inputs give 58, 304, 458, 509, 642 and 960 with ovr low, within 0.44 LSB, so every transfer
+`signoff sim signoff/spazc.toml convert --corner ss_cold --at vdd=1.32` (design review R6), on the
+extracted core with the blocks around it as schematics: the six inputs give 58, 304, 458, 509, 642 and 960 with ovr low, within 0.44 LSB, so every transfer
 crossed before its judging edge.
 
 ## Core layout
@@ -477,9 +483,9 @@ The coupling to out is about what each side's Cs units have to their own bottom 
 4.4 fF), so it acts as a slightly larger unit for Cf and Cs alike, and the ratio of Cs to Cf
 moves by less than 0.1 %. The summing node also carries the detector pair and the lock switches.
 The gain bench reads the whole parasitic share k = Cp / (Cs + Cf) of a bank
-while it is the MDAC. On the extracted core k is 0.21 to 0.25 for bank A at every corner and for
-bank B at tt and ff_hot (0.22 at tt, so Cp is about 0.18 pF), against 0.13 on the schematic at
-tt. That is inside the 0.25 pF a side of the plan.
+while it is the MDAC. On the extracted core k is 0.28 to 0.34 at every corner (section Gain on the
+extracted core), so Cp is 0.22 to 0.27 pF a side, at the 0.25 pF of the plan, against k of 0.13 on
+the schematic at tt.
 
 The wire loads elsewhere are larger than the schematic estimates. Each out carries 167 to 177 fF of
 wiring (20 fF estimated), and each Cs bottom plate group 61 to 89 fF (5 fF estimated). The lock
