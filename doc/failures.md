@@ -274,7 +274,7 @@ too small" on vrefp, at 255 to 520 ns (`make signoff`); with steps of up to 0.5 
 (`signoff sim signoff/spazc.toml gain --corner tt --samples 20`), and with gear and steps of up to
 1 ns all 20 ran but the nominal run at ss_hot stopped the same way (`signoff sim
 signoff/spazc_core.toml gain --corner ss_hot`). With 0.05 ns steps and trap all 20 samples and all
-four corners ran.
+four corners ran (the same two commands).
 Fix: the gain deck keeps its 0.05 ns steps. The overshoot deck, which has no mismatch run, steps
 up to 1 ns and ran at every corner.
 
