@@ -254,6 +254,8 @@ the converter sobd then falls 3.1 ns after so at tt, 4.5 to 4.9 ns at ss_cold, 4
 and 2.0 to 2.6 at ff_hot, and the N-side plates keep within 78 mV of outn from 1 ns into the ramp
 at ss_cold and within 7 mV at the other corners (the copy of the convert deck with the boost nodes
 saved). With 400 fF, 4 ns at tt, the plates were still 550 mV off at ss_cold 1 ns into the ramp.
+At block level `make sampling` now prints the lift delay, which follows the out switch's closing
+by 0.7 to 1.2 ns at every corner.
 convert: 1.44 LSB at tt, 1.56 at ss_cold, 1.44 at ss_hot and 2.44 at ff_hot, and 0.44 LSB at ss,
 1.32 V, -40 C; range: code 0, and 1023 with ovr, at every corner (`make signoff`, and `signoff sim
 signoff/spazc.toml convert --corner ss_cold --at vdd=1.32`). Out's common mode at the ramp's stop is
