@@ -75,7 +75,7 @@ XMOXP2 passp gop topp topp sg13_lv_pmos w=0.5u l=0.13u ng=1  ; holds XMOTP2 off 
 XRSD so sdr vss rppd w=0.5u l=19u                           ; 10 kohm
 XCSD sdr vss cap_cmim w=14.1u l=14.1u                      ; 300 fF, 3 ns with XRSD
 XMSD1 sobd so vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; pulls sobd up as so falls, turning both boost PMOS off
-XMSD2 sobd sdr vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    ; second input of the NAND, minimum as XMSD1: sobd is already high when sdr falls
+XMSD2 sobd sdr vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    ; second input of the NAND, 0.5 um as XMSD1: sobd is already high when sdr falls
 XMSD3 sobd sdr sdn vss sg13_lv_nmos w=1u l=0.13u ng=1      ; falls once sdr passes its threshold, two 1 um PMOS gates of load
 XMSD4 sdn so vss vss sg13_lv_nmos w=1u l=0.13u ng=1        ; in series with XMSD3, equal to it
 
