@@ -208,7 +208,10 @@ The whole record is not within 1.32 V. When a boost switches on, the bottom plat
 floats between lkb (or sob) falling and the gate reaching the bottom-plate switch, and it dips to
 about -0.46 V for about 0.1 ns. That puts 1.66 to 1.73 V across the pass devices and the lifting
 PMOS XMOTP3 over the whole record (`make stress` on the bank as it stands). A control order
-in which lk rises before lkb falls would remove the dip. A helper NMOS from the bottom plate to
+in which lk rises before lkb falls would remove the dip. The boost lift's NAND (XMSD1 to XMSD4)
+reaches 1.34 to 1.37 V for about 0.05 ns at edges, where so overshoots vdd by 31 mV and sdn dips
+57 mV below vss (the run's stress.dat, read by a script that is not kept); the post script's
+maxima above do not name it because other devices are higher. A helper NMOS from the bottom plate to
 vtop, gated by lk, was tried and removed, because it lifted the plate before the gate had charged
 and left the n-side out boost stuck off at ff_hot. The dip is not fixed yet.
 
