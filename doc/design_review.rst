@@ -135,7 +135,7 @@ results table or in the record named.
      - trap integration with KLU, fewer switching devices, a transfer clock for the timing logic
        that stops in the sample and idle clocks.
      - Cost a clock and CI time in the README. Open: about 9.6 s a clock at tt on the extracted core and
-       29.5 and 31.1 min of CI on 8 cores in two clean-clone runs, at the 30 minutes with no margin,
+       29.5, 29.7 and 31.1 min of CI on 8 cores in three clean-clone runs, at the 30 minutes with no margin,
        on the pending list.
    * - R17
      - Cs to out with a boost of vdd would put about 2.5 V on its gate with outn at vdd at ff_hot,

@@ -182,9 +182,10 @@ up to 1.8 mV, so neither is used (doc/failures.md).
 | overshoot | 1.0 us (16 clocks, no sequencer) | 4 | 1.1 to 1.5 min |
 | pdown, rampstab | 0.5 us in power-down; two AC runs | 1, 4 | under 1 min |
 
-The whole of CI (`.ci/run` on a clean clone with an empty HOME) took 29 min 28 s on 8 cores with
-217 CPU-minutes for ed33aad, and 31 min 7 s with 229 CPU-minutes for 7c5a6fa, whose cells, benches
-and configurations are the same; every figure of the two runs is the same. So CI sits at the 30
+The whole of CI (`.ci/run` on a clean clone with an empty HOME) took 29 min 39 s on 8 cores with
+217 CPU-minutes for cf0208a, 29 min 28 s with 217 CPU-minutes for ed33aad, and 31 min 7 s with 229
+CPU-minutes for 7c5a6fa, whose cells, benches and configurations are the same as far as CI runs
+them; every figure of the three runs is the same. So CI sits at the 30
 minutes that it is allowed, with no margin (on the pending list as ci-time). `signoff/spazc.toml` and
 `signoff/spazc_core.toml` run at once after the layout, its extraction and the planted fault's
 build, and signoff starts the range runs last. The previous clean-clone run, of 68f550c, took
