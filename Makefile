@@ -5,12 +5,13 @@ CORNER  ?= tt
 VVP     := build/spazc_seq.vvp
 
 .PHONY: all layout gds layout-png rtl test test-rtl test-measure test-stress signoff convert zcd-delay zcd-trip gain-nominal \
+	sndr-trials linearity sim-time \
 	overshoot switches sampling stress crossed clean
 
 all: rtl
 
 # SEQUENCER
-rtl: $(VVP)
+rtl: $(VVP) build/model_run.vvp
 
 $(VVP): rtl/spazc_seq_cosim.sv rtl/spazc_seq.sv
 	mkdir -p build
@@ -21,7 +22,7 @@ build/seq_tb.vvp: tests/rtl/seq_tb.sv rtl/spazc_seq.sv
 	iverilog -g2012 -o $@ tests/rtl/seq_tb.sv rtl/spazc_seq.sv
 
 # TESTS
-test: test-rtl test-measure test-stress signoff
+test: test-rtl test-measure test-stress test-dft test-model signoff
 
 test-rtl: build/seq_tb.vvp
 	vvp -n build/seq_tb.vvp | tee build/seq_tb.log
@@ -35,6 +36,28 @@ test-stress:
 	mkdir -p build
 	cd tests/stress && tclsh stress.test | tee ../../build/stress_test.log
 	grep -q 'Failed	0$$' build/stress_test.log
+
+# A failed case on the known-miss list in tests/dft/dft.test is reported and does not fail the target.
+# The script's own exit status carries that, and a log that does not end in its summary line fails.
+.PHONY: test-dft
+test-dft:
+	mkdir -p build/dft
+	cd tests/dft && tclsh dft.test > ../../build/dft/dft_test.log 2>&1; status=$$?; \
+	  cat ../../build/dft/dft_test.log; \
+	  tail -n 1 ../../build/dft/dft_test.log | grep -q '^[0-9]* passed, [0-9]* failed$$' || status=1; \
+	  exit $$status
+
+# MODEL
+.PHONY: model test-model
+
+model: build/model_run.vvp
+
+build/model_run.vvp: benches/model_run.sv rtl/spazc_model.sv rtl/spazc_seq.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ benches/model_run.sv rtl/spazc_model.sv rtl/spazc_seq.sv
+
+test-model: build/model_run.vvp
+	cd tests/model && tclsh model.test
 
 # Both configurations run at once, so that the core's short runs fill the cores that the long
 # converter runs leave idle; each one's output is printed when it ends.
@@ -57,10 +80,14 @@ signoff: rtl layout
 	done; \
 	exit $$status
 
+# Simulation time of the last sign-off run, by bench
+sim-time:
+	tclsh scripts/sim_minutes.tcl build/signoff/spazc build/signoff/spazc_core
+
 # TRANSISTOR CONVERSION
 convert: rtl layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER)
-	cat build/signoff/spazc.sim.convert/spec/convert/$(CORNER)/post.log
+	grep '^vin' build/signoff/spazc.sim.convert/spec/convert/$(CORNER)/command.log
 
 # RECORDED RUNS
 # Longer characterisation outside CI. Results are kept in doc/records.md with the command that made them.
@@ -88,6 +115,23 @@ gain-nominal: rtl layout
 
 overshoot: rtl layout
 	$(SIGNOFF) sim $(CONFIG) overshoot --corner $(CORNER)
+
+# MODEL RECORDS
+# The sndr bench characterises the blocks at a corner and leaves the model's parameters in its run
+# folder. The sine trials run at the slow, hot corner; INL and DNL from a ramp histogram at tt,
+# ss_hot and ff_hot, kept in build/linearity/CORNER.dat.
+sndr-trials: rtl layout
+	$(SIGNOFF) sim $(CONFIG) sndr --corner ss_hot --out build/signoff/sndr_ss_hot
+	tclsh scripts/model_records.tcl trials build/signoff/sndr_ss_hot/spec/sndr/ss_hot/model.params
+
+linearity: rtl layout
+	mkdir -p build/linearity
+	for corner in tt ss_hot ff_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) sndr --corner $$corner --out build/signoff/sndr_$$corner || exit 1; \
+	  echo "== $$corner"; \
+	  tclsh scripts/model_records.tcl linearity build/signoff/sndr_$$corner/spec/sndr/$$corner/model.params \
+	    build/linearity/$$corner.dat || exit 1; \
+	done
 
 # CROSSED CORNERS
 # Each block's shortest benches once at the supply, temperature and passive crossings that CI never

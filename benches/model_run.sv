@@ -42,25 +42,38 @@ module model_run;
     return values[name_index(name)];
   endfunction
 
+  // Error tables: error_ab and error_ba for d = 0, with _up and _down for d = +1 and -1
+  function automatic int table_index(input string name);
+    if (name == "error_ab_down") return 0;
+    if (name == "error_ab")      return 1;
+    if (name == "error_ab_up")   return 2;
+    if (name == "error_ba_down") return 3;
+    if (name == "error_ba")      return 4;
+    if (name == "error_ba_up")   return 5;
+    return -1;
+  endfunction
+
   task automatic add_row(input string file, input int number, input string name, input real level,
                          input real error);
-    logic from_a;
-    int   rows;
-    real  last;
-    from_a = name == "error_ab";
-    rows   = from_a ? model.error_ab_level.size() : model.error_ba_level.size();
-    if (rows > 0) begin
-      last = from_a ? model.error_ab_level[rows - 1] : model.error_ba_level[rows - 1];
-      if (level <= last) $fatal(1, "model_run: %s line %0d: %s levels must rise", file, number, name);
-    end
-    if (from_a) begin
-      model.error_ab_level.push_back(level);
-      model.error_ab_value.push_back(error);
-    end else begin
-      model.error_ba_level.push_back(level);
-      model.error_ba_value.push_back(error);
-    end
+    int wanted, row, count;
+    wanted = table_index(name);
+    count  = model.error_table.size();
+    for (row = 0; row < count; row++)
+      if (model.error_table[row] == wanted && level <= model.error_level[row])
+        $fatal(1, "model_run: %s line %0d: %s levels must rise", file, number, name);
+    model.error_table.push_back(wanted);
+    model.error_level.push_back(level);
+    model.error_value.push_back(error);
   endtask
+
+  function automatic int table_rows(input int wanted);
+    int rows, row, count;
+    rows  = 0;
+    count = model.error_table.size();
+    for (row = 0; row < count; row++)
+      if (model.error_table[row] == wanted) rows++;
+    return rows;
+  endfunction
 
   task automatic read_parameters(input string file);
     int    fd, number, fields, index;
@@ -79,7 +92,7 @@ module model_run;
       number++;
       line = uncommented(line);
       if ($sscanf(line, "%s", name) <= 0) continue;
-      if (name == "error_ab" || name == "error_ba") begin
+      if (table_index(name) >= 0) begin
         fields = $sscanf(line, "%s %f %f %s", name, first, second, rest);
         if (fields != 3)
           $fatal(1, "model_run: %s line %0d: expected %s LEVEL ERROR", file, number, name);
@@ -99,7 +112,7 @@ module model_run;
     // Checks
     foreach (names[k])
       if (!given[k]) $fatal(1, "model_run: %s gives no %s", file, names[k]);
-    if (model.error_ab_level.size() < 2 || model.error_ba_level.size() < 2)
+    if (table_rows(1) < 2 || table_rows(4) < 2)
       $fatal(1, "model_run: %s needs two rows or more of error_ab and of error_ba", file);
     if (value_of("gain_ab") <= 1.0 || value_of("gain_ba") <= 1.0 || value_of("vr") <= 0.0)
       $fatal(1, "model_run: %s needs gains above 1 and a positive vr", file);

@@ -43,8 +43,8 @@ module spazc_model (
   real    detector_noise;              // at the residue, an estimate from .noise (V rms)
   real    out_high, out_low;           // ramp reach and preset level (V)
   integer seed;
-  real    error_ab_level[$], error_ab_value[$];
-  real    error_ba_level[$], error_ba_value[$];
+  int     error_table[$];              // 3 for bank B as the MDAC, plus d + 1
+  real    error_level[$], error_value[$];
 
   real residue;
   int  transfers;
@@ -75,17 +75,27 @@ module spazc_model (
   endfunction
 
   // TRANSFER ERROR
-  // Linear between the rows and held at the end values beyond them.
-  function real transfer_error(input logic from_a, input real level);
+  // One slot for each MDAC bank and d, linear between its rows and held at the end values
+  // beyond them. A bank without a slot for d = +1 or -1 takes its d = 0 slot.
+  function int table_of(input logic from_a, input int d);
+    int wanted, row;
+    wanted = (from_a ? 0 : 3) + d + 1;
+    for (row = 0; row < error_table.size(); row++)
+      if (error_table[row] == wanted) return wanted;
+    return (from_a ? 0 : 3) + 1;
+  endfunction
+
+  function real transfer_error(input logic from_a, input int d, input real level);
     real levels[$], values[$];
-    int  k;
-    if (from_a) begin
-      levels = error_ab_level;
-      values = error_ab_value;
-    end else begin
-      levels = error_ba_level;
-      values = error_ba_value;
-    end
+    int  wanted, row, k;
+    wanted = table_of(from_a, d);
+    levels.delete();
+    values.delete();
+    for (row = 0; row < error_table.size(); row++)
+      if (error_table[row] == wanted) begin
+        levels.push_back(error_level[row]);
+        values.push_back(error_value[row]);
+      end
     if (level <= levels[0]) return values[0];
     for (k = 1; k < levels.size(); k++)
       if (level <= levels[k])
@@ -137,7 +147,7 @@ module spazc_model (
     end else if (level > out_high) begin
       residue = out_high;
     end else begin
-      residue = level + transfer_error(from_a, level) + noise(ktc_variance() + detector_noise ** 2);
+      residue = level + transfer_error(from_a, d, level) + noise(ktc_variance() + detector_noise ** 2);
       #(DETECT - PRESET);
       if (en) begin
         zc_done = 1'b1;

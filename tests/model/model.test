@@ -263,6 +263,55 @@ check error-interpolated {
     }
 }
 
+# Tables by MDAC bank and d, keyed "ab 0", "ab 1", "ba -1" and so on; a missing d = +-1 table
+# takes the d = 0 one. The sampled residue carries a fixed offset.
+proc equation_code_by_d {vin offset gain_ab gain_ba tables} {
+    set vr 0.5
+    set residue [expr {$vin + $offset}]
+    set sum 0
+    for {set k 1} {$k <= 10} {incr k} {
+        set d [expr {$residue > 0.125 ? 1 : ($residue < -0.125 ? -1 : 0)}]
+        incr sum [expr {$d * (1 << (10 - $k))}]
+        if {$k == 10} {
+            break
+        }
+        set direction [expr {$k % 2 ? "ab" : "ba"}]
+        set gain [expr {$k % 2 ? $gain_ab : $gain_ba}]
+        set key [expr {[dict exists $tables "$direction $d"] ? "$direction $d" : "$direction 0"}]
+        set level [expr {$gain * $residue - ($gain - 1.0) * $d * $vr}]
+        set residue [expr {$level + [table_error [dict get $tables $key] $level]}]
+    }
+    expr {($sum + 1024) >> 1}
+}
+
+check error-by-d {
+    set tables {
+        "ab 0" {{-0.5 0.0} {0.5 0.010}} "ab -1" {{-0.5 -0.008} {0.5 -0.004}}
+        "ba 0" {{-0.5 0.010} {0.5 0.0}} "ba 1" {{-0.5 0.008} {0.5 0.002}}
+    }
+    set rows [convert model_error_by_d.txt model_inputs_sweep.txt]
+    set differ 0
+    set moved 0
+    foreach row $rows {
+        lassign $row vin code
+        set expected [equation_code_by_d $vin 0.003 2.0 2.0 $tables]
+        if {$code != $expected} {
+            incr differ
+            puts "     $vin V: code $code, equation $expected"
+        }
+        if {$expected != [equation_code $vin 2.0 2.0 {{-0.5 0.0} {0.5 0.010}} {{-0.5 0.010} {0.5 0.0}}]} {
+            incr moved
+        }
+    }
+    figure "$moved of [llength $rows] codes move with the d = +-1 tables and the sampling offset"
+    if {$differ} {
+        miss "$differ codes differ from the equation"
+    }
+    if {$moved < [llength $rows] / 2} {
+        miss "the d = +-1 tables and the offset move only $moved codes"
+    }
+}
+
 # SUB-ADC REDUNDANCY
 proc threshold_check {params} {
     set ideal [convert model_ideal.txt model_inputs_sweep.txt]

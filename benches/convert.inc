@@ -1,5 +1,13 @@
-spazc convert: six DC inputs through the whole circuit and the sequencer
-.include benches/adc.inc
+* Six DC inputs through the whole circuit and the sequencer, as the body of the convert command's
+* transistor run (scripts/convert.tcl), which includes the cells, the sequencer and the supplies.
+
+* MACRO AND SEQUENCER
+rpd pd_src pd 1k
+xadc inp inn vrefp vrefn vcm ibias clk pd
++ sample arm win en ma mb a_out a_p1 a_n1 a_p2 a_n2 b_out b_p1 b_n1 b_p2 b_n2
++ clkb hi lo zc_done vdd 0 spazc
+xseq clkb pd hi lo zc_done sample arm win en ma mb a_out a_p1 a_n1 a_p2 a_n2 b_out b_p1 b_n1 b_p2 b_n2
++ ready ovr code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vdd 0 spazc_sequencer
 
 * POWER-DOWN
 vpd pd_src 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
@@ -31,4 +39,3 @@ set wr_vecnames
 let vin = v(in_p) - v(in_n)
 wrdata convert.dat v(sample) v(ready) v(ovr) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) vin
 .endc
-.end
