@@ -123,7 +123,7 @@ clean:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-CORE_CELLS := spazc_core spazc_bank spazc_zcd spazc_ramp
+CORE_CELLS := spazc_core spazc_bank spazc_zcd spazc_ramp spazc_bias spazc_boot spazc_refs
 
 layout: gds build/extracted/spazc_core_merged.spice
 
@@ -132,7 +132,7 @@ layout: gds build/extracted/spazc_core_merged.spice
 gds: build/gds/spazc_core.gds $(CORE_CELLS:%=build/lvs/%.spice)
 
 # Magic's extraction of the core, as signoff makes it, with the fingers of each transistor merged
-# into one device: ngspice then evaluates 134 transistors of the core instead of 273.
+# into one device: ngspice then evaluates 181 transistors of the core instead of 353.
 build/extracted/spazc_core_merged.spice: build/gds/spazc_core.gds $(CORE_CELLS:%=build/lvs/%.spice) \
 		scripts/merge_fingers.tcl
 	$(SIGNOFF) extract signoff/spazc_core.toml spazc_core
@@ -146,8 +146,7 @@ build/lvs/%.spice: cells/%.spice
 layout-png: build/gds/spazc_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/spazc_core_layout.png
 
-build/gds/spazc_core.gds: layout/spazc_core.tcl scripts/extblock.py cells/spazc_core.spice cells/spazc_bank.spice \
-		cells/spazc_zcd.spice cells/spazc_ramp.spice
+build/gds/spazc_core.gds: layout/spazc_core.tcl scripts/extblock.py $(CORE_CELLS:%=cells/%.spice)
 	rm -rf build/magic $@
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/spazc_core.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }

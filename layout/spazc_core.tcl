@@ -5,7 +5,7 @@ cd $work
 
 # SETTINGS
 set top spazc_core
-set cells {spazc_core spazc_bank spazc_zcd spazc_ramp}
+set cells {spazc_core spazc_bank spazc_zcd spazc_ramp spazc_bias spazc_boot spazc_refs}
 set kit_models {sg13_lv_nmos sg13_lv_pmos cap_cmim rppd}
 set summing {xap xan xbp xbn}
 set track_pitch 0.8
@@ -39,10 +39,14 @@ set device_rows [list \
     [list xbanka_ $bank_order] \
     [list xbankb_ $bank_order] \
     {xzcd_ {XMA1.a XMA2.a XMA2.b XMA1.b XMB1.a XMB2.a XMB2.b XMB1.b}} \
-    {xramp_ {XMDUMN XMP2 XMP1 XMN1 XMN2 XMDUMP}}]
+    {xramp_ {XMDUMN XMP2 XMP1 XMN1 XMN2 XMDUMP}} \
+    {xbias_ {XMREF XMNA XMNC XMREFC XMNAC XMNCC XMP1R XMP1N XMP2R XMP2N XMPC XMN1R XMN2R}} \
+    {xboot {}} \
+    {xrefs_ {XMTS XRT1 XRT2 XRT3 XRT4 XCDT.a XCDT.b XCDP.a XCDP.b XCDN.a XCDN.b XCDC.a XCDC.b}}]
 
-# Input pairs drawn as two halves each, placed ABBA.
-set split_devices {xzcd_XMA1 xzcd_XMA2 xzcd_XMB1 xzcd_XMB2}
+# Input pairs drawn as two halves each, placed ABBA. The decoupling capacitors are wider than the
+# 30 um that the kit's generator draws, so each is drawn as two squares of half its area.
+set split_devices {xzcd_XMA1 xzcd_XMA2 xzcd_XMB1 xzcd_XMB2 xrefs_XCDT xrefs_XCDP xrefs_XCDN xrefs_XCDC}
 
 # NETLIST
 proc read_subckts {files} {
@@ -297,6 +301,10 @@ proc place_device {row name x} {
         cap_cmim {
             set width [micron [dict get $params w]]
             set length [micron [dict get $params l]]
+            if {$split ne ""} {
+                set width [expr {round(sqrt($width * $length / 2.0) * 100.0) / 100.0}]
+                set length $width
+            }
             lassign [generate $x [row_y $row] $instance cap_cmim w $width l $length] shapes extent
             lassign $extent ex0 ey0 ex1 ey1
             dict set placed $instance [list $row $x [expr {$ey1 - $ey0}]]
