@@ -19,7 +19,7 @@ XMD2 guard trkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1   ; pulls the gate low in
 * TRACK: CAPACITOR ACROSS GATE AND SOURCE
 XMT1 bottom gate in vss sg13_lv_nmos w=1u l=0.13u ng=1   ; puts vin on the bottom plate
 XMT2 gate pgate top top sg13_lv_pmos w=2u l=0.13u ng=1   ; connects the top plate to the gate
-XMX1 pgate trk bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; turns XMT2 on with only vdd across its oxide
+XMX1 pgate trk bottom vss sg13_lv_nmos w=1u l=0.13u ng=1    ; outweighs XMX2 at ss_cold with the drawn wiring, so XMT2 turns on with only vdd across its oxide
 XMX2 pgate gate top top sg13_lv_pmos w=0.5u l=0.13u ng=1    ; holds XMT2 off in hold
 
 * WIRE LOAD
