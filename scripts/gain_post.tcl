@@ -1,11 +1,10 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 lassign [measure::arguments $argv] directory vdd
-set period 62.5e-9
 
 set table [measure::read_table [file join $directory gain.dat]]
 set times [measure::column $table time]
-foreach name {out top_a top_b bottom_a bottom_b lock_b} {
+foreach name {out top_a top_b bottom_a bottom_b switch_a switch_b ramp} {
     set column($name) [measure::column $table $name]
 }
 
@@ -13,18 +12,6 @@ proc reading {bank time} {
     global times column
     list [measure::value_at $times $column(out) $time] [measure::value_at $times $column(top_$bank) $time] \
         [measure::value_at $times $column(bottom_$bank) $time]
-}
-
-# Mean residue that a floating bank holds over a window, in 0.5 ns steps, so that a reading does not
-# hang on one time step
-proc held_mean {bank from to k} {
-    set sum 0.0
-    set count 0
-    for {set time $from} {$time <= $to + 1e-15} {set time [expr {$time + 0.5e-9}]} {
-        set sum [expr {$sum + [measure::held_residue {*}[reading $bank $time] $k]}]
-        incr count
-    }
-    return [expr {$sum / $count}]
 }
 
 proc first_crossing {name level direction from to} {
@@ -36,31 +23,37 @@ proc first_crossing {name level direction from to} {
     return $crossing
 }
 
-# SEQUENCES
-# Sequence s starts at (4s + 1) clocks: sample, A to B, B to A. In each transfer, out at the true
-# crossing of the MDAC bank's top plates is (Cs + Cf) / Cf times the charge that bank holds, less
-# a fixed term, so the slope over the two levels is the bank's gain, whatever the detector and the
-# lock add later. Bank A holds the sampled input, read just before its transfer with its top
-# plates within a few mV of the lock level. Bank B holds what it sampled in A to B, read from 2 to
-# 10 ns after its lock opens: for the first ns the lock is still turning off and out still kicks,
-# and a reading at 0.1 ns put B's gain 0.3 % high. Each bank's parasitic share comes from its own
-# transfer, where its floating top plates move by tens of mV before the crossing; after B's lock
-# opens they move by a few mV at most, too little to give B's share.
-foreach sequence {0 1} {
-    set edge_a [expr {(4 * $sequence + 3) * $period}]
-    set edge_b [expr {$edge_a + $period}]
-
-    set cross_a [first_crossing top_a 0.0 rise [expr {$edge_a + 8e-9}] $edge_b]
-    set share_a [measure::parasitic_share {*}[reading a [expr {$cross_a - 6e-9}]] {*}[reading a [expr {$cross_a - 1e-9}]]]
-    lappend held(a) [measure::held_residue {*}[reading a [expr {$edge_a - 0.2e-9}]] $share_a]
-    lappend crossed(a) [measure::value_at $times $column(out) $cross_a]
-
-    set open_b [first_crossing lock_b [expr {$vdd / 2}] fall [expr {$edge_a + 8e-9}] $edge_b]
-    set cross_b [first_crossing top_b 0.0 rise [expr {$edge_b + 8e-9}] [expr {$edge_b + $period}]]
-    set share_b [measure::parasitic_share {*}[reading b [expr {$cross_b - 6e-9}]] {*}[reading b [expr {$cross_b - 1e-9}]]]
-    lappend held(b) [held_mean b [expr {$open_b + 2e-9}] [expr {$open_b + 10e-9}] $share_b]
-    lappend crossed(b) [measure::value_at $times $column(out) $cross_b]
-    lappend shares $share_a $share_b
+# TRANSFERS
+# A bank's transfer starts where its Cs leave out, and the ramp stops at a fixed time after it.
+# The last two transfers of each bank are read; the earlier ones only set up the top-plate level.
+# out at the true crossing of the MDAC bank's top plates is (Cs + Cf) / Cf times the charge that
+# the bank holds, less a fixed term, so the slope over the two levels is the bank's gain, whatever
+# the detector and the lock add later. The charge is read 0.5 ns before the transfer, once the
+# input switches and the lock are open, with the top plates within a mV of the lock level.
+# The parasitic share comes from the same transfer, where the floating top plates move by tens
+# of mV before the crossing.
+set stops [measure::crossings $times $column(ramp) [expr {$vdd / 2}] fall]
+set margin ""
+foreach bank {a b} {
+    set starts [measure::crossings $times $column(switch_$bank) [expr {$vdd / 2}] fall]
+    if {[llength $starts] < 2} {
+        error "bank $bank has [llength $starts] transfers, expected at least 2"
+    }
+    foreach start [lrange $starts end-1 end] {
+        set stop [measure::first_between $stops $start [expr {$start + 100e-9}]]
+        set cross [first_crossing top_$bank 0.0 rise [expr {$start + 8e-9}] $stop]
+        if {$cross > $stop - 1e-9} {
+            error "bank $bank crosses [format %.2f [expr {($stop - $cross) * 1e9}]] ns before the ramp stops, under 1 ns"
+        }
+        if {$margin eq "" || $stop - $cross < $margin} {
+            set margin [expr {$stop - $cross}]
+            set latest [expr {$cross - $start}]
+        }
+        set share [measure::parasitic_share {*}[reading $bank [expr {$cross - 6e-9}]] {*}[reading $bank [expr {$cross - 1e-9}]]]
+        lappend held($bank) [measure::held_residue {*}[reading $bank [expr {$start - 0.5e-9}]] $share]
+        lappend crossed($bank) [measure::value_at $times $column(out) $cross]
+        lappend shares $share
+    }
 }
 
 foreach bank {a b} {
@@ -69,6 +62,8 @@ foreach bank {a b} {
         $bank {*}$held($bank) {*}$crossed($bank)]
 }
 puts [format "parasitic share %.4f %.4f %.4f %.4f" {*}$shares]
+puts [format "latest crossing %.2f ns after its transfer starts, %.2f ns before the ramp stops" \
+    [expr {$latest * 1e9}] [expr {$margin * 1e9}]]
 puts [format "gain_ab = %.5f" $gain(a)]
 puts [format "gain_ba = %.5f" $gain(b)]
 puts [format "gain = %.5f" $gain(a)]
