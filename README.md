@@ -20,24 +20,23 @@ detector and lock delays leave is centred between the corners.
 ```
              inp, inn                    vrefp vrefn vcm
                 |                              |
-          +-----------+      out (outp, outn)  |
-          | spazc_boot|---------+--------------+-------------+
-          +-----------+         |              |             |
-                          +-----+--------------+----+   +----+--------+
-                          | spazc_core (drawn)       |   | spazc_subadc|--- hi, lo
-                          |  spazc_bank A, B -- vtop |   |  2 x        |
-                          |  spazc_zcd, 2 pairs (zc) |   |  spazc_cmp  |
-                          |  spazc_ramp              |   +----+--------+
-                          +-----+--------------+-----+        | strobe
-                                | zc           ^ locks, preset, run
-                          +-----+--------------+-----+
-                          | spazc_timing             |--- zc_done
-                          +-----+--------------------+
-                                ^ arm win sample ma mb
-                          +-----+--------------------+
-      clk, pd ----------->| spazc_drive              |<-- bank controls
-                          +--------------------------+
-      ibias ------------->  spazc_bias (vbz, ramp biases, power-down clamps)
+          +-----+------------------------------+--+
+          | spazc_core (drawn)    out (outp, outn)|-------------+
+          |  spazc_boot, 2 x                      |        +----+--------+
+          |  spazc_bank A, B                      |        | spazc_subadc|--- hi, lo
+          |  spazc_zcd, 2 pairs (zc)              |        |  2 x        |
+          |  spazc_ramp                           |        |  spazc_cmp  |
+          |  spazc_bias (ibias, power-down)       |        +----+--------+
+          |  spazc_refs (vtop, decoupling)        |             ^ strobe
+          +-----+------------------------------+--+             |
+                | zc        locks, preset, run ^                |
+          +-----+------------------------------+----------------+-+
+          | spazc_timing                                          |--- zc_done
+          +-----+-------------------------------------------------+
+                ^ arm win sample ma mb
+          +-----+---------------------------------+
+      clk, pd ->| spazc_drive                     |<-- bank controls
+          +---------------------------------------+
 
       sequencer (rtl/spazc_seq.sv): clkb, pd, hi, lo, zc_done in;
                                     controls, code[9:0], ready, ovr out
@@ -50,10 +49,13 @@ transfer, and the code is ready at the rising edge that ends clock 9.
 ## Results
 
 Every figure below comes from the drawn core's extracted netlist (Magic's extraction through
-`signoff extract`, with the fingers of each transistor merged), with the blocks around the core,
-which are not drawn yet, as schematics. The model is not built yet. "Run" names the command that
-made the figure, from the project's root; `make test` is the whole of CI, whose clean-clone run is
-described under Simulation cost.
+`signoff extract`, with the fingers of each transistor merged), with the timing logic, the drivers
+and the sub-ADC, which are not drawn yet, as schematics. The model is not built yet. "Run" names
+the command that made the figure, from the project's root; `make test` is the whole of CI, whose
+clean-clone run is described under Simulation cost. The rows from `make test` were run before the
+bias, the input switches and vtop moved into the core; on the core as it stands, offset reads
+4.1 mV at tt and 10.9 mV at ss_cold, power 0.377 mW and pd_current 1.02 uA (`signoff sim` of
+those benches at those corners).
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
@@ -61,8 +63,8 @@ described under Simulation cost.
 | convert | 3 LSB | 1.44 (tt), 1.56 (ss_cold), 1.44 (ss_hot), 2.44 (ff_hot) LSB | every corner | extracted core | `make test` |
 | offset | 40 mV | 2.3 (tt), 12.2 (ss_cold), 10.7 (ss_hot), 11.6 (ff_hot) mV | every corner | extracted core | `make test` |
 | offset_mismatch | 40 mV | 0.7 to 10.5 mV at tt, 4.3 to 20.4 mV at ss_cold | tt, ss_cold, 10 samples | extracted core | `make test` |
-| bank_gain | 1.997 to 2.003 | 1.99857 to 2.00119 (A to B), 1.99854 to 2.00083 (B to A) | tt, 20 samples | extracted core | `make test` |
-| core_gain | 1.997 to 2.003 | bank A 1.99916 to 1.99988, bank B 1.99822 (ss_cold) to 1.99967; open only because the blocks around the core are not drawn | every corner | extracted core | `make test` |
+| bank_gain | 1.997 to 2.003 | 1.99929 to 2.00100 (A to B), 2.00023 to 2.00185 (B to A) | tt, 20 samples | extracted core alone | `signoff sim signoff/spazc.toml gain --corner tt -j 3` |
+| core_gain | 1.997 to 2.003 | A to B 1.99988 (tt), 1.99872 (ss_cold), 1.99997 (ss_hot), 1.99994 (ff_hot); B to A 2.00086, 1.99947, 2.00068, 2.00076 | every corner | extracted core alone | `signoff sim signoff/spazc_core.toml gain --corner tt,ss_cold,ss_hot,ff_hot -j 3` |
 | power | 0.45 mW | 0.377 mW (315 uA) | tt | extracted core | `make test` |
 | pd_current | 2 uA | 1.02 uA | ff_hot | extracted core | `make test` |
 | wakeup_error | 3 LSB | 1 (tt), 2 (ss_cold), 1 (ss_hot), 0 (ff_hot) LSB | every corner | extracted core | `make test` |
@@ -150,26 +152,29 @@ are printed by CI from `signoff/pending`, each with its reason.
 
 ## Simulation cost
 
-The whole circuit has 415 MOS devices, 136 of them in the extracted core once Magic's fingers are
-merged back into one device each (273 as extracted, which cost about 30 % more time: offset at tt
-in 188 s against 134 s, run alone from the same deck, with the offset 1.3 mV apart through a
-different decision path). At tt a clock of 62.5 ns costs about 9.6 s of one core with the machine
-full (convert at tt, 97 clocks in 15.5 min in the CI run below). Device evaluation takes most of it,
-so the split by block follows the MOS count: the core 136 devices (33 %: banks 96, detector 20,
-ramp 20), the timing logic 96 (23 %), the drivers 80 (19 %), the comparators 58 (14 %), bias and
-input switches 44 (11 %). The timing logic gets its clock only in clocks 1 to 9, so its delay lines
-stand still in the sample and idle clocks.
+The whole circuit has 415 MOS devices, 181 of them in the extracted core once Magic's fingers are
+merged back into one device each (353 as extracted). On the core of 136 merged and 273 extracted
+devices, before the bias and the input switches moved in, the unmerged netlist cost about 30 % more
+time: offset at tt in 188 s against 134 s, run alone from the same deck, with the offset 1.3 mV
+apart through a different decision path. At tt a clock of 62.5 ns costs about 9.6 s of one core with
+the machine full (convert at tt, 97 clocks in 15.5 min in the CI run below). Device evaluation takes
+most of it, so the split by block follows the MOS count: the core 181 devices (44 %: banks 96,
+detector 20, ramp 20, bias 22, input switches 22, vtop string 1), the timing logic 96 (23 %), the
+drivers 80 (19 %), the comparators 58 (14 %). The timing logic gets its clock only in clocks 1 to 9,
+so its delay lines stand still in the sample and idle clocks.
 
 The benches run with trap integration and KLU (`signoff/spazc.toml`), except the range bench,
 which uses gear with steps of up to 0.5 ns because trap stalled beyond full scale at ss_hot and gear
 with 1 ns steps at tt. Against gear the offset moved by 0.03 mV at tt and 0.05 mV at ss_cold
 (`signoff sim` of the offset bench with each method, on the schematic core), and trap takes 23 %
 less time. The overshoot bench steps up to 1 ns between events (its 0.05 ns print step otherwise
-sets the largest step): 2.6 times faster, with the per-transfer error within 0.2 mV. The same for
-the gain bench halved its time but stopped 2 to 4 of its 20 samples with "timestep too small" on
-vrefp, and a relative tolerance of 2e-4 (`make signoff`: 22 min 53 s, 172 CPU-minutes) stopped the
-wakeup run at ss_cold and the overshoot run at tt the same way and moved the overshoot figures by
-up to 1.8 mV, so neither is used (doc/failures.md).
+sets the largest step): 2.6 times faster, with the per-transfer error within 0.2 mV. The gain
+deck on the whole macro stopped 2 to 4 of its 20 samples with "timestep too small" on vrefp with
+the same longer steps. The gain deck on the core alone steps up to 1 ns, writes the raw points and
+ran every corner and sample, within 0.002 % of its gains with 0.05 ns steps at tt and ss_cold. A
+relative tolerance of 2e-4 (`make signoff`: 22 min 53 s, 172 CPU-minutes) stopped the wakeup run
+at ss_cold and the overshoot run at tt the same way and moved the overshoot figures by up to
+1.8 mV, so it is not used (doc/failures.md).
 
 | Bench | Simulated time | Runs in CI | Time of one run in the CI run below |
 |---|---|---|---|
@@ -178,7 +183,7 @@ up to 1.8 mV, so neither is used (doc/failures.md).
 | range | 2.03 us (33 clocks) | 4 | 5.0 to 5.8 min |
 | power | 2.38 us (38 clocks) | 1 | 5.4 min |
 | offset | 0.95 us (15 clocks, to the last residue) | 24 | 2.1 to 4.0 min (every corner and sample) |
-| gain | 0.57 us (9 clocks, no sequencer) | 20 + 4 | 1.9 to 2.4 min (samples), 4.3 to 5.4 min (corners, in `signoff/spazc_core.toml`) |
+| gain | 0.77 us (nine halves of 81 ns, core alone) | 20 + 4 | not yet in CI: 40 s (samples), 1 min (corners, in `signoff/spazc_core.toml`) |
 | overshoot | 1.0 us (16 clocks, no sequencer) | 4 | 1.1 to 1.5 min |
 | pdown, rampstab | 0.5 us in power-down; two AC runs | 1, 4 | under 1 min |
 
@@ -192,4 +197,6 @@ build, and signoff starts the range runs last. The previous clean-clone run, of 
 32 min 10 s with 226 CPU-minutes; the offset and overshoot runs are shorter now, but the same
 offset run of the same netlist at tt took 119 s of analysis in one run and 142 s in another on
 this machine, so run times here vary by about a fifth. On a 2-core machine CI would take about
-110 to 115 min, near its 120-minute stop.
+110 to 115 min, near its 120-minute stop. These runs had the gain deck on the whole macro (53
+CPU-minutes); the deck on the core alone takes about 17 (20 samples of 40 s and four corners of
+1 min), and CI has not been run with it.

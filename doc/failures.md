@@ -300,3 +300,47 @@ exit 2: the planted array-swap fault's build, `make layout`, now also ran `signo
 match refused the swapped array, so the build failed and signoff counted no catch.
 Fix: the fault builds `make gds`, the layout and the cells LVS compares it with, and LVS catches it
 (`signoff run signoff/spazc_core.toml --only faults`, and the clean-clone run of 68f550c).
+
+## Input switch off on the drawn N side at ss_cold
+With the input switches drawn in the core, the first runs of the new gain deck at ss_cold sampled
+on the P side only: the N side's boosted gate stayed at 0 V through every sample, and out read
++0.26 to +0.46 V where the inputs were +-0.1 V (the deck at ss_cold with the switch nodes saved).
+As trk rises, XMX1 must pull pgate down against XMX2, whose gate is still low, to turn XMT2 on. On
+the N side pgate stayed near 1.0 V while the capacitor's bottom plate rose to 0.47 V through XMX1,
+whose gate drive fell with it. The drawn N side carries 11.4 fF on pgate and 22 fF on each
+capacitor plate, against 8.0 and 17 to 18 fF on the P side and 2 fF estimated in the schematic,
+which turned both sides on (gates at 1.47 and 1.55 V). The converter was hit as well: the offset
+bench at ss_cold read 0.3 mV with all nine decisions 0 (`signoff sim signoff/spazc.toml offset
+--corner ss_cold --samples 0`).
+Fix: XMX1 is 1 um, as the lock boost's XMLX1 against its 0.5 um PMOS. Widened in a copy of the
+extracted netlist first, then in the cell with the core drawn again, it turns both sides on at
+ss_cold; the offset bench there reads 10.9 mV and the gain deck samples both sides at every corner.
+
+## Gain deck on the core alone
+These were met while the gain deck on the drawn core was built, each in the deck at tt or ss_cold
+(`signoff sim signoff/spazc_core.toml gain --corner C`, and copies of a run's deck with one thing
+changed). Each moved the gain through the charge read, not through the circuit.
+- With the detector tail on the other bank's pair while a bank's charge was read, and the
+  parasitic share taken from its transfer with its own pair on, the gains read 0.04 % (A) and
+  0.014 % (B) higher than with the tail on the sampling bank's pair, in an early form of the deck.
+- Read in the first halves after the start, both gains came out 0.1 to 0.2 % high at tt. Each lock
+  that closes moves vtop by tens of mV and its string takes about 25 ns to recover, so vtop stood
+  60 mV apart at the two levels, and the 3 to 9 fF between the two banks' top plates turn what vtop
+  does during a transfer into charge on the MDAC. With nine halves, of which the last two of each
+  bank are read, eleven move no gain by more than 0.0005 %.
+- With the lock opened 0.5 ns before the input switches, their charge moved out and the top plates
+  after the lock had opened, by 1.2 mV at one level and 1.8 mV at the other at tt, so the charge
+  leaned on the share read from the ramp. The input switches now open first.
+- With a sample of 15 ns, the other bank's Cs, which had just joined out through their boosted
+  switches, still lagged out by 0.2 V at ss_cold when the input switches opened, and out moved by
+  50 mV and the top plates by 36 mV before the read: bank A read 1.9965. A sample of 25 ns gave
+  2.0000, and 35 and 45 ns both 1.9987.
+- With the other bank joining out and closing its lock as the transfer starts, as in the
+  converter, its top plates still held what its own transfer had left past the fixed ramp stop,
+  and jumped to vtop while the MDAC floated. Through the coupling between the banks' top plates
+  this moved the MDAC by an amount that follows the level of the other bank's last transfer, and
+  the gains read 1.9909 (A) and 2.0039 (B) at tt.
+Fix: the tail is on the sampling bank's pair from its sample on, the other bank joins out and
+closes its lock as the sample starts, the sample lasts 35 ns, and the input switches open 0.5 ns
+before the lock. The gains then read 1.99988 (A) and 2.00086 (B) at tt and 1.99872 and 1.99947 at
+ss_cold (Recorded block runs, section Gain on the drawn core alone).

@@ -438,7 +438,7 @@ crossed before its judging edge.
 ## Core layout
 
 `make layout` runs layout/spazc_core.tcl in Magic and writes build/gds/spazc_core.gds, which is
-not committed. The script reads the core, bank, detector and ramp cells, flattens them, and draws
+not committed. The script reads the core and the cells inside it, flattens them, and draws
 every device with the kit's generators, so a size change in a cell needs no edit of the layout.
 It never draws the estimated wire loads, and LVS compares the layout with copies of the cells
 without them (build/lvs/, made by the same target).
@@ -454,20 +454,22 @@ lines under their column, so top plates and out never share a layer inside the a
 the array every summing node track and spine has a grounded one on each side, and only the short
 stubs to the devices run without.
 
-The bank, detector and ramp devices stand in four rows under the array. Each bank starts with
-its lock and compensation capacitor, right under the array, and each boost sits beside the
-switches that it drives. Each detector input pair is split in two and placed ABBA. The ramp
+The devices stand in seven rows under the array: bank A, bank B, the detector, the ramp, the
+bias, the two input switches, and the reference cell with the vtop string and the decoupling.
+Each bank starts with its lock and compensation capacitor, right under the array, and each boost
+sits beside the switches that it drives. Each detector input pair is split in two and placed ABBA. The ramp
 source with its cascode and dummy and the sink with its cascode and dummy are mirror images.
 Wiring runs in channels between the rows (Metal2 stubs, Metal3 tracks) and on Metal4 spines
-between the channels.
+between the channels. The kit's generator draws cap_cmim up to 30 um a side, so each 2 pF
+decoupling capacitor (36 um a side) is drawn as two squares of 25.46 um, which LVS merges.
 
 | Check | Result | Run |
 |---|---|---|
 | DRC, kit KLayout deck, one thread | 0 errors | `signoff run signoff/spazc_core.toml` |
 | LVS | match | `signoff run signoff/spazc_core.toml` |
 | Planted fault (two unit capacitors swapped) | fails LVS | `signoff run signoff/spazc_core.toml` |
-| Area | 141,060 um2 | `signoff run signoff/spazc_core.toml` (`make signoff`) |
-| Extracted wiring capacitance, all nets | 2,407 fF | `signoff extract signoff/spazc_core.toml spazc_core` (`make layout`) |
+| Area | 203,451 um2 | `signoff run signoff/spazc_core.toml` |
+| Extracted wiring capacitance, all nets | 3,259 fF | `signoff run signoff/spazc_core.toml` |
 
 ### Summing nodes and wire loads
 
@@ -477,10 +479,10 @@ from the core as it stands.
 
 | Net | Wiring (fF) | To vss (fF) | To the other summing nodes (fF) | To out (fF) |
 |---|---|---|---|---|
-| xap | 89.1 | 50.5 | 16.2 | 4.1 |
-| xan | 85.3 | 41.6 | 21.7 | 4.1 |
-| xbp | 79.7 | 42.3 | 15.6 | 4.1 |
-| xbn | 86.0 | 42.3 | 22.1 | 4.0 |
+| xap | 89.2 | 50.5 | 16.2 | 4.1 |
+| xan | 85.4 | 41.6 | 21.7 | 4.1 |
+| xbp | 80.0 | 42.3 | 15.6 | 4.1 |
+| xbn | 86.2 | 42.3 | 22.1 | 4.0 |
 
 The coupling to out is about what each side's Cs units have to their own bottom plates (4.1 to
 4.4 fF), so it acts as a slightly larger unit for Cf and Cs alike, and the ratio of Cs to Cf
@@ -490,19 +492,21 @@ while it is the MDAC. On the extracted core k is 0.28 to 0.34 at every corner (s
 extracted core), so Cp is 0.22 to 0.27 pF a side, at the 0.25 pF of the plan, against k of 0.13 on
 the schematic at tt.
 
-The wire loads elsewhere are larger than the schematic estimates. Each out carries 167 to 177 fF of
-wiring (20 fF estimated), and each Cs bottom plate group 61 to 89 fF (5 fF estimated). The lock
-boost gate carries 28 fF and the out switch boost gates 35 to 41 fF. The sampling bank's bottom
-plates hang on out during a transfer, so we estimate that the ramp sees about 0.3 pF more per
-side. In the gain bench at tt the differential ramp rate between 385 and 400 ns fell from
-42.5 mV/ns on the schematic to 33.9 mV/ns on the extracted core (31.7 mV/ns at ss_hot, under the
-35 mV/ns of the plan), read from the runs' gain.dat. The per-transfer residue offset at tt rose
-from +10 mV to +50 mV, read from the held levels that the gain post script prints.
+The wire loads elsewhere are larger than the schematic estimates. Each out carries 191 to 200 fF of
+wiring with the input switches drawn in (20 fF estimated), and each Cs bottom plate group 61 to 89
+fF (5 fF estimated). The lock boost gate carries 28 fF and the out switch boost gates 35 to 41 fF.
+The sampling bank's bottom plates hang on out during a transfer, so we estimate that the ramp sees
+about 0.3 pF more per side. In the gain bench of that time, at tt, the differential ramp rate
+between 385 and 400 ns fell from 42.5 mV/ns on the schematic to 33.9 mV/ns on the extracted core
+(31.7 mV/ns at ss_hot, under the 35 mV/ns of the plan), read from the runs' gain.dat. The per-
+transfer residue offset at tt rose from +10 mV to +50 mV, read from the held levels that the gain
+post script prints.
 
 ### Gain on the extracted core
 
-`signoff run signoff/spazc_core.toml` runs the gain bench on the extracted core at every corner,
-with every other block as a schematic (`make test`, clean-clone CI of 7c5a6fa). Bank A's
+Until the bias, the input switches and vtop moved into the core, `signoff run
+signoff/spazc_core.toml` ran the gain bench on the whole macro, with the extracted core and every
+other block as a schematic (`make test`, clean-clone CI of 7c5a6fa). Bank A's
 charge is read just before its transfer, bank B's as the mean over 2 to 10 ns after its lock
 opens, and each bank's parasitic share comes from its own transfer.
 
@@ -520,6 +524,53 @@ top plates by 8.3 to 8.9 fF (xap to xbn, xan to xbn, xan to xbp) and 2.7 fF (xap
 copy of the tt run with those capacitors moved to ground the gains moved by -0.0005 (A) and
 -0.0012 (B), before the bank B reading was mended (doc/failures.md), so the coupling is left as
 drawn.
+
+### Gain on the drawn core alone
+
+The gain deck now holds the extracted core alone, with the bias, the input switches, vtop and the
+reference decoupling inside it, and every control comes from a bench source through 2 kohm. Each
+bank samples +0.1 V and -0.1 V itself, its input switches opening 0.5 ns before its lock, and its
+charge is read before its transfer with its top plates within 0.3 mV of the lock level and its
+detector pair on. The sampling bank's lock opens 40 ns after the transfer starts and the ramp
+stops 0.2 ns later. Nine halves run, and the last two of each bank are read
+(`signoff sim signoff/spazc_core.toml gain --corner tt,ss_cold,ss_hot,ff_hot -j 3`).
+
+| Corner | A to B | B to A | Share A | Share B | Latest crossing (ns after the transfer starts) |
+|---|---|---|---|---|---|
+| tt | 1.99988 | 2.00086 | 0.317 | 0.312 | 34.3 |
+| ss_cold | 1.99872 | 1.99947 | 0.302 to 0.303 | 0.298 to 0.299 | 31.3 |
+| ss_hot | 1.99997 | 2.00068 | 0.282 | 0.277 | 33.4 |
+| ff_hot | 1.99994 | 2.00076 | 0.339 | 0.334 | 35.8 |
+
+Over the 20 mismatch samples at tt (`signoff sim signoff/spazc.toml gain --corner tt -j 3`) bank
+A reads 1.99929 to 2.00100 and bank B 2.00023 to 2.00185, against the limit of 1.997 to 2.003.
+The latest crossing of a sample comes 34.9 ns after its transfer starts. No run stopped on
+"timestep too small".
+
+The old and the new deck at tt, each on the netlist that its configuration simulates:
+
+| Configuration | Deck | A to B | B to A | Run |
+|---|---|---|---|---|
+| signoff/spazc_core.toml (core as extracted) | old, on cf1d3d5 | 1.99980 | 1.99936 | `signoff sim signoff/spazc_core.toml gain --corner tt` |
+| signoff/spazc_core.toml (core as extracted) | new | 1.99988 | 2.00086 | `signoff sim signoff/spazc_core.toml gain --corner tt` |
+| signoff/spazc.toml (fingers merged) | old, on cf1d3d5 | 1.99985 | 1.99969 | `signoff sim signoff/spazc.toml gain --corner tt --samples 0` |
+| signoff/spazc.toml (fingers merged) | new | 1.99993 | 2.00086 | `signoff sim signoff/spazc.toml gain --corner tt --samples 0` |
+
+Bank A agrees within 0.004 %. Bank B reads 0.06 to 0.075 % higher, because the old deck read B's
+charge 2 to 10 ns after its lock opened in A to B, where its top plates stood 5.6 mV and 0.6 mV off
+the lock level at the two levels and its detector pair was idle, and corrected for that with the
+parasitic share of B's own transfer (0.31), taken with the pair on. Every 0.1 of share moved that
+reading by 0.0025: the old run's gain.dat read again with shares of 0, 0.2 and 0.4 gives 2.00726,
+2.00216 and 1.99708. The new deck reads B as it reads A. The old deck on the core with the blocks
+moved in, before XMX1 of the input switch was widened (a copy of the deck in a copy of
+signoff/spazc.toml), gave 1.99989 and 1.99982, so the move itself changes neither gain.
+
+With steps of up to 0.05 ns the new deck gave 1.99988 and 2.00086 at tt and 1.99869 and 1.99944 at
+ss_cold, within 0.002 % of its steps of up to 1 ns, in 204 and 224 s of one core against about 50 s
+(the deck of the runs above run again by ngspice with the step changed, not kept). With eleven
+halves no gain moved by more than 0.0005 % against nine, at tt and ss_cold, and with seven by up to
+0.005 %. One run takes 60 s at tt in signoff/spazc_core.toml against 3 min 33 s for the old deck,
+and 30 s in signoff/spazc.toml; the 20 samples took 801 s of CPU (4 min 46 s on three cores).
 
 ### Detector and ramp on the drawn core
 
