@@ -1,4 +1,4 @@
-* Two conversions through the sequencer, every transfer read for the model's gains and per-transfer
+* Three conversions through the sequencer, every transfer read for the model's gains and per-transfer
 * errors. The inputs come from the command that includes this body (scripts/convert.tcl).
 
 * MACRO AND SEQUENCER

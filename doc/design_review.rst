@@ -4,7 +4,9 @@ Design review
 Before design work, concrete cases were worked through the specification and the plan by reading
 (headroom, range, timing and budgets at the worst corner). A second reading added S1 to S3. R12 to
 R16 come from the first cut's own simulations at tt and ss_cold, and R17 to R20 from one more
-reading of the plan as revised after them. Each finding below has the test or run that covers it.
+reading of the plan as revised after them. R21 to R26 come from the review of the drawn core (a
+clean-clone CI run, the offset waveforms, the netlists and the layout), and R27 to R29 from a
+reading of the plan for the model and the logic. Each finding below has the test or run that covers it.
 Status "covered" means that the test or run exists and was run; the result is in the README's
 results table or in the record named.
 
@@ -162,6 +164,74 @@ results table or in the record named.
      - serious
      - zc_done is set by the detector level after the blanking window (as S1).
      - Range bench at every corner, ``make test-rtl``. Covered: code 0 at every corner.
+   * - R21
+     - The core's gain bench held the drive, timing, boot, sub-ADC and bias schematics and the top
+       level's vtop string and decoupling, so core_gain could never be met in a configuration of
+       kind analog, which judges its drawn block alone. It also cost 53 of CI's 212 CPU-minutes.
+     - serious
+     - The input switches, the bias and a reference cell (vtop string and decoupling) moved into
+       the core's drawing. The gain deck holds the extracted core alone, every control from a
+       source through 2 kohm. Each bank samples the input itself and transfers with d = 0, and its
+       gain is the slope of out at the true crossing of its top plates against the charge it held,
+       so the lock and the ramp stop come at fixed times.
+     - core_gain at every corner in ``signoff/spazc_core.toml``, bank_gain with 20 samples in
+       ``signoff/spazc.toml``; gains of the old and the new deck at tt in doc/records.md. STATUS_R21
+   * - R22
+     - CI took 212 CPU-minutes of simulation before the model, about 110 minutes on a 2-core
+       machine against the 120-minute stop, and the model's characterisation, the sndr bench and
+       the faults add about 20.
+     - serious
+     - Gain on the core alone; the model's gains and per-transfer errors from one transfer run in
+       both directions inside the convert command, which starts the transistor conversion
+       alongside it.
+     - ``make sim-time`` after a clean-clone CI run, in the README with the split by bench.
+       STATUS_R22
+   * - R23
+     - pd asserted in the middle of a conversion at ss_cold, released 1 us later: right codes, then
+       "timestep too small" 2.4 us after the release.
+     - moderate
+     - Find the node that stalls and mend its cause.
+     - Not built yet (on the pending list as pd-mid-conversion).
+   * - R24
+     - Over 1.32 V while switching at ff_hot: 1.60 V on the input switch's XMX1, 1.66 V on XMLX1,
+       1.73 V on XMOTP3, 1.71 V on XMOTN1; 1.46 V on the ramp's XMP2 in power-down.
+     - serious (reliability)
+     - Arrange each boosted path so that no device sees more than vdd across two terminals.
+     - ``make stress`` at ff_hot. Open, on the pending list as device-stress.
+   * - R25
+     - The core's layout places devices in netlist order, so the P and N halves of each bank lie
+       apart and the summing nodes carry unequal wiring (79.7 fF on xbp against 86.0 on xbn).
+     - moderate
+     - A placement by hand with each bank's halves mirrored about the detector, after the
+       specification is built.
+     - Not built yet (on the pending list as core-placement).
+   * - R26
+     - Codes at ff_hot are 2.1 to 2.4 LSB low near negative full scale, 0.56 LSB inside the
+       convert row.
+     - moderate
+     - INL from the model's histogram tells whether the per-transfer error against level or the
+       sub-ADC causes it.
+     - ``make linearity`` at tt, ss_hot and ff_hot, in doc/records.md. STATUS_R26
+   * - R27
+     - The planned fault "detector tail's power-down clamp left out" moves pd_current by 6 nA
+       (1.026 against 1.022 uA), since the bias clamp already holds the reference at vss, so no
+       row would catch it.
+     - serious
+     - The planted fault is the vtop string's power-down cut left out (its gate tied to vss).
+     - [[fault]] tests/faults/vtop_cut.patch on pd_current. STATUS_R27
+   * - R28
+     - The model's transfer r = G r - d Vr + e(r) ignores that Cf stays on out while Cs goes to
+       the references, about 0.5 LSB at +-0.44 V with the ss_cold gains.
+     - moderate
+     - r = G r - (G - 1) d Vr + e(r), with G measured for each direction.
+     - rtl/spazc_model.sv and its tests (``make test-model``); model_agreement at every corner.
+       STATUS_R28
+   * - R29
+     - The locked figures logic.failures and logic.unknown_outputs name one bench, but the plan
+       had the reset test as a bench of its own, which signoff would refuse.
+     - moderate
+     - One command bench named logic prints both figures; the flow stays separate.
+     - Not built yet (logic_bench and logic_reset on the pending list).
    * - S1
      - At vin = -0.5 V with a -20 mV residue error, residues pass -1.2 V and the summing node is
        already past the crossing when the ramp starts. No edge comes, zc_done stays low, and the

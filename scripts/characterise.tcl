@@ -7,9 +7,10 @@ namespace eval characterise {
     variable edge 0.1e-9
     variable boltzmann 1.380649e-23
 
-    # Inputs of the transfer run, two conversions through the sequencer. Their residues take every
-    # d in both directions at every corner, and neither input is one of those that convert compares.
-    variable inputs {0.29 -0.36}
+    # Inputs of the transfer run, three conversions through the sequencer. Their residues take d = 0
+    # in both directions at levels of both signs at every corner, and none of them is an input that
+    # convert compares.
+    variable inputs {0.29 -0.36 0.07}
 
     # First transfer clock of the first conversion after pd falls at 20 ns, and the spacing of
     # conversions, as the sequencer runs them
@@ -55,24 +56,10 @@ proc characterise::write_deck {path title includes {text ""}} {
 
 # Runs ngspice in the deck's folder. A run that stops, or prints an error, fails here.
 proc characterise::ngspice {deck} {
-    set folder [file dirname $deck]
-    set log [file rootname $deck].log
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b '[file tail $deck]' > '$log' 2>&1"} message]
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {no such vector}} {
-        if {[regexp $pattern $text line]} {
-            error "ngspice stopped on [file tail $deck]: $line (see $log)"
-        }
-    }
-    if {$status} {
-        error "ngspice exited with an error on [file tail $deck]: $message (see $log)"
-    }
-    return $text
+    finish_run [start_run $deck] $deck
 }
 
-# Starts ngspice in the background and returns a channel; close_run waits for it.
+# Starts ngspice in the background and returns a channel; finish_run waits for it.
 proc characterise::start_run {deck} {
     set folder [file dirname $deck]
     set log [file rootname $deck].log
@@ -318,7 +305,7 @@ proc characterise::analyse {path vdd} {
                 set denominator [expr {$denominator + ($x - $x0) ** 2}]
             }
         }
-        if {$denominator < 0.01} {
+        if {$denominator < 0.002} {
             error "the transfer run's $direction levels span too little for a gain"
         }
         set gain($direction) [expr {$numerator / $denominator}]
@@ -475,14 +462,14 @@ proc characterise::run {setting} {
     set deck [file join $folder characterise.sp]
     set parts [list $header $netlist $root/cells/spazc.spice [sequencer_include $folder] $root/benches/supply.inc]
     set body "[input_sources $vdd]\n.include \"$root/benches/characterise.inc\""
-    write_deck $deck "spazc two conversions read transfer by transfer for the model" $parts $body
+    write_deck $deck "spazc three conversions read transfer by transfer for the model" $parts $body
     if {[catch {ngspice $deck} message]} {
         if {![string match "*Timestep too small*" $message]} {
             error $message
         }
         puts "the transfer run stalled with trap, so it runs again with gear (trap's log is characterise_trap.log)"
         file rename -force [file rootname $deck].log [file rootname $deck]_trap.log
-        write_deck $deck "spazc two conversions read transfer by transfer for the model, gear" $parts \
+        write_deck $deck "spazc three conversions read transfer by transfer for the model, gear" $parts \
             ".options method=gear\n$body"
         ngspice $deck
     }

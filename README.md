@@ -104,6 +104,42 @@ to 0.5 ns more than on the schematic, from the wiring of its current comparison 
 moving until the ramp stops, so the sub-ADC sees out 1.9 to 10.7 mV below the held residue
 (strobe_shift_mv), inside the 20 mV of the plan.
 
+## Model
+
+The real-number model (`rtl/spazc_model.sv`) stands in for the analog macro around the unchanged
+sequencer in Icarus (`benches/model_run.sv`). It holds the residue as a real number, follows the
+sequencer's bank controls and drives hi, lo and zc_done with the transistors' timing.
+
+- Sampling: r0 = vin + s + n, with s the sampling error and n the kT/C noise of the sampling bank.
+- Transfer with bank X as the MDAC: r = G_X r - (G_X - 1) d Vr + e_X,d(level) + n, because Cf stays
+  on out while Cs goes to the references. The level is G_X r - (G_X - 1) d Vr, and e_X,d holds
+  the overshoot less its compensation, the detector's offset and delay and the lock path. n adds
+  the sampling bank's kT/C and the detector's noise.
+- Sub-ADC: hi and lo compare r plus the strobe shift (out at the strobe less the held residue) with
+  the measured thresholds.
+- Over-range: a level above the ramp's reach never sets zc_done, one below the preset fires at once.
+
+| Parameter | Meaning | Source |
+|---|---|---|
+| gain_ab, gain_ba | G with bank A or bank B as the MDAC | slope of out at the true crossing against the charge held, an intercept for each d |
+| error tables | e for each MDAC bank and d, a line against output level | every transfer of the characterisation |
+| sample_offset | held residue after sampling less the input | first transfer of each conversion |
+| strobe_shift | out at the strobe less the held residue | every transfer |
+| threshold_hi, threshold_lo | sub-ADC trip points, offsets included | staircase at out's common mode at the strobe |
+| detector_noise | detector input noise times 1/beta = 2 (1 + k), an estimate from .noise | detector schematic at the corner |
+| sample_cap, temperature | kT/C on 0.8 pF a side at the corner's temperature | bank design, corner |
+| out_high, out_low | ramp reach, preset level | the ramp's rate, -vdd |
+
+The convert and sndr benches (`scripts/convert.tcl`, `scripts/sndr.tcl`) measure these at their own
+corner, in their own run folder, on the same netlist as the other benches. The characterisation runs
+three conversions through the sequencer, of +0.29, -0.36 and +0.07 V, and reads every transfer from
+the bank plates: a bench-driven run of two transfers after a sample missed the state that the
+detector reaches inside a conversion, and the model then stood 3 to 4 LSB above the transistors at
+ss_cold (doc/failures.md). convert compares the model without noise, since ngspice's devices are
+silent in transient, with the transistor codes of its six inputs; the model never sees those codes.
+sndr runs the model with noise on a coherent sine of 67 cycles in 2048 samples at -1 dBFS, and
+`scripts/dft.tcl` measures it. Noise figures are estimates from .noise and kT/C.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -132,8 +168,11 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make test` | sequencer test in Icarus, measurement tests, then `signoff run` on every configuration in `signoff/` |
-| `make convert` | transistor conversion of the six DC inputs at tt, prints the six codes (`CORNER=ss_cold` for another corner) |
+| `make test` | sequencer test in Icarus, measurement, DFT and model tests, then `signoff run` on every configuration in `signoff/` |
+| `make convert` | the convert bench at tt: characterisation, transistor conversion of the six DC inputs and the model on them; prints the six codes of both (`CORNER=ss_cold` for another corner) |
+| `make sndr-trials` | the sndr bench at ss_hot, then the model on sines at -1, -0.5 and -0.2 dBFS with the parameters it measured |
+| `make linearity` | INL and DNL from a model histogram at tt, ss_hot and ff_hot (build/linearity/CORNER.dat) |
+| `make sim-time` | CPU-minutes of simulation of the last `make test`, by bench, from the run folders |
 | `make zcd-delay`, `make zcd-trip` | detector delay and trip point at the recorded corners |
 | `make gain-nominal` | bank gain without mismatch |
 | `make overshoot` | per-transfer error split by event against the residue level |
@@ -143,7 +182,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make layout` | draws the core in Magic (build/gds/spazc_core.gds, never committed), extracts it with `signoff extract` and merges each transistor's fingers (build/extracted/spazc_core_merged.spice, which `signoff/spazc.toml` simulates) |
 | `make gds` | the drawn core and the cells that LVS compares it with, without the extraction |
 
-`.ci/run` installs what it uses, builds the sequencer and runs `make test`. Block records, the
+`.ci/run` installs what it uses, builds the sequencer and the model, runs `make test` and prints
+`make sim-time`. Block records, the
 crossed corners and the core layout are in `doc/records.md`, the design review's findings in
 `doc/design_review.rst` and the design failures in `doc/failures.md`. Rows not met or not built
 are printed by CI from `signoff/pending`, each with its reason.

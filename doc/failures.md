@@ -344,3 +344,45 @@ Fix: the tail is on the sampling bank's pair from its sample on, the other bank 
 closes its lock as the sample starts, the sample lasts 35 ns, and the input switches open 0.5 ns
 before the lock. The gains then read 1.99988 (A) and 2.00086 (B) at tt and 1.99872 and 1.99947 at
 ss_cold (Recorded block runs, section Gain on the drawn core alone).
+
+## Model above the transistors at ss_cold
+The first model took its gains and per-transfer errors from a bench-driven transfer run in the
+manner of the overshoot bench: groups of sample, A to B and B to A with d = 0, at fixed levels
+(`signoff sim signoff/spazc.toml convert`, before the input switches and the bias moved into the
+core). Its codes at ss_cold stood 1 to 4 LSB above the transistors' (71, 318, 472, 524, 658 and 973
+against 70, 316, 471, 522, 654 and 971), 2 LSB at tt and, in a later form, 1 LSB at ff_hot.
+- Errors for d = +1 and -1 in the same run, with the controls of each group set for them, differed
+  from the d = 0 errors by 0.5 to 2 mV at tt (B to A with d = +1 erred -5.2 mV against -3.4 mV).
+  Tables for each bank and d brought tt and ff_hot to 1 LSB; ss_cold stayed at 4.
+- The first transfer of the run, 150 ns after pd fell, erred 3.3 mV more than the same level did
+  later in the run at ss_cold (14.80 against 11.52 mV, a run with every group twice), while the bias
+  lines settled. Starting the groups 335 ns after pd left ss_cold at 3 LSB.
+- Two transistor conversions of +0.13 V at ss_cold, read transfer by transfer, showed the cause of
+  the rest: inside a conversion the detector and the lock are 0.08 to 0.1 ns faster on B to A
+  transfers than on a B to A that follows a sample (lock 1.94 to 1.96 ns after the crossing against
+  2.03 to 2.08 ns), and the errors are 3 to 5 mV lower. A bench group of two transfers after a sample
+  never reaches that state. The drawn core's 3 to 9 fF between the banks' top plates also carry what
+  vtop does from one transfer to the next.
+Fix: the blocks are characterised from three conversions through the sequencer, of inputs that
+convert does not compare (+0.29, -0.36 and +0.07 V), with every transfer read: the MDAC bank's
+charge before its clock, out at the true crossing of its plates, and the sampling bank's charge at
+the end of the clock. The gain of each direction is the slope of out at the crossing against the
+charge, with an intercept for each d, and the errors are a line against output level for each bank
+and d.
+
+## Transfer run stopped on vrefp at ff_hot
+The bench-driven transfer run stopped at ff_hot with "timestep too small" on vrefp, 26 ns into its
+first A to B transfer (trap, steps of up to 1 ns). The same deck with the groups in another order
+ran through, and with gear it ran too, its errors within 0.25 mV of trap's. The node was not traced
+further (as for the gain deck and the looser tolerance above). Fix: the convert and sndr commands
+run a transfer run that stops this way again with gear and print that they did.
+
+## Sub-ADC thresholds outside the staircase at ss_cold
+The first threshold run stepped 2 mV through 95 to 155 mV on each side and stopped at ss_cold: at
+the common mode that out has at the strobe there (0.45 to 0.47 V), the comparators trip at +-182
+mV. Fix: a coarse staircase through 40 to 260 mV in 10 mV steps, then a fine one in 1 mV steps
+through the step where each comparator changed.
+
+## Icarus stopped on the model's error tables
+With the error tables held as queues read by automatic functions, vvp stopped with a segmentation
+fault before its first conversion. Fix: the table functions are static and clear their queues.
