@@ -97,7 +97,8 @@ results table or in the record named.
      - A sine at -0.2 dBFS with a +40 mV offset clips.
      - moderate
      - Model sine at -1 dBFS.
-     - The model and the sndr bench are not built yet.
+     - sndr bench at ss_hot: 56.55 dB in CI. ``make sndr-trials``: 57.18 and 57.76 dB at -0.5 and
+       -0.2 dBFS, neither clipped with the +10 mV offset there (doc/records.md). Covered.
    * - R12
      - First cut at ss_cold: the 2 um switch between the MDAC top plates and the detector measured
        81 kohm, so the detector saw each crossing 7 to 10 ns late (+294 mV of a 91 mV offset) and
@@ -175,17 +176,20 @@ results table or in the record named.
        gain is the slope of out at the true crossing of its top plates against the charge it held,
        so the lock and the ramp stop come at fixed times.
      - core_gain at every corner in ``signoff/spazc_core.toml``, bank_gain with 20 samples in
-       ``signoff/spazc.toml``; gains of the old and the new deck at tt in doc/records.md. STATUS_R21
+       ``signoff/spazc.toml``; gains of the old and the new deck at tt in doc/records.md. Covered: core_gain
+       1.99872 to 2.00086 at every corner, bank_gain 1.99929 to 2.00185 over 20 samples
+       (clean-clone CI run of 0df0031).
    * - R22
      - CI took 212 CPU-minutes of simulation before the model, about 110 minutes on a 2-core
        machine against the 120-minute stop, and the model's characterisation, the sndr bench and
        the faults add about 20.
      - serious
-     - Gain on the core alone; the model's gains and per-transfer errors from one transfer run in
-       both directions inside the convert command, which starts the transistor conversion
-       alongside it.
+     - Gain on the core alone; the model's gains and per-transfer errors from one transfer run
+       inside the convert command, which starts the transistor conversion alongside it.
      - ``make sim-time`` after a clean-clone CI run, in the README with the split by bench.
-       STATUS_R22
+       Missed:
+       that CI run took 63 min 43 s and 458 minutes of ngspice runs; on the pending list as
+       ci-time.
    * - R23
      - pd asserted in the middle of a conversion at ss_cold, released 1 us later: right codes, then
        "timestep too small" 2.4 us after the release.
@@ -211,21 +215,25 @@ results table or in the record named.
      - moderate
      - INL from the model's histogram tells whether the per-transfer error against level or the
        sub-ADC causes it.
-     - ``make linearity`` at tt, ss_hot and ff_hot, in doc/records.md. STATUS_R26
+     - ``make linearity`` at tt, ss_hot and ff_hot, in doc/records.md. Covered: at ff_hot the
+       INL stays within 0.1 LSB over codes 47 to 100, and the convert error there is now 1.44 LSB,
+       from the zero-input code's quantisation and the gains below 2.
    * - R27
      - The planned fault "detector tail's power-down clamp left out" moves pd_current by 6 nA
        (1.026 against 1.022 uA), since the bias clamp already holds the reference at vss, so no
        row would catch it.
      - serious
      - The planted fault is the vtop string's power-down cut left out (its gate tied to vss).
-     - [[fault]] tests/faults/vtop_cut.patch on pd_current. STATUS_R27
+     - [[fault]] tests/faults/vtop_cut.patch on pd_current. Covered: the fault
+       run of CI gave 12.70 uA at ff_hot against 2, so pd_current fails.
    * - R28
      - The model's transfer r = G r - d Vr + e(r) ignores that Cf stays on out while Cs goes to
        the references, about 0.5 LSB at +-0.44 V with the ss_cold gains.
      - moderate
      - r = G r - (G - 1) d Vr + e(r), with G measured for each direction.
      - rtl/spazc_model.sv and its tests (``make test-model``); model_agreement at every corner.
-       STATUS_R28
+       Covered: the
+       model's tests pass and model_agreement is 1 to 2 LSB at every corner (CI of 0df0031).
    * - R29
      - The locked figures logic.failures and logic.unknown_outputs name one bench, but the plan
        had the reset test as a bench of its own, which signoff would refuse.

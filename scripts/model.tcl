@@ -81,13 +81,14 @@ proc model::sine {parameters dbfs stem} {
 }
 
 # LINEARITY FROM A HISTOGRAM
-# A slow ramp 2 % past both ends, so that every code has the same expected count. DNL and INL of
-# codes 1 to 1022 in LSB, INL as the running sum of DNL less its end-point line.
+# A slow ramp 6 % past both ends, so that an offset of up to 30 mV still leaves every inner code
+# inside it with the same expected count. DNL and INL of codes 1 to 1022 in LSB, INL as the running
+# sum of DNL less its end-point line.
 proc model::linearity {parameters stem {per_code 16}} {
-    set count [expr {1024 * $per_code}]
+    set count [expr {1088 * $per_code}]
     set inputs {}
     for {set n 0} {$n < $count} {incr n} {
-        lappend inputs [expr {-0.51 + 1.02 * ($n + 0.5) / $count}]
+        lappend inputs [expr {-0.53125 + 1.0625 * ($n + 0.5) / $count}]
     }
     set hits [lrepeat 1024 0]
     foreach line [convert $parameters $inputs $stem] {

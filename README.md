@@ -48,38 +48,43 @@ transfer, and the code is ready at the rising edge that ends clock 9.
 
 ## Results
 
-Every figure below comes from the drawn core's extracted netlist (Magic's extraction through
-`signoff extract`, with the fingers of each transistor merged), with the timing logic, the drivers
-and the sub-ADC, which are not drawn yet, as schematics. The model is not built yet. "Run" names
-the command that made the figure, from the project's root; `make test` is the whole of CI, whose
-clean-clone run is described under Simulation cost. The rows from `make test` were run before the
-bias, the input switches and vtop moved into the core; on the core as it stands, offset reads
-4.1 mV at tt and 10.9 mV at ss_cold, power 0.377 mW and pd_current 1.02 uA (`signoff sim` of
-those benches at those corners).
+Every transistor figure below comes from the drawn core's extracted netlist (Magic's extraction
+through `signoff extract`, with the fingers of each transistor merged), with the timing logic, the
+drivers and the sub-ADC, which are not drawn yet, as schematics. The core holds both banks, the
+detector, the ramp, the bias lines, the input switches, vtop and the reference decoupling. Model
+figures come from the real-number model with parameters that its bench measured on the same netlist
+at the same corner. "Run" names the command that made the figure, from the project's root; `make
+test` is the whole of CI, and the figures are those of its clean-clone run of 0df0031 described
+under Simulation cost.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
-| convert_tt | 3 LSB | 1.44 LSB | tt | extracted core | `make test` |
-| convert | 3 LSB | 1.44 (tt), 1.56 (ss_cold), 1.44 (ss_hot), 2.44 (ff_hot) LSB | every corner | extracted core | `make test` |
-| offset | 40 mV | 2.3 (tt), 12.2 (ss_cold), 10.7 (ss_hot), 11.6 (ff_hot) mV | every corner | extracted core | `make test` |
-| offset_mismatch | 40 mV | 0.7 to 10.5 mV at tt, 4.3 to 20.4 mV at ss_cold | tt, ss_cold, 10 samples | extracted core | `make test` |
-| bank_gain | 1.997 to 2.003 | 1.99929 to 2.00100 (A to B), 2.00023 to 2.00185 (B to A) | tt, 20 samples | extracted core alone | `signoff sim signoff/spazc.toml gain --corner tt -j 3` |
-| core_gain | 1.997 to 2.003 | A to B 1.99988 (tt), 1.99872 (ss_cold), 1.99997 (ss_hot), 1.99994 (ff_hot); B to A 2.00086, 1.99947, 2.00068, 2.00076 | every corner | extracted core alone | `signoff sim signoff/spazc_core.toml gain --corner tt,ss_cold,ss_hot,ff_hot -j 3` |
-| power | 0.45 mW | 0.377 mW (315 uA) | tt | extracted core | `make test` |
+| convert_tt | 3 LSB | 0.44 LSB | tt | extracted core | `make test` |
+| convert | 3 LSB | 0.44 (tt), 2.56 (ss_cold), 1.44 (ss_hot), 1.44 (ff_hot) LSB | every corner | extracted core | `make test` |
+| offset | 40 mV | 4.1 (tt), 10.9 (ss_cold), 9.2 (ss_hot), 13.7 (ff_hot) mV | every corner | extracted core | `make test` |
+| offset_mismatch | 40 mV | 0.3 to 6.9 mV at tt, 7.3 to 15.5 mV at ss_cold | tt, ss_cold, 10 samples | extracted core | `make test` |
+| bank_gain | 1.997 to 2.003 | 1.99929 to 2.00100 (A to B), 2.00023 to 2.00185 (B to A) | tt, 20 samples | extracted core alone | `make test` |
+| core_gain | 1.997 to 2.003 | A to B 1.99988 (tt), 1.99872 (ss_cold), 1.99997 (ss_hot), 1.99994 (ff_hot); B to A 2.00086, 1.99947, 2.00068, 2.00076 | every corner | extracted core alone | `make test` |
+| power | 0.45 mW | 0.377 mW | tt | extracted core | `make test` |
 | pd_current | 2 uA | 1.02 uA | ff_hot | extracted core | `make test` |
-| wakeup_error | 3 LSB | 1 (tt), 2 (ss_cold), 1 (ss_hot), 0 (ff_hot) LSB | every corner | extracted core | `make test` |
+| wakeup_error | 3 LSB | 1 (tt), 1 (ss_cold), 0 (ss_hot), 0 (ff_hot) LSB | every corner | extracted core | `make test` |
 | wakeup_time | 2 us | 0.96 us at every corner | every corner | extracted core | `make test` |
 | ramp_loop_stability | 60 deg | 61.3 deg (ff_hot) to 76.3 deg, both ends of outn | every corner | ramp schematic | `make test` |
-| overshoot_variation (stretch) | 0.8 mV | 1.21 (tt), 1.49 (ss_cold), 1.66 (ss_hot), 1.93 (ff_hot) mV, not met | every corner | extracted core | `make test` |
-| model_agreement, model_sndr, logic rows | | not built | | | |
+| model_agreement | 2 LSB | 1 (tt), 2 (ss_cold), 1 (ss_hot), 2 (ff_hot) LSB | every corner | model against extracted core | `make test` |
+| model_sndr | 52 dB | 56.55 dB (SFDR 66.19 dB, ENOB 9.10), an estimate with noise from .noise and kT/C | ss_hot | model | `make test` |
+| model_sndr_stretch (stretch) | 56 dB | 56.55 dB, met | ss_hot | model | `make test` |
+| overshoot_variation (stretch) | 0.8 mV | 0.93 (tt), 1.48 (ss_cold), 1.22 (ss_hot), 1.72 (ff_hot) mV, not met | every corner | extracted core | `make test` |
+| logic rows | | not built | | | |
 
-Codes of the convert run at tt: -0.44 V gives 57, -0.2 V 303, -0.05 V 457, 0 V 509, +0.13 V 642 and
-+0.44 V 960, all with ovr low. At ss_cold the same inputs give 70, 316, 471, 522, 654 and 971, at
-ss_hot 70, 317, 471, 522, 655 and 973, and at ff_hot 47, 294, 448, 500, 633 and 951. At ss, 1.32 V
-and -40 C they give 58, 304, 458, 509, 642 and 960 (`signoff sim signoff/spazc.toml convert
---corner ss_cold --at vdd=1.32`). Inputs of -0.55 V and +0.55 V, converted one after the other,
-give code 0 and 1023 with ovr at every corner (range bench, rows range_low and range_high of the
-project).
+Codes of the convert run at tt: -0.44 V gives 56, -0.2 V 302, -0.05 V 456, 0 V 507, +0.13 V 640 and
++0.44 V 958, all with ovr low, and the model gives 56, 302, 455, 506, 639 and 957. At ss_cold the
+transistors give 69, 315, 470, 521, 653 and 969 (model 70, 317, 470, 520, 652, 968), at ss_hot 69,
+315, 469, 521, 654 and 971 (model 69, 315, 469, 520, 653, 971), and at ff_hot 46, 292, 446, 498,
+631 and 948 (model 46, 292, 446, 497, 629, 948). Inputs of -0.55 V and +0.55 V, converted one
+after the other, give code 0 and 1023 with ovr at every corner (range bench, rows range_low and
+range_high of the project). The planted faults are caught: a Cf unit left open drops model_sndr to
+32.56 dB, the vtop string's cut left out raises pd_current to 12.70 uA, and the swapped array units
+fail LVS.
 
 ### Offset by term
 
@@ -91,18 +96,19 @@ one transfer. The figures are the level nearest 0 V of residue (`make test`, ove
 
 | Corner | Crossing (mV) | Detector (ns, mV) | Lock path (ns, mV) | Sampling (mV) | Transfer error (mV) | Offset (mV) |
 |---|---|---|---|---|---|---|
-| tt | -61.2 | 1.20, +52.8 | 0.26, +7.8 | -0.9 | -1.4 | -2.3 |
-| ss_cold | -62.9 | 1.58, +67.5 | 0.39, +14.6 | -5.8 | +13.4 | +12.2 |
-| ss_hot | -62.1 | 1.56, +63.3 | 0.40, +13.7 | -2.9 | +12.1 | +10.7 |
-| ff_hot | -60.6 | 1.00, +45.8 | 0.18, +3.6 | +0.6 | -10.6 | -11.6 |
+| tt | -61.2 | 1.22, +52.4 | 0.25, +7.7 | -1.0 | -2.0 | 4.1 |
+| ss_cold | -62.9 | 1.61, +67.6 | 0.39, +14.2 | -6.1 | +12.9 | 10.9 |
+| ss_hot | -62.0 | 1.57, +62.6 | 0.40, +13.6 | -2.9 | +11.3 | 9.2 |
+| ff_hot | -60.6 | 1.01, +45.5 | 0.17, +3.5 | +0.5 | -11.1 | 13.7 |
 
 The compensation (23.7 fF a side stepped by Vr) sits between the slow corners, which are late by
 the detector's longer delay, and ff_hot. On the drawn core the detector takes 1.0 to 1.6 ns, 0.35
 to 0.5 ns more than on the schematic, from the wiring of its current comparison and preamp outputs
-(doc/records.md). Over the four corners the crossing term moves by 2.3 mV, the detector by 21.7 mV
-(0.58 ns), the lock path by 11.0 mV (0.22 ns) and the sampling by 6.4 mV. After the lock, out keeps
-moving until the ramp stops, so the sub-ADC sees out 1.9 to 10.7 mV below the held residue
-(strobe_shift_mv), inside the 20 mV of the plan.
+(doc/records.md). Over the four corners the crossing term moves by 2.3 mV, the detector by 22.1 mV
+(0.60 ns), the lock path by 10.7 mV (0.23 ns) and the sampling by 6.6 mV. After the lock, out keeps
+moving until the ramp stops, so the sub-ADC sees out a few mV below the held residue (4.5 to 7.4 mV
+at the level nearest 0 V), inside the 20 mV of the plan. The offset is the magnitude that the offset
+bench prints.
 
 ## Model
 
@@ -197,7 +203,7 @@ merged back into one device each (353 as extracted). On the core of 136 merged a
 devices, before the bias and the input switches moved in, the unmerged netlist cost about 30 % more
 time: offset at tt in 188 s against 134 s, run alone from the same deck, with the offset 1.3 mV
 apart through a different decision path. At tt a clock of 62.5 ns costs about 9.6 s of one core with
-the machine full (convert at tt, 97 clocks in 15.5 min in the CI run below). Device evaluation takes
+the machine full (convert at tt, 97 clocks in 15.5 min in the clean-clone CI run of cf0208a). Device evaluation takes
 most of it, so the split by block follows the MOS count: the core 181 devices (44 %: banks 96,
 detector 20, ramp 20, bias 22, input switches 22, vtop string 1), the timing logic 96 (23 %), the
 drivers 80 (19 %), the comparators 58 (14 %). The timing logic gets its clock only in clocks 1 to 9,
@@ -218,25 +224,26 @@ at ss_cold and the overshoot run at tt the same way and moved the overshoot figu
 
 | Bench | Simulated time | Runs in CI | Time of one run in the CI run below |
 |---|---|---|---|
-| convert | 6.03 us (97 clocks) | 4 | 14.4 to 16.0 min |
-| wakeup | 3.12 us (50 clocks, the first 100 ns in power-down) | 4 | 7.2 to 7.7 min |
-| range | 2.03 us (33 clocks) | 4 | 5.0 to 5.8 min |
-| power | 2.38 us (38 clocks) | 1 | 5.4 min |
-| offset | 0.95 us (15 clocks, to the last residue) | 24 | 2.1 to 4.0 min (every corner and sample) |
-| gain | 0.77 us (nine halves of 81 ns, core alone) | 20 + 4 | not yet in CI: 40 s (samples), 1 min (corners, in `signoff/spazc_core.toml`) |
-| overshoot | 1.0 us (16 clocks, no sequencer) | 4 | 1.1 to 1.5 min |
-| pdown, rampstab | 0.5 us in power-down; two AC runs | 1, 4 | under 1 min |
+| convert | 6.03 us (97 clocks) of transistor conversion, with the characterisation alongside: 2.94 us (47 clocks, three conversions), two threshold staircases, one .noise | 4 | 48 to 51 min of ngspice (29 to 31 min for the conversion, about 20 for the characterisation, at once) |
+| sndr | the characterisation alone, then the model | 1, and 1 for its fault | 10 min (13 min for the fault) |
+| offset | 0.95 us (15 clocks, to the last residue) | 24 | 3.8 to 6.9 min |
+| wakeup | 3.12 us (50 clocks, the first 100 ns in power-down) | 4 | 10.1 to 10.7 min |
+| range | 2.03 us (33 clocks) | 4 | 7.1 to 8.1 min |
+| power | 2.38 us (38 clocks) | 1 | 8.0 min |
+| overshoot | 1.0 us (16 clocks, no sequencer) | 4 | 1.8 to 2.2 min |
+| gain | 0.77 us (nine halves of 81 ns, core alone) | 20 + 4 | 0.6 to 0.9 min (samples), 2.5 min (corners, in `signoff/spazc_core.toml`) |
+| pdown, rampstab | 0.5 us in power-down; two AC runs | 1 and 1 for its fault, 4 | under 1.1 min |
 
-The whole of CI (`.ci/run` on a clean clone with an empty HOME) took 29 min 39 s on 8 cores with
-217 CPU-minutes for cf0208a, 29 min 28 s with 217 CPU-minutes for ed33aad, and 31 min 7 s with 229
-CPU-minutes for 7c5a6fa, whose cells, benches and configurations are the same as far as CI runs
-them; every figure of the three runs is the same. So CI sits at the 30
-minutes that it is allowed, with no margin (on the pending list as ci-time). `signoff/spazc.toml` and
-`signoff/spazc_core.toml` run at once after the layout, its extraction and the planted fault's
-build, and signoff starts the range runs last. The previous clean-clone run, of 68f550c, took
-32 min 10 s with 226 CPU-minutes; the offset and overshoot runs are shorter now, but the same
-offset run of the same netlist at tt took 119 s of analysis in one run and 142 s in another on
-this machine, so run times here vary by about a fifth. On a 2-core machine CI would take about
-110 to 115 min, near its 120-minute stop. These runs had the gain deck on the whole macro (53
-CPU-minutes); the deck on the core alone takes about 17 (20 samples of 40 s and four corners of
-1 min), and CI has not been run with it.
+The whole of CI (`.ci/run` of 0df0031 on a clean clone beside the project, with an empty HOME)
+passed in 63 min 43 s on 8 cores: `signoff/spazc.toml` SIGNOFF OPEN with only the logic rows open,
+`signoff/spazc_core.toml` SIGNOFF PASS. `make sim-time` summed 458 minutes of ngspice runs from its
+run folders: convert 198, offset 124, wakeup 41, range 31, gain 24, the faults 14, sndr 10, power 8,
+overshoot 8, the rest under 1. These are wall times of runs on a machine that ran 10 to 12 of them
+at once on 8 cores, so they overstate the CPU time; run alone, the convert bench at tt took 20 min
+of CPU for its two ngspice runs (with a characterisation of 33 clocks), and a gain run 30 to 60 s.
+Either way CI misses its 30 minutes on 8 cores and its 200 CPU-minutes of simulation, and on a
+2-core machine it would pass the 120-minute stop (on the pending list as ci-time). The new cost is
+the model's characterisation, which reads 27 transfers inside real conversions, because a
+bench-driven run of two transfers a level could not reach the detector's state inside a conversion
+(doc/failures.md). `signoff/spazc.toml` and `signoff/spazc_core.toml` run at once after the layout
+and its extraction; signoff starts the range runs last and the faults after every row.

@@ -368,7 +368,11 @@ convert does not compare (+0.29, -0.36 and +0.07 V), with every transfer read: t
 charge before its clock, out at the true crossing of its plates, and the sampling bank's charge at
 the end of the clock. The gain of each direction is the slope of out at the crossing against the
 charge, with an intercept for each d, and the errors are a line against output level for each bank
-and d.
+and d. With two conversions (+0.29 and -0.36 V) the model came within 1 LSB at ss_cold and ss_hot
+and 2 at ff_hot, but at tt the residues of both stayed positive after their first transfers and the
+B to A levels of each d spanned too little for a slope, so the bench stopped; the third input
+(+0.07 V) gives both signs at every corner. Its model differences are 1 (tt), 2 (ss_cold), 1
+(ss_hot) and 2 (ff_hot) LSB, against the 2 LSB of the specification.
 
 ## Transfer run stopped on vrefp at ff_hot
 The bench-driven transfer run stopped at ff_hot with "timestep too small" on vrefp, 26 ns into its

@@ -592,3 +592,68 @@ copy of the zcd_delay bench (not kept) gave 2.05 to 2.18 ns at tt before its sec
 widened, 0.94 to 0.98 ns with the second stage's wiring removed and 0.76 to 0.80 ns with all its
 wiring removed. The compensation capacitor is centred on these
 delays.
+
+## Model characterisation
+
+The convert bench measures the model's parameters at its corner from three conversions of +0.29,
+-0.36 and +0.07 V through the sequencer, on the extracted core, and then compares the model without
+noise against the transistor codes of its six inputs. The figures below come from
+`signoff sim signoff/spazc.toml convert --corner C` on the cells and scripts of 0df0031, and the
+clean-clone CI run of that commit gave the same codes and differences.
+
+| Corner | gain_ab | gain_ba | Thresholds (mV) | Sample offset (mV) | Strobe shift (mV) | Detector noise at the residue (uV) | Errors, range (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.99977 | 1.99889 | +-151.5 | -1.31 | -4.25 | 255 | -5.8 to -3.3 |
+| ss_cold | 1.99302 | 1.99866 | +-222.5 | -0.85 | -1.07 | 173 | +4.3 to +11.6 |
+| ss_hot | 1.99901 | 1.99853 | +-162.5 | -0.94 | -3.15 | 328 | +6.8 to +9.8 |
+| ff_hot | 1.99869 | 1.99975 | +-111.5 | -1.72 | -6.45 | 330 | -14.4 to -11.6 |
+
+The gains come from every transfer of a direction, with an intercept for each d. At ss_cold
+gain_ab reads 1.9930 against 1.9987 from the gain bench, whose bank holds a charge set by the
+bench rather than by a conversion; the slope over the conversion's transfers also carries whatever
+in the detector and lock delays follows the level there, and the model's codes still follow the
+transistors' within 2 LSB. The
+sub-ADC thresholds are read at the common mode that out has at the strobe in these conversions
+(0.45 to 0.47 V at ss_cold), where they sit well outside the ideal +-125 mV. They stay inside the
+redundancy, since the ramp still reaches the largest level that they allow.
+
+| Corner | Transistor codes | Model codes | Largest difference (LSB) |
+|---|---|---|---|
+| tt | 56, 302, 456, 507, 640, 958 | 56, 302, 455, 506, 639, 957 | 1 |
+| ss_cold | 69, 315, 470, 521, 653, 969 | 70, 317, 470, 520, 652, 968 | 2 |
+| ss_hot | 69, 315, 469, 521, 654, 971 | 69, 315, 469, 520, 653, 971 | 1 |
+| ff_hot | 46, 292, 446, 498, 631, 948 | 46, 292, 446, 497, 629, 948 | 2 |
+
+Before this form, a bench-driven transfer run of two transfers after each sample gave the model
+1 to 4 LSB above the transistors at ss_cold (Design failures, section Model above the transistors at
+ss_cold).
+
+### Sine trials and linearity
+
+`make sndr-trials` ran the sndr bench at ss_hot and the model with its parameters, noise included,
+on a coherent sine of 67 cycles in 2048 samples:
+
+| Level | SNDR (dB) | SFDR (dB) | ENOB |
+|---|---|---|---|
+| -1 dBFS | 56.55 | 66.19 | 9.10 |
+| -0.5 dBFS | 57.18 | 68.90 | 9.21 |
+| -0.2 dBFS | 57.76 | 69.30 | 9.30 |
+
+None of them clips: the offset at ss_hot is about +10 mV, and -0.2 dBFS leaves 11.3 mV below full
+scale. A larger offset of the same sign would clip the -0.2 dBFS sine first.
+
+`make linearity` ran the sndr bench at tt, ss_hot and ff_hot and then the model, with noise, on a
+slow ramp 6 % past both ends of the range, 16 samples a code:
+
+| Corner | DNL (LSB) | INL (LSB) | Missing codes |
+|---|---|---|---|
+| tt | -0.38 to +0.44 | -0.74 to +0.56 | 0 |
+| ss_hot | -0.44 to +0.63 | -0.89 to +1.17 | 0 |
+| ff_hot | -0.38 to +0.69 | -0.70 to +0.98 | 0 |
+
+At ff_hot the INL stays within 0.1 LSB over codes 47 to 100, so the codes that sat 2.1 to 2.4 LSB
+low near negative full scale on the earlier core did not come from the per-transfer error against
+level or from the sub-ADC. On the present core the convert error at ff_hot is 1.44 LSB at -0.44 V,
+and the model gives the same code there (46). What is left is the zero-input code's own
+quantisation (the model puts 0 V at 497, the transistors at 498, up to 1 LSB either way) and the
+transfer gains a little below 2, which compress both ends by about 0.3 LSB.
