@@ -250,7 +250,8 @@ against the ramp current and is named but not counted. At ff_hot these exceed 1.
   power-down and sits 20 to 30 mV below vss until about 35 ns into the wake-up, while the drain
   is at vdd or outn is.
 - XMX1 of the input switch, 1.598 V gate-source and 1.546 V gate-drain for about 70 ps at each
-  track edge, with up to 0.2 mA. The bottom plate of the boost capacitor dips to -0.28 V between
+  track edge, with up to 0.2 mA. With XMX1 at 1 um, as drawn now, `make stress` gives 1.506 V
+  gate-source and 1.501 V gate-drain on it, and 1.396 V drain-source on XMD1. The bottom plate of the boost capacitor dips to -0.28 V between
   XMC2 opening and XMT1 closing, the same dip as in the bank's boosts. At the hold edge XMD1 sees
   1.394 V drain-source and XMC2 1.394 V gate-drain for about 20 ps, with up to 0.2 mA.
 - At edges only, 1.327 to 1.354 V are reached by XMSPN, XMSPP, XMDPP, XMDPN, XMDUMN and XMPRN of
