@@ -241,8 +241,11 @@ run folders: convert 198, offset 124, wakeup 41, range 31, gain 24, the faults 1
 overshoot 8, the rest under 1. These are wall times of runs on a machine that ran 10 to 12 of them
 at once on 8 cores, so they overstate the CPU time; run alone, the convert bench at tt took 20 min
 of CPU for its two ngspice runs (with a characterisation of 33 clocks), and a gain run 30 to 60 s.
-Either way CI misses its 30 minutes on 8 cores and its 200 CPU-minutes of simulation, and on a
-2-core machine it would pass the 120-minute stop (on the pending list as ci-time). The new cost is
+Added up from runs made alone (convert about 22 CPU-minutes a corner, offset 53 and wakeup 25 from
+the earlier CI, range 21, gain 14, sndr and its fault 16, the rest 11), the simulation is about
+235 CPU-minutes, an estimate. Either way CI misses its 30 minutes on 8 cores and its 200
+CPU-minutes, and on a 2-core machine it would take about 120 minutes, at CI's stop (on the pending
+list as ci-time). The new cost is
 the model's characterisation, which reads 27 transfers inside real conversions, because a
 bench-driven run of two transfers a level could not reach the detector's state inside a conversion
 (doc/failures.md). `signoff/spazc.toml` and `signoff/spazc_core.toml` run at once after the layout
