@@ -1,7 +1,7 @@
 spazc overshoot: per-transfer error split by event, against the residue level
 .include cells/spazc.spice
 .include cells/spazc_core.spice
-.param period=62.5n lag=0.15n edge=0.1n start=62.5n
+.param period=62.5n lag=1n edge=0.1n start=62.5n
 
 .include benches/supply.inc
 
@@ -11,8 +11,8 @@ spazc overshoot: per-transfer error split by event, against the residue level
 vpd pd 0 pwl(0 {vdd} 40n {vdd} {40n+edge} 0)
 
 * CONTROLS
-* After one clock for the bias and the top-plate level to settle, each level takes three clocks:
-* sample, A to B with d = 0, idle.
+* The controls follow each clock edge by 1 ns, as the sequencer's do. After one clock for the bias
+* and the top-plate level to settle, each level takes three clocks: sample, A to B with d = 0, idle.
 vsample c_sample 0 pulse(0 {vdd} {start+0.5*period+lag} {edge} {edge} {period} {3*period})
 varm c_arm 0 pulse(0 {vdd} {start+1.5*period+lag} {edge} {edge} {period} {3*period})
 vwin c_win 0 pulse(0 {vdd} {start+2*period+lag} {edge} {edge} {period} {3*period})

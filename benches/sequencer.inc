@@ -12,7 +12,9 @@ abridge_in [clk pd hi lo zc_done] [dclk dpd dhi dlo dzc] bridge_in
 acosim [dclk dpd dhi dlo dzc]
 + [dsample darm dwin den dma dmb daout dap1 dan1 dap2 dan2 dbout dbp1 dbn1 dbp2 dbn2 dready dovr
 +  dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/spazc_seq.vvp"] delay=10p
+* The delay from clkb to every control is that of the synthesised sequencer at ss_cold, a kit
+* flop's clock-to-Q (0.32 ns) behind a 0.45 ns clock tree, at every corner.
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/spazc_seq.vvp"] delay=770p
 
 * OUTPUT BRIDGES
 abridge_out [dsample darm dwin den dma dmb daout dap1 dan1 dap2 dan2 dbout dbp1 dbn1 dbp2 dbn2]
@@ -20,7 +22,7 @@ abridge_out [dsample darm dwin den dma dmb daout dap1 dan1 dap2 dan2 dbout dbp1 
 abridge_code [dready dovr dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 + [ready ovr code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] bridge_out
 .model bridge_out dac_bridge (out_low=0 out_high={vdd} out_undef=0 input_load=1f
-+ t_rise=100p t_fall=100p)
++ t_rise=60p t_fall=60p)
 
 * Output resistance of a small standard cell, into the macro's control pins
 rsample qsample sample 2k

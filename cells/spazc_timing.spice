@@ -1,19 +1,50 @@
 .subckt spazc_timing clk arm win sample ma mb pd zc preset presetb blankb run runb zc_done strobe lka lkab lkb lkbb vdd vss
 
+* ROLE CHANGE
+* The transfer clock waits for the sequencer's new bank roles, so that nothing below depends on how
+* late its outputs come. held keeps ma from before the rising edge, and role = ma ^ held goes high
+* once ma has changed. ma changes at every transfer edge and at no other armed edge.
+XMH0N clkn clk vss vss sg13_lv_nmos w=0.5u l=0.13u   ; closes the latch's pull-down 0.02 to 0.05 ns after the edge
+XMH0P clkn clk vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, two gate loads
+XMH1P h1 ma vdd vdd sg13_lv_pmos w=1u l=0.13u   ; latch input, minimum
+XMH2P heldb clk h1 vdd sg13_lv_pmos w=1u l=0.13u   ; clk itself, off at once on the rising edge
+XMH2N heldb clkn h2 vss sg13_lv_nmos w=0.5u l=0.13u   ; latch input, minimum
+XMH1N h2 ma vss vss sg13_lv_nmos w=0.5u l=0.13u   ; latch input, minimum
+XMH3N held heldb vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, two gate loads
+XMH3P held heldb vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, two gate loads
+XMH4P h3 held vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; keeper while clk is high
+XMH5P heldb clkn h3 vdd sg13_lv_pmos w=0.5u l=0.13u   ; keeper while clk is high
+XMH5N heldb clk h4 vss sg13_lv_nmos w=0.5u l=0.13u   ; keeper while clk is high
+XMH4N h4 held vss vss sg13_lv_nmos w=0.5u l=0.13u   ; keeper while clk is high
+XMH6N mab ma vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, two gate loads
+XMH6P mab ma vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, two gate loads
+
+* role = !(ma & held | mab & heldb)
+XMR2N role ma r1 vss sg13_lv_nmos w=1u l=0.13u   ; series pair, doubled
+XMR3N r1 held vss vss sg13_lv_nmos w=1u l=0.13u   ; series pair, doubled
+XMR4N role mab r2 vss sg13_lv_nmos w=1u l=0.13u   ; series pair, doubled
+XMR5N r2 heldb vss vss sg13_lv_nmos w=1u l=0.13u   ; series pair, doubled
+XMR2P r3 ma vdd vdd sg13_lv_pmos w=2u l=0.13u   ; series pull-up, doubled
+XMR3P r3 held vdd vdd sg13_lv_pmos w=2u l=0.13u   ; series pull-up, doubled
+XMR4P role mab r3 vdd sg13_lv_pmos w=2u l=0.13u   ; series pull-up, doubled
+XMR5P role heldb r3 vdd sg13_lv_pmos w=2u l=0.13u   ; series pull-up, doubled
+
 * TRANSFER CLOCK
-* tclk = clk & arm carries only clocks 1 to 9. arm changes on falling clock edges, so no glitch
-* passes, and the delay lines stay still in the sample and idle clocks.
-XMCK1N tclkb clk ck1 vss sg13_lv_nmos w=1u l=0.13u   ; series pair, doubled
-XMCK2N ck1 arm vss vss sg13_lv_nmos w=1u l=0.13u   ; series pair, doubled
+* tclk = clk & arm & role carries only clocks 1 to 9. arm changes on falling clock edges, so no
+* glitch passes, and the delay lines stay still in the sample and idle clocks.
+XMCK1N tclkb role ck1 vss sg13_lv_nmos w=1.5u l=0.13u   ; three in series, role last and next to the output
+XMCK2N ck1 clk ck2 vss sg13_lv_nmos w=1.5u l=0.13u   ; in series with XMCK1N
+XMCK4N ck2 arm vss vss sg13_lv_nmos w=1.5u l=0.13u   ; in series with XMCK1N
 XMCK1P tclkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum pull-up
 XMCK2P tclkb arm vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum pull-up
+XMCK4P tclkb role vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum pull-up
 XMCK3N tclk tclkb vss vss sg13_lv_nmos w=2u l=0.13u   ; drives three delay lines and two gates
 XMCK3P tclk tclkb vdd vdd sg13_lv_pmos w=4u l=0.13u   ; twice the NMOS for equal edges
 
 * CLOCK EDGE DELAYS
 * RC lines rather than gate chains, because rppd and MIM vary far less over corners than gate
 * delay. Each line crosses vdd/2 at about 0.69 RC after the clock edge.
-XRD0 tclk d0 vss rppd w=0.5u l=19u          ; 10 kohm, 0.7 ns: preset start, after the sequencer has switched roles
+XRD0 tclk d0 vss rppd w=0.5u l=19u          ; 10 kohm, 0.7 ns: preset start, after the drivers have switched the banks
 XCD0 d0 vss cap_cmim w=8.16u l=8.16u       ; 100 fF
 XRD1 tclk d1 vss rppd w=0.5u l=77u          ; 40 kohm, 2.8 ns: preset end
 XCD1 d1 vss cap_cmim w=8.16u l=8.16u       ; 100 fF
@@ -88,8 +119,8 @@ XMU3P runb run vdd vdd sg13_lv_pmos w=4u l=0.13u   ; stops the PMOS half of the 
 
 * LOCK GATES
 * lka = !zc_done & (mb | sample), lkb = !zc_done & (ma | !win) & !pd. zc_done is cleared by the preset,
-* which starts after the sequencer has switched roles, so a bank that leaves sampling never
-* closes its lock again. Bank B stays locked outside transfers to hold out after sampling.
+* which follows the new roles, so a bank that leaves sampling never closes its lock again. Bank B
+* stays locked outside transfers to hold out after sampling.
 XMA1N offa mb vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, off the fast path
 XMA2N offa sample vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, off the fast path
 XMA1P a1 mb vdd vdd sg13_lv_pmos w=2u l=0.13u   ; series pull-up, off the fast path

@@ -240,6 +240,12 @@ results table or in the record named.
      - moderate
      - One command bench named logic prints both figures; the flow stays separate.
      - Not built yet (logic_bench and logic_reset on the pending list).
+   * - R30
+     - Controls 0.99 ns after clkb, as kit cells make them at ss_cold: the preset preceded the new
+       bank roles, and -0.44 V erred 3.44 LSB.
+     - serious
+     - The transfer clock waits for ma to change.
+     - Row convert_late at ss_cold. Covered.
    * - S1
      - At vin = -0.5 V with a -20 mV residue error, residues pass -1.2 V and the summing node is
        already past the crossing when the ramp starts. No edge comes, zc_done stays low, and the

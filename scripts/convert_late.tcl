@@ -1,0 +1,70 @@
+source [file join [file dirname [info script]] characterise.tcl]
+
+set setting [characterise::environment]
+set folder [dict get $setting folder]
+set vdd [dict get $setting vdd]
+set root $characterise::root
+
+# KIT CELLS
+if {![info exists env(PDK_ROOT)]} {
+    error "PDK_ROOT is not set"
+}
+set kit_cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+if {![file readable $kit_cells]} {
+    error "no kit standard cells at $kit_cells"
+}
+
+# SEQUENCER
+# A parameter sequencer_delay (signoff sim ... --at sequencer_delay=1.31n) replaces the d_cosim
+# delay, for runs at the ends of the sequencer's delay range.
+set sequencer [characterise::sequencer_include $folder]
+if {[info exists env(SIGNOFF_SEQUENCER_DELAY)]} {
+    set channel [open $sequencer]
+    set text [read $channel]
+    close $channel
+    if {[regsub {delay=770p} $text "delay=$env(SIGNOFF_SEQUENCER_DELAY)" text] != 1} {
+        error "no d_cosim delay of 770p in $sequencer"
+    }
+    set channel [open $sequencer w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# TRANSISTOR CONVERSION
+set deck [file join $folder convert_late.sp]
+characterise::write_deck $deck "spazc conversions with the sequencer behind kit cells" \
+    [list [dict get $setting header] [dict get $setting netlist] $root/cells/spazc.spice $kit_cells \
+         $sequencer $root/benches/sequencer_kit.inc \
+         $root/benches/supply.inc $root/benches/convert_late.inc]
+characterise::ngspice $deck
+
+# CONTROL DELAY
+# From clkb to ma at the start of the first transfer, both at half the supply
+set timing [measure::read_table [file join $folder control_delay.dat]]
+set times [measure::column $timing time]
+set ma_rise [lindex [measure::crossings $times [measure::column $timing v(ma)] [expr {$vdd / 2}] rise] 0]
+if {$ma_rise eq ""} {
+    error "ma never rises"
+}
+set clock_rise ""
+foreach edge [measure::crossings $times [measure::column $timing v(clkb)] [expr {$vdd / 2}] rise] {
+    if {$edge < $ma_rise} {
+        set clock_rise $edge
+    }
+}
+if {$clock_rise eq ""} {
+    error "no clkb edge before ma rises"
+}
+
+# CODES
+set table [measure::read_table [file join $folder convert_late.dat]]
+set conversions [measure::conversions $table $vdd]
+if {[llength $conversions] != 3} {
+    error "expected three conversions, found [llength $conversions]"
+}
+foreach conversion $conversions {
+    lassign $conversion vin code ovr
+    puts [format "vin %+.3f V  code %4d  ovr %d" $vin $code $ovr]
+}
+puts [format "control_delay_ns = %.3f" [expr {($ma_rise - $clock_rise) * 1e9}]]
+puts [format "code_error_lsb = %.3f" [measure::code_error_lsb $conversions]]

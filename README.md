@@ -163,6 +163,15 @@ sndr runs the model with noise on a coherent sine of 67 cycles in 2048 samples a
 After pd falls, the sequencer synchronises the release over two clocks and waits four more, so the
 first code is ready 16 clocks (1.0 us) after the release.
 
+### Sequencer timing
+
+The sequencer runs on clkb, the macro's buffered clock, and drives the macro's control inputs
+(sample, arm, win, en, ma, mb and the bank controls a_out to b_n2). Its flow must bring every
+control to its pin between 0.25 and 1.5 ns after clkb rises, at every corner. The timing logic
+starts a transfer only once ma has changed, so a delay inside that range moves the transfer's
+events later by as much and changes nothing else. The lower end is set by the latch that holds ma
+from before the edge, which closes 0.02 to 0.05 ns after clkb (role_latch in doc/records.md).
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). It judges

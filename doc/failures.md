@@ -68,11 +68,19 @@ These were met while the ramp and its bias were designed alone.
   source gate is twice as wide (`signoff sim benches/records.toml ramp --corner ss_cold`).
 
 ## Sequencer outputs later than the preset
-The preset starts 0.7 ns after the clock edge so that the sequencer has switched the bank roles
-first. d_cosim's own output delay defaults to 1 ns, so in the first runs the roles switched after
-zc_done had been cleared, and the lock of the bank leaving sampling closed briefly at the start of
-each transfer.
-Fix: the d_cosim delay is set to 10 ps, like every other bridge delay.
+The timing logic started each preset 0.7 ns after the clock edge and took for granted that the
+sequencer had switched the bank roles by then. d_cosim's default output delay of 1 ns broke that in
+the first runs, and the lock of the bank leaving sampling closed briefly at the start of each
+transfer. The sequencer's delay was then set to 10 ps, which hid the fault and did not mend it.
+With the delay of kit cells at ss_cold (a sg13g2_dfrbp_1's clock-to-Q of 0.32 ns behind a 0.45 ns
+clock tree, and kit buffers on its pins, 0.99 ns from clkb to ma) the inputs 0, 0 and -0.44 V gave
+523, 522 and 68, an error of 3.44 LSB against 3 (convert_late at ss_cold). The preset there starts
+before the new roles reach the banks and the detector's tail.
+Fix: the transfer clock waits for ma to change. A latch holds ma from before the rising edge, and
+the transfer clock is clk & arm & (ma ^ held), so the preset, the blanking and the ramp follow the
+new roles by the same margin at any delay. Every bench that runs the sequencer gives it 0.77 ns.
+convert_late then gave 522, 521 and 68 (2.44 LSB) at 1.04 ns, and the same codes at 0.37 and
+1.58 ns (doc/records.md, Sequencer delay).
 
 ## False detector edge at ss_cold
 At ss_cold the residue chain ran away to the negative rail: every decision after the second was

@@ -436,6 +436,26 @@ spread of the thresholds was not run at any crossed corner.
 extracted core with the blocks around it as schematics: the six inputs give 58, 304, 458, 509, 642 and 960 with ovr low, within 0.44 LSB, so every transfer
 crossed before its judging edge.
 
+## Sequencer delay
+
+`signoff sim signoff/spazc.toml convert_late --corner CORNER --at sequencer_delay=DELAY`, on the
+extracted core with the timing, the drivers and the sub-ADC as schematics and the sequencer behind
+kit buffers (benches/sequencer_kit.inc). DELAY replaces the bench's own d_cosim delay of 0.77 ns, and
+"clkb to ma" is what the run measured at the first transfer. Codes are of 0 V, 0 V and -0.44 V, the
+error that of -0.44 V against the second code of 0 V.
+
+| Corner | d_cosim delay | clkb to ma | Codes | Error |
+|---|---|---|---|---|
+| ff_hot | 0.1 ns | 0.25 ns | 498, 498, 46 | 1.44 LSB |
+| ss_cold | 0.1 ns | 0.37 ns | 522, 521, 68 | 2.44 LSB |
+| ss_cold | 0.77 ns (the bench's own) | 1.04 ns | 522, 521, 68 | 2.44 LSB |
+| ss_cold | 1.31 ns | 1.58 ns | 522, 521, 68 | 2.44 LSB |
+
+`signoff sim benches/records.toml role_latch --corner CORNER` gives the time from clkb at half the
+supply to the latch's clock falling below 0.3 V, where its input pull-down is off: 0.031 ns at tt,
+0.049 at ss_cold, 0.049 at ss_hot and 0.024 ns at ff_hot. A control that reaches its pin later than
+that is taken as the new role.
+
 ## Core layout
 
 `make layout` runs layout/spazc_core.tcl in Magic and writes build/gds/spazc_core.gds, which is
