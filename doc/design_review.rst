@@ -97,7 +97,7 @@ results table or in the record named.
      - A sine at -0.2 dBFS with a +40 mV offset clips.
      - moderate
      - Model sine at -1 dBFS.
-     - sndr bench at ss_hot: 56.55 dB in CI. ``make sndr-trials``: 57.18 and 57.76 dB at -0.5 and
+     - sndr bench at ss_hot: 57.74 dB in CI. ``make sndr-trials``: 58.08 and 58.43 dB at -0.5 and
        -0.2 dBFS, neither clipped with the +10 mV offset there (doc/records.md). Covered.
    * - R12
      - First cut at ss_cold: the 2 um switch between the MDAC top plates and the detector measured
@@ -178,7 +178,7 @@ results table or in the record named.
      - core_gain at every corner in ``signoff/spazc_core.toml``, bank_gain with 20 samples in
        ``signoff/spazc.toml``; gains of the old and the new deck at tt in doc/records.md. Covered: core_gain
        1.99872 to 2.00086 at every corner, bank_gain 1.99929 to 2.00185 over 20 samples
-       (clean-clone CI run of 0df0031).
+       (clean-clone CI run of 60eae51).
    * - R22
      - CI took 212 CPU-minutes of simulation before the model, about 110 minutes on a 2-core
        machine against the 120-minute stop, and the model's characterisation, the sndr bench and
@@ -188,8 +188,8 @@ results table or in the record named.
        inside the convert command, which starts the transistor conversion alongside it.
      - ``make sim-time`` after a clean-clone CI run, in the README with the split by bench.
        Missed:
-       that CI run took 63 min 43 s and 458 minutes of ngspice runs; on the pending list as
-       ci-time.
+       the clean-clone CI run of 60eae51 took 45 min 47 s and 321 minutes of ngspice runs; on the
+       pending list as ci-time.
    * - R23
      - pd asserted in the middle of a conversion at ss_cold, released 1 us later: right codes, then
        "timestep too small" 2.4 us after the release.
@@ -216,7 +216,8 @@ results table or in the record named.
      - INL from the model's histogram tells whether the per-transfer error against level or the
        sub-ADC causes it.
      - ``make linearity`` at tt, ss_hot and ff_hot, in doc/records.md. Covered: at ff_hot the
-       INL stays within 0.1 LSB over codes 47 to 100, and the convert error there is now 1.44 LSB,
+       INL stays within -0.26 to +0.13 LSB over codes 47 to 100, and the convert error there is
+       1.44 LSB,
        from the zero-input code's quantisation and the gains below 2.
    * - R27
      - The planned fault "detector tail's power-down clamp left out" moves pd_current by 6 nA
@@ -225,7 +226,7 @@ results table or in the record named.
      - serious
      - The planted fault is the vtop string's power-down cut left out (its gate tied to vss).
      - [[fault]] tests/faults/vtop_cut.patch on pd_current. Covered: the fault
-       run of CI gave 12.70 uA at ff_hot against 2, so pd_current fails.
+       run of CI gave 12.73 uA at ff_hot against 2, so pd_current fails.
    * - R28
      - The model's transfer r = G r - d Vr + e(r) ignores that Cf stays on out while Cs goes to
        the references, about 0.5 LSB at +-0.44 V with the ss_cold gains.
@@ -233,7 +234,7 @@ results table or in the record named.
      - r = G r - (G - 1) d Vr + e(r), with G measured for each direction.
      - rtl/spazc_model.sv and its tests (``make test-model``); model_agreement at every corner.
        Covered: the
-       model's tests pass and model_agreement is 1 to 2 LSB at every corner (CI of 0df0031).
+       model's tests pass and model_agreement is 1 to 2 LSB at every corner (CI of 60eae51).
    * - R29
      - The locked figures logic.failures and logic.unknown_outputs name one bench, but the plan
        had the reset test as a bench of its own, which signoff would refuse.

@@ -269,19 +269,18 @@ at the true crossing of the MDAC top plates, at the detector edge, at the lock e
 sampling bank's plates, the residue held, and splits the error against twice the sampled level
 into those four steps. The crossing term holds the compensation step and the MDAC reference
 switches. Figures at the level nearest 0 V of residue, with the range over the five levels from
--0.4 to +0.4 V (`make signoff`).
+-0.4 to +0.4 V (clean-clone CI of 60eae51).
 
-| Corner | Crossing (mV) | Detector (ns) | Detector (mV) | Lock path (ns) | Lock path (mV) | Sampling (mV) | Error (mV) | Error over the levels (mV) |
-|---|---|---|---|---|---|---|---|---|
-| tt | -61.23 | 1.20 | +52.8 | 0.26 | +7.8 | -0.9 | -1.4 | -2.2 to -1.0 |
-| ss_cold | -62.92 | 1.58 | +67.5 | 0.39 | +14.6 | -5.8 | +13.4 | +11.9 to +13.4 |
-| ss_hot | -62.05 | 1.56 | +63.3 | 0.40 | +13.7 | -2.9 | +12.1 | +10.6 to +12.2 |
-| ff_hot | -60.59 | 1.00 | +45.8 | 0.18 | +3.6 | +0.6 | -10.6 | -11.6 to -9.7 |
+| Corner | Crossing (mV) | Detector (mV) | Lock path (mV) | Sampling (mV) | Error (mV) | Error over the levels (mV) |
+|---|---|---|---|---|---|---|
+| tt | -61.21 | +52.55 | +7.71 | -0.94 | -1.89 | -2.63 to -1.71 |
+| ss_cold | -62.87 | +67.70 | +14.22 | -6.04 | +13.01 | +11.42 to +13.01 |
+| ss_hot | -62.01 | +63.02 | +13.53 | -2.97 | +11.57 | +10.15 to +11.57 |
+| ff_hot | -60.57 | +45.46 | +3.51 | +0.55 | -11.04 | -12.01 to -10.44 |
 
-Over the corners the crossing term spreads by 2.3 mV, the detector by 0.58 ns (21.7 mV), the lock
-path by 0.22 ns (11.0 mV) and the sampling by 6.4 mV, so the detector and the lock path make most
-of the spread. The ramp rate in the whole circuit is 43.9 (tt), 41.9 (ss_cold), 40.4 (ss_hot) and
-45.9 (ff_hot) mV/ns.
+Over the corners the crossing term spreads by 2.3 mV, the detector by 22.2 mV, the lock path by
+10.7 mV and the sampling by 6.6 mV, so the detector and the lock path make most of the spread. The
+delays behind them are in the section Detector and ramp on the drawn core.
 
 ## Crossed corners
 
@@ -433,8 +432,9 @@ spread of the thresholds was not run at any crossed corner.
 ### Whole converter at ss, 1.32 V, -40 C
 
 `signoff sim signoff/spazc.toml convert --corner ss_cold --at vdd=1.32` (design review R6), on the
-extracted core with the blocks around it as schematics: the six inputs give 58, 304, 458, 509, 642 and 960 with ovr low, within 0.44 LSB, so every transfer
-crossed before its judging edge.
+extracted core with the blocks around it as schematics: the six inputs give 56, 302, 456, 507, 640
+and 958 with ovr low, within 0.44 LSB, so every transfer crossed before its judging edge. The model
+gives 56, 301, 455, 507, 639 and 956, 2 LSB at most from the transistors.
 
 ## Sequencer delay
 
@@ -595,16 +595,16 @@ and 30 s in signoff/spazc.toml; the 20 samples took 801 s of CPU (4 min 46 s on 
 
 ### Detector and ramp on the drawn core
 
-The overshoot bench on the extracted core (`make test`, clean-clone CI of 7c5a6fa) gives
+The overshoot bench on the extracted core (`make test`, clean-clone CI of 60eae51) gives
 the detector's delay from the true crossing to zc, the lock delay and the differential ramp rate
 inside the whole circuit, at the worst of its five residue levels:
 
 | Corner | Detector (ns) | Lock (ns) | Ramp (mV/ns) | Transfer error (mV) | Strobe shift (mV) |
 |---|---|---|---|---|---|
-| tt | 1.21 | 1.47 | 43.9 | -2.2 | -10.7 |
-| ss_cold | 1.65 | 2.04 | 41.9 | +13.4 | -7.5 |
-| ss_hot | 1.57 | 1.96 | 40.4 | +12.2 | -8.7 |
-| ff_hot | 1.00 | 1.18 | 45.9 | -11.6 | -8.3 |
+| tt | 1.23 | 1.48 | 43.1 | -2.6 | -10.5 |
+| ss_cold | 1.67 | 2.06 | 41.2 | +13.0 | -7.1 |
+| ss_hot | 1.58 | 1.98 | 39.8 | +11.6 | -8.4 |
+| ff_hot | 1.01 | 1.19 | 45.1 | -12.0 | -11.7 |
 
 The detector takes 0.35 to 0.5 ns more than on the schematic, from the wiring of its current
 comparison (compare 25 fF, mirror 15 fF, zc 5 fF) and of its preamp outputs (47 and 52 fF), over
@@ -619,30 +619,29 @@ delays.
 The convert bench measures the model's parameters at its corner from three conversions of +0.29,
 -0.36 and +0.07 V through the sequencer, on the extracted core, and then compares the model without
 noise against the transistor codes of its six inputs. The figures below come from
-`signoff sim signoff/spazc.toml convert --corner C` on the cells and scripts of 0df0031, and the
-clean-clone CI run of that commit gave the same codes and differences.
+the convert runs of the clean-clone CI of 60eae51.
 
 | Corner | gain_ab | gain_ba | Thresholds (mV) | Sample offset (mV) | Strobe shift (mV) | Detector noise at the residue (uV) | Errors, range (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.99977 | 1.99889 | +-151.5 | -1.31 | -4.25 | 255 | -5.8 to -3.3 |
-| ss_cold | 1.99302 | 1.99866 | +-222.5 | -0.85 | -1.07 | 173 | +4.3 to +11.6 |
-| ss_hot | 1.99901 | 1.99853 | +-162.5 | -0.94 | -3.15 | 328 | +6.8 to +9.8 |
-| ff_hot | 1.99869 | 1.99975 | +-111.5 | -1.72 | -6.45 | 330 | -14.4 to -11.6 |
+| tt | 1.99995 | 1.99871 | +-138.5 | -1.31 | -4.60 | 255 | -5.8 to -2.4 |
+| ss_cold | 1.99440 | 1.99868 | +-231.5 | -0.85 | -0.95 | 173 | +3.5 to +12.7 |
+| ss_hot | 1.99829 | 1.99898 | +-156.5 | -0.95 | -3.56 | 328 | +6.8 to +10.8 |
+| ff_hot | 1.99860 | 1.99983 | +-110.5 | -1.73 | -6.52 | 330 | -14.4 to -11.0 |
 
 The gains come from every transfer of a direction, with an intercept for each d. At ss_cold
-gain_ab reads 1.9930 against 1.9987 from the gain bench, whose bank holds a charge set by the
+gain_ab reads 1.9944 against 1.9987 from the gain bench, whose bank holds a charge set by the
 bench rather than by a conversion; the slope over the conversion's transfers also carries whatever
 in the detector and lock delays follows the level there, and the model's codes still follow the
 transistors' within 2 LSB. The
 sub-ADC thresholds are read at the common mode that out has at the strobe in these conversions
-(0.45 to 0.47 V at ss_cold), where they sit well outside the ideal +-125 mV. They stay inside the
+where they sit well outside the ideal +-125 mV. They stay inside the
 redundancy, since the ramp still reaches the largest level that they allow.
 
 | Corner | Transistor codes | Model codes | Largest difference (LSB) |
 |---|---|---|---|
-| tt | 56, 302, 456, 507, 640, 958 | 56, 302, 455, 506, 639, 957 | 1 |
-| ss_cold | 69, 315, 470, 521, 653, 969 | 70, 317, 470, 520, 652, 968 | 2 |
-| ss_hot | 69, 315, 469, 521, 654, 971 | 69, 315, 469, 520, 653, 971 | 1 |
+| tt | 55, 302, 456, 507, 640, 958 | 56, 302, 456, 507, 640, 957 | 1 |
+| ss_cold | 69, 314, 469, 519, 652, 969 | 69, 316, 470, 520, 651, 967 | 2 |
+| ss_hot | 69, 315, 469, 521, 654, 971 | 69, 315, 469, 520, 653, 970 | 1 |
 | ff_hot | 46, 292, 446, 498, 631, 948 | 46, 292, 446, 497, 629, 948 | 2 |
 
 Before this form, a bench-driven transfer run of two transfers after each sample gave the model
@@ -656,9 +655,9 @@ on a coherent sine of 67 cycles in 2048 samples:
 
 | Level | SNDR (dB) | SFDR (dB) | ENOB |
 |---|---|---|---|
-| -1 dBFS | 56.55 | 66.19 | 9.10 |
-| -0.5 dBFS | 57.18 | 68.90 | 9.21 |
-| -0.2 dBFS | 57.76 | 69.30 | 9.30 |
+| -1 dBFS | 57.74 | 72.11 | 9.30 |
+| -0.5 dBFS | 58.08 | 71.51 | 9.36 |
+| -0.2 dBFS | 58.43 | 72.02 | 9.41 |
 
 None of them clips: the offset at ss_hot is about +10 mV, and -0.2 dBFS leaves 11.3 mV below full
 scale. A larger offset of the same sign would clip the -0.2 dBFS sine first.
@@ -668,12 +667,12 @@ slow ramp 6 % past both ends of the range, 16 samples a code:
 
 | Corner | DNL (LSB) | INL (LSB) | Missing codes |
 |---|---|---|---|
-| tt | -0.38 to +0.44 | -0.74 to +0.56 | 0 |
-| ss_hot | -0.44 to +0.63 | -0.89 to +1.17 | 0 |
-| ff_hot | -0.38 to +0.69 | -0.70 to +0.98 | 0 |
+| tt | -0.44 to +0.56 | -0.59 to +0.94 | 0 |
+| ss_hot | -0.44 to +0.56 | -0.97 to +0.75 | 0 |
+| ff_hot | -0.44 to +0.50 | -0.61 to +1.06 | 0 |
 
-At ff_hot the INL stays within 0.1 LSB over codes 47 to 100, so the codes that sat 2.1 to 2.4 LSB
-low near negative full scale on the earlier core did not come from the per-transfer error against
+At ff_hot the INL stays within -0.26 to +0.13 LSB over codes 47 to 100, so the codes that sat 2.1
+to 2.4 LSB low near negative full scale on the earlier core did not come from the per-transfer error against
 level or from the sub-ADC. On the present core the convert error at ff_hot is 1.44 LSB at -0.44 V,
 and the model gives the same code there (46). What is left is the zero-input code's own
 quantisation (the model puts 0 V at 497, the transistors at 498, up to 1 LSB either way) and the
