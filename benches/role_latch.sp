@@ -4,13 +4,13 @@ spazc_timing role latch: how soon after clkb the latch that holds ma closes
 vvdd vdd 0 {vdd}
 
 * CLOCK
-* clkb through the drive's last two stages
+* clkb from the drive, with every bank control low
 vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 31n 62.5n)
 rclk clk_src clk 50
-XMC4N clkm clk 0 0 sg13_lv_nmos w=1u l=0.13u
-XMC4P clkm clk vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMC5N clkb clkm 0 0 sg13_lv_nmos w=2u l=0.13u
-XMC5P clkb clkm vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdrive clk low low low low low low low low low low low low low low low
++ clkb trk zena zenb
++ so_a sob_a r1p_a r1pb_a r1n_a r1nb_a r2p_a r2pb_a r2n_a r2nb_a cc_a ccb_a
++ so_b sob_b r1p_b r1pb_b r1n_b r1nb_b r2p_b r2pb_b r2n_b r2nb_b cc_b ccb_b vdd 0 spazc_drive
 
 * TIMING
 * ma low and a transfer armed, as before the edge that starts transfer 1

@@ -12,8 +12,8 @@ abridge_in [clk pd hi lo zc_done] [dclk dpd dhi dlo dzc] bridge_in
 acosim [dclk dpd dhi dlo dzc]
 + [dsample darm dwin den dma dmb daout dap1 dan1 dap2 dan2 dbout dbp1 dbn1 dbp2 dbn2 dready dovr
 +  dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] sequencer
-* The delay from clkb to every control is that of the synthesised sequencer at ss_cold, a kit
-* flop's clock-to-Q (0.32 ns) behind a 0.45 ns clock tree, at every corner.
+* The delay from clkb to every control is 0.77 ns at every corner, a 0.45 ns clock tree and about a
+* kit flop's clock-to-Q at ss_cold.
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/spazc_seq.vvp"] delay=770p
 
 * OUTPUT BRIDGES

@@ -10,8 +10,8 @@ XMH1P h1 ma vdd vdd sg13_lv_pmos w=1u l=0.13u   ; latch input, minimum
 XMH2P heldb clk h1 vdd sg13_lv_pmos w=1u l=0.13u   ; clk itself, off at once on the rising edge
 XMH2N heldb clkn h2 vss sg13_lv_nmos w=0.5u l=0.13u   ; latch input, minimum
 XMH1N h2 ma vss vss sg13_lv_nmos w=0.5u l=0.13u   ; latch input, minimum
-XMH3N held heldb vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, two gate loads
-XMH3P held heldb vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, two gate loads
+XMH3N held heldb vss vss sg13_lv_nmos w=0.5u l=0.13u   ; minimum, four gate loads
+XMH3P held heldb vdd vdd sg13_lv_pmos w=1u l=0.13u   ; minimum, four gate loads
 XMH4P h3 held vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; keeper while clk is high
 XMH5P heldb clkn h3 vdd sg13_lv_pmos w=0.5u l=0.13u   ; keeper while clk is high
 XMH5N heldb clk h4 vss sg13_lv_nmos w=0.5u l=0.13u   ; keeper while clk is high

@@ -111,6 +111,19 @@ proc characterise::sequencer_include {folder} {
     return $path
 }
 
+# The kit's standard-cell netlist, for benches that put kit cells around the macro.
+proc characterise::kit_cells {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    if {![file readable $path]} {
+        error "no kit standard cells at $path"
+    }
+    return $path
+}
+
 # TRANSFER RUN INPUT
 
 # Piecewise-linear text from a list of {time value}, each change taking one edge.

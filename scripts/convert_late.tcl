@@ -5,14 +5,7 @@ set folder [dict get $setting folder]
 set vdd [dict get $setting vdd]
 set root $characterise::root
 
-# KIT CELLS
-if {![info exists env(PDK_ROOT)]} {
-    error "PDK_ROOT is not set"
-}
-set kit_cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-if {![file readable $kit_cells]} {
-    error "no kit standard cells at $kit_cells"
-}
+set kit_cells [characterise::kit_cells]
 
 # SEQUENCER
 # A parameter sequencer_delay (signoff sim ... --at sequencer_delay=1.31n) replaces the d_cosim
@@ -22,8 +15,8 @@ if {[info exists env(SIGNOFF_SEQUENCER_DELAY)]} {
     set channel [open $sequencer]
     set text [read $channel]
     close $channel
-    if {[regsub {delay=770p} $text "delay=$env(SIGNOFF_SEQUENCER_DELAY)" text] != 1} {
-        error "no d_cosim delay of 770p in $sequencer"
+    if {[regsub {(d_cosim [^\n]* delay=)\S+} $text "\\1$env(SIGNOFF_SEQUENCER_DELAY)" text] != 1} {
+        error "no d_cosim delay in $sequencer"
     }
     set channel [open $sequencer w]
     puts -nonewline $channel $text

@@ -55,8 +55,8 @@ detector, the ramp, the bias lines, the input switches, vtop and the reference d
 figures come from the real-number model with parameters that its bench measured on the same netlist
 at the same corner. "Run" names the command that made the figure, from the project's root; `make
 test` is the whole of CI, and the figures are those of its clean-clone run of 60eae51 described
-under Simulation cost. The benches give the sequencer 0.77 ns from clkb to its outputs, a kit
-flop's clock-to-Q at ss_cold behind a 0.45 ns clock tree, at every corner.
+under Simulation cost. The benches give the sequencer 0.77 ns from clkb to its outputs at every
+corner, a 0.45 ns clock tree and about a kit flop's clock-to-Q at ss_cold.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
@@ -107,7 +107,7 @@ five levels (`make test`, overshoot bench).
 | ff_hot | -60.6 | 1.01, +45.5 | 0.18, +3.5 | +0.6 | -11.0 | 13.7 |
 
 The compensation (23.7 fF a side stepped by Vr) sits between the slow corners, which are late by
-the detector's longer delay, and ff_hot. On the drawn core the detector takes 1.0 to 1.6 ns, 0.35
+the detector's longer delay, and ff_hot. On the drawn core the detector takes 1.0 to 1.7 ns, 0.35
 to 0.5 ns more than on the schematic, from the wiring of its current comparison and preamp outputs
 (doc/records.md). Over the four corners the crossing term moves by 2.3 mV, the detector by 22.2 mV
 (0.66 ns), the lock path by 10.7 mV (0.22 ns) and the sampling by 6.6 mV. After the lock, out keeps
@@ -172,7 +172,7 @@ first code is ready 16 clocks (1.0 us) after the release.
 
 The sequencer runs on clkb, the macro's buffered clock, and drives the macro's control inputs
 (sample, arm, win, en, ma, mb and the bank controls a_out to b_n2). Its flow must bring every
-control to its pin between 0.25 and 1.5 ns after clkb rises, at every corner. The timing logic
+control to its pin between 0.15 and 1.5 ns after clkb rises, at every corner. The timing logic
 starts a transfer only once ma has changed, so a delay inside that range moves the transfer's
 events later by as much and changes nothing else. The lower end is set by the latch that holds ma
 from before the edge, which closes 0.02 to 0.05 ns after clkb (role_latch in doc/records.md).

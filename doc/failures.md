@@ -72,8 +72,8 @@ The timing logic started each preset 0.7 ns after the clock edge and took for gr
 sequencer had switched the bank roles by then. d_cosim's default output delay of 1 ns broke that in
 the first runs, and the lock of the bank leaving sampling closed briefly at the start of each
 transfer. The sequencer's delay was then set to 10 ps, which hid the fault and did not mend it.
-With the delay of kit cells at ss_cold (a sg13g2_dfrbp_1's clock-to-Q of 0.32 ns behind a 0.45 ns
-clock tree, and kit buffers on its pins, 0.99 ns from clkb to ma) the inputs 0, 0 and -0.44 V gave
+With the delay of kit cells at ss_cold (0.77 ns in d_cosim for a kit flop behind a 0.45 ns clock
+tree, and kit buffers on its pins, 0.99 ns from clkb to ma) the inputs 0, 0 and -0.44 V gave
 523, 522 and 68, an error of 3.44 LSB against 3 (convert_late at ss_cold on the timing logic of
 dba8fa0). The preset there starts before the new roles reach the banks and the detector's tail.
 Fix: the transfer clock waits for ma to change. A latch holds ma from before the rising edge, and

@@ -446,14 +446,21 @@ error that of -0.44 V against the second code of 0 V.
 
 | Corner | d_cosim delay | clkb to ma | Codes | Error |
 |---|---|---|---|---|
+| ff_hot | 1 ps | 0.155 ns | 498, 498, 46 | 1.44 LSB |
 | ff_hot | 0.1 ns | 0.25 ns | 498, 498, 46 | 1.44 LSB |
 | ss_cold | 0.1 ns | 0.37 ns | 522, 521, 68 | 2.44 LSB |
 | ss_cold | 0.77 ns (the bench's own) | 1.04 ns | 522, 521, 68 | 2.44 LSB |
 | ss_cold | 1.31 ns | 1.58 ns | 522, 521, 68 | 2.44 LSB |
 
-`signoff sim benches/records.toml role_latch --corner CORNER` gives the time from clkb at half the
-supply to the latch's clock falling below 0.3 V, where its input pull-down is off: 0.031 ns at tt,
-0.049 at ss_cold, 0.049 at ss_hot and 0.024 ns at ff_hot. A control that reaches its pin later than
+`signoff sim benches/records.toml kit_flop --corner CORNER` clocks a kit sg13g2_dfrbp_1 and drives
+the timing logic's ma through a kit sg13g2_buf_1, with no clock tree: ma follows the clock by
+0.28 / 0.25 ns (rising / falling) at tt, 0.44 / 0.39 at ss_cold, 0.43 / 0.39 at ss_hot and
+0.19 / 0.18 ns at ff_hot, inside the sequencer's range at every corner.
+
+`signoff sim benches/records.toml role_latch --corner CORNER`, on the schematics of the drivers and
+the timing logic, gives the time from clkb at half the supply to the latch's clock falling below
+0.3 V, where its input pull-down is off: 0.032 ns at tt, 0.050 at ss_cold, 0.049 at ss_hot and
+0.023 ns at ff_hot. A control that reaches its pin later than
 that is taken as the new role.
 
 ## Core layout
