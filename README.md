@@ -256,7 +256,8 @@ run folders: convert 136, offset 85, wakeup 28, range 23, gain 14, convert_late 
 faults 7, power 5, overshoot 5, the rest under 1. These are wall times of runs that shared the
 8 cores, so they overstate the CPU time. Either way CI misses its 30 minutes on 8 cores and its 200
 CPU-minutes (on the pending list as ci-time), and on a 2-core machine the 321 minutes would come to
-up to 160, over CI's 120-minute stop. The largest cost is the model's characterisation, which reads 27 transfers inside real
+up to 160, over CI's 120-minute stop. A second clean-clone run, of e717b3c, gave the same figures in
+41 min 16 s with 282 minutes of ngspice runs summed. The largest cost is the model's characterisation, which reads 27 transfers inside real
 conversions, because a bench-driven run of two transfers a level could not reach the detector's
 state inside a conversion (doc/failures.md). `signoff/spazc.toml` and `signoff/spazc_core.toml` run
 at once after the layout
