@@ -247,6 +247,12 @@ results table or in the record named.
      - serious
      - The transfer clock waits for ma to change.
      - Row convert_late at ss_cold. Covered.
+   * - R31
+     - pd_current counts vdd alone, which the documents did not say, and the sub-ADC ladder stays
+       across vrefp and vrefn in power-down.
+     - moderate
+     - The README says so in the pd_current row and the pins table.
+     - Documents only.
    * - S1
      - At vin = -0.5 V with a -20 mV residue error, residues pass -1.2 V and the summing node is
        already past the crossing when the ramp starts. No edge comes, zc_done stays low, and the

@@ -68,7 +68,7 @@ corner, a 0.45 ns clock tree and about a kit flop's clock-to-Q at ss_cold.
 | bank_gain | 1.997 to 2.003 | 1.99929 to 2.00100 (A to B), 2.00023 to 2.00185 (B to A) | tt, 20 samples | extracted core alone | `make test` |
 | core_gain | 1.997 to 2.003 | A to B 1.99988 (tt), 1.99872 (ss_cold), 1.99997 (ss_hot), 1.99994 (ff_hot); B to A 2.00086, 1.99947, 2.00068, 2.00076 | every corner | extracted core alone | `make test` |
 | power | 0.45 mW | 0.376 mW | tt | extracted core | `make test` |
-| pd_current | 2 uA | 1.05 uA | ff_hot | extracted core | `make test` |
+| pd_current | 2 uA | 1.05 uA, vdd alone | ff_hot | extracted core | `make test` |
 | wakeup_error | 3 LSB | 1 (tt), 2 (ss_cold), 0 (ss_hot), 0 (ff_hot) LSB | every corner | extracted core | `make test` |
 | wakeup_time | 2 us | 0.96 us at every corner | every corner | extracted core | `make test` |
 | ramp_loop_stability | 60 deg | 61.3 deg (ff_hot) to 76.3 deg, both ends of outn | every corner | ramp schematic | `make test` |
@@ -157,7 +157,8 @@ sndr runs the model with noise on a coherent sine of 67 cycles in 2048 samples a
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | inp, inn | in | 1.0 Vpp differential around vcm, driven through 1 kohm |
-| vrefp, vrefn, vcm | in | vcm = vdd/2, vrefp and vrefn = vcm +- 0.25 V, each through 100 ohm, decoupled on chip |
+| vrefp, vrefn | in | vcm +- 0.25 V, each through 100 ohm, decoupled on chip. The sub-ADC ladder (eight 31 kohm rppd units in spazc_subadc) stays across them in power-down, so they keep drawing its current unless the references are switched off with pd |
+| vcm | in | vdd/2, through 100 ohm, decoupled on chip |
 | ibias | in | 10 uA into the pin |
 | clk | in | 16 MHz |
 | pd | in | power-down, active high, also the sequencer's reset |
