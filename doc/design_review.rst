@@ -6,7 +6,9 @@ Before design work, concrete cases were worked through the specification and the
 R16 come from the first cut's own simulations at tt and ss_cold, and R17 to R20 from one more
 reading of the plan as revised after them. R21 to R26 come from the review of the drawn core (a
 clean-clone CI run, the offset waveforms, the netlists and the layout), and R27 to R29 from a
-reading of the plan for the model and the logic. Each finding below has the test or run that covers it.
+reading of the plan for the model and the logic. R30 comes from a converter bench with the
+sequencer's controls behind kit cells, and R31 from a reading of the documents against the
+specification. Each finding below has the test or run that covers it.
 Status "covered" means that the test or run exists and was run; the result is in the README's
 results table or in the record named.
 
@@ -64,16 +66,18 @@ results table or in the record named.
      - Deadline 57 ns, ramp at least 35 mV/ns at every corner.
      - Ramp rate from the ramp bench at every corner (``benches/records.toml``).
        ``signoff sim signoff/spazc.toml convert --corner ss_cold --at vdd=1.32``: codes within
-       1.44 LSB with ovr low, so every transfer crossed before its judging edge. Covered.
+       0.44 LSB with ovr low, so every transfer crossed before its judging edge (doc/records.md).
+       Covered.
    * - R7
      - After the lock, out slews three times faster until the ramp stops, which ate the
        sub-ADC redundancy.
      - moderate
      - Ramp stop in parallel with the lock, lock-to-stop under 0.2 ns.
      - The overshoot bench prints, at every corner in CI, out at the sub-ADC strobe against the
-       held residue for residues from -0.4 to +0.4 V: 1.9 to 10.7 mV below it over the four
-       corners on the extracted core, inside the 20 mV budget. Covered. The ramp stop itself
-       misses its 0.2 ns at the slow corners (pending as ramp-budgets).
+       held residue for residues from -0.4 to +0.4 V: 1.2 to 11.7 mV below it over the four
+       corners on the extracted core (clean-clone CI of 5ada408), inside the 20 mV budget.
+       Covered. The ramp stop itself misses its 0.2 ns at the slow corners (pending as
+       ramp-budgets).
    * - R8
      - 1/beta was taken as 2.25 with 0.1 pF at the summing node, and the detector input charge
        carried from bank to bank added 4 mV.
@@ -107,7 +111,8 @@ results table or in the record named.
      - No switch between a summing node and the detector. Each bank drives its own input pair,
        and the tail is steered to the MDAC bank's pair.
      - Offset row at every corner in CI. The overshoot bench prints each transfer's error split
-       into crossing, detector, lock path and sampling terms. Covered: offset 2.3 to 12.2 mV over the four corners in CI, on the extracted core.
+       into crossing, detector, lock path and sampling terms. Covered: offset 4.2 to 13.7 mV
+       over the four corners on the extracted core (clean-clone CI of 60eae51).
    * - R13
      - The lock transmission gate at vcm measured 5.2 kohm and Cs to out 8.8 kohm at ss_cold, so
        the sampling bank's top plates sat 118 mV off vcm during the ramp.
@@ -124,9 +129,9 @@ results table or in the record named.
        apart at the crossing of d = 0 transfers.
      - serious
      - d = 0 puts two Cs units on vrefp and two on vrefn. The switch to vcm is gone.
-     - convert and offset at every corner in CI. Covered: convert within 1.44 to 2.44 LSB at every
-       corner on the extracted core, once the out switch boost was lifted in time at ss_cold
-       (doc/failures.md).
+     - convert and offset at every corner in CI. Covered: convert within 1.2 to 1.44 LSB at every
+       corner on the extracted core (clean-clone CI of 60eae51), once the out switch boost was
+       lifted in time at ss_cold (doc/failures.md).
    * - R15
      - The detector tail sat at 93 mV at ss, 1.08 V, -40 C and lost 20 % of its current.
      - moderate
@@ -137,9 +142,10 @@ results table or in the record named.
      - moderate
      - trap integration with KLU, fewer switching devices, a transfer clock for the timing logic
        that stops in the sample and idle clocks.
-     - Cost a clock and CI time in the README. Open: about 9.6 s a clock at tt on the extracted core and
-       29.5, 29.7 and 31.1 min of CI on 8 cores in three clean-clone runs, at the 30 minutes with no margin,
-       on the pending list.
+     - Cost a clock and CI time in the README. Open: about 9.6 s a clock at tt on the extracted
+       core (CI run of cf0208a), and 45 min 47 s (60eae51), 41 min 16 s (e717b3c) and 41 min 29 s
+       (5ada408) in clean-clone CI runs on 8 cores against 30 minutes, on the pending list as
+       ci-time.
    * - R17
      - Cs to out with a boost of vdd would put about 2.5 V on its gate with outn at vdd at ff_hot,
        and 1.6 V across the cascode of its pull-down.

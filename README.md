@@ -84,11 +84,10 @@ transistors give 69, 314, 469, 519, 652 and 969 (model 69, 316, 470, 520, 651, 9
 315, 469, 521, 654 and 971 (model 69, 315, 469, 520, 653, 970), and at ff_hot 46, 292, 446, 498,
 631 and 948 (model 46, 292, 446, 497, 629, 948). The convert_late run converts 0 V, 0 V and -0.44 V
 to 522, 521 and 68, with the sequencer's controls behind kit buffers (doc/records.md, Sequencer
-delay). Inputs of -0.55 V and +0.55 V, converted one
-after the other, give code 0 and 1023 with ovr at every corner (range bench, rows range_low and
-range_high of the project). The planted faults are caught: a Cf unit left open drops model_sndr to
-33.49 dB, the vtop string's cut left out raises pd_current to 12.73 uA, and the swapped array units
-fail LVS.
+delay). Inputs of -0.55 V and +0.55 V, converted one after the other, give code 0 and 1023 with
+ovr at every corner (range bench, rows range_low and range_high of the project). The planted faults
+are caught: a Cf unit left open drops model_sndr to 33.49 dB, the vtop string's cut left out raises
+pd_current to 12.73 uA, and the swapped array units fail LVS.
 
 ### Offset by term
 
@@ -111,9 +110,9 @@ the detector's longer delay, and ff_hot. On the drawn core the detector takes 1.
 to 0.5 ns more than on the schematic, from the wiring of its current comparison and preamp outputs
 (doc/records.md). Over the four corners the crossing term moves by 2.3 mV, the detector by 22.2 mV
 (0.66 ns), the lock path by 10.7 mV (0.22 ns) and the sampling by 6.6 mV. After the lock, out keeps
-moving until the ramp stops, so the sub-ADC sees out a few mV below the held residue (7.1 to 11.7 mV
-at the worst of the five levels), inside the 20 mV of the plan. The offset is the magnitude that the offset
-bench prints.
+moving until the ramp stops, so the sub-ADC sees out a few mV below the held residue (7.1 to
+11.7 mV at the worst of the five levels), inside the 20 mV of the plan. The offset is the magnitude
+that the offset bench prints.
 
 ## Model
 
@@ -255,11 +254,11 @@ passed in 45 min 47 s on 8 cores: `signoff/spazc.toml` SIGNOFF OPEN with only th
 `signoff/spazc_core.toml` SIGNOFF PASS. `make sim-time` summed 321 minutes of ngspice runs from its
 run folders: convert 136, offset 85, wakeup 28, range 23, gain 14, convert_late 10, sndr 7, the
 faults 7, power 5, overshoot 5, the rest under 1. These are wall times of runs that shared the
-8 cores, so they overstate the CPU time. Either way CI misses its 30 minutes on 8 cores and its 200
+8 cores, so they overstate the CPU time. CI misses its 30 minutes on 8 cores and its 200
 CPU-minutes (on the pending list as ci-time), and on a 2-core machine the 321 minutes would come to
-up to 160, over CI's 120-minute stop. A second clean-clone run, of e717b3c, gave the same figures in
-41 min 16 s with 282 minutes of ngspice runs summed. The largest cost is the model's characterisation, which reads 27 transfers inside real
-conversions, because a bench-driven run of two transfers a level could not reach the detector's
-state inside a conversion (doc/failures.md). `signoff/spazc.toml` and `signoff/spazc_core.toml` run
-at once after the layout
-and its extraction; signoff starts the range runs last and the faults after every row.
+up to 160, over CI's 120-minute stop. Two later clean-clone runs gave the same figures: e717b3c in
+41 min 16 s with 282 minutes of ngspice runs summed, and 5ada408 in 41 min 29 s with 280. The
+largest cost is the model's characterisation, which reads 27 transfers inside real conversions,
+because a bench-driven run of two transfers a level could not reach the detector's state inside a
+conversion (doc/failures.md). `signoff/spazc.toml` and `signoff/spazc_core.toml` run at once after
+the layout and its extraction; signoff starts the range runs last and the faults after every row.
