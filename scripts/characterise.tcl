@@ -3,7 +3,6 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval characterise {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable period 62.5e-9
-    variable lag 0.15e-9
     variable edge 0.1e-9
     variable boltzmann 1.380649e-23
 
