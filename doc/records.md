@@ -460,8 +460,7 @@ the timing logic's ma through a kit sg13g2_buf_1, with no clock tree: ma follows
 `signoff sim benches/records.toml role_latch --corner CORNER`, on the schematics of the drivers and
 the timing logic, gives the time from clkb at half the supply to the latch's clock falling below
 0.3 V, where its input pull-down is off: 0.032 ns at tt, 0.050 at ss_cold, 0.049 at ss_hot and
-0.023 ns at ff_hot. A control that reaches its pin later than
-that is taken as the new role.
+0.023 ns at ff_hot. A control that reaches its pin later than that is taken as the new role.
 
 ## Core layout
 
@@ -639,9 +638,8 @@ The gains come from every transfer of a direction, with an intercept for each d.
 gain_ab reads 1.9944 against 1.9987 from the gain bench, whose bank holds a charge set by the
 bench rather than by a conversion; the slope over the conversion's transfers also carries whatever
 in the detector and lock delays follows the level there, and the model's codes still follow the
-transistors' within 2 LSB. The
-sub-ADC thresholds are read at the common mode that out has at the strobe in these conversions
-where they sit well outside the ideal +-125 mV. They stay inside the
+transistors' within 2 LSB. The sub-ADC thresholds are read at the common mode that out has at the
+strobe in these conversions, where they sit well outside the ideal +-125 mV. They stay inside the
 redundancy, since the ramp still reaches the largest level that they allow.
 
 | Corner | Transistor codes | Model codes | Largest difference (LSB) |
@@ -679,8 +677,8 @@ slow ramp 6 % past both ends of the range, 16 samples a code:
 | ff_hot | -0.44 to +0.50 | -0.61 to +1.06 | 0 |
 
 At ff_hot the INL stays within -0.26 to +0.13 LSB over codes 47 to 100, so the codes that sat 2.1
-to 2.4 LSB low near negative full scale on the earlier core did not come from the per-transfer error against
-level or from the sub-ADC. On the present core the convert error at ff_hot is 1.44 LSB at -0.44 V,
+to 2.4 LSB low near negative full scale on the earlier core did not come from the per-transfer
+error against level or from the sub-ADC. On the present core the convert error at ff_hot is 1.44 LSB at -0.44 V,
 and the model gives the same code there (46). What is left is the zero-input code's own
 quantisation (the model puts 0 V at 497, the transistors at 498, up to 1 LSB either way) and the
 transfer gains a little below 2, which compress both ends by about 0.3 LSB.
