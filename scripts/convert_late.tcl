@@ -7,6 +7,14 @@ set root $characterise::root
 
 set kit_cells [characterise::kit_cells]
 
+# The body of the run: convert_late (0 V, 0 V, -0.44 V) unless another is named, such as
+# convert_band (0 V, 0 V and five inputs near +0.40 V). Its deck is benches/NAME.inc and it writes
+# NAME.dat.
+set body [expr {$argc > 0 ? [lindex $argv 0] : "convert_late"}]
+if {![file exists $root/benches/$body.inc]} {
+    error "no bench body benches/$body.inc"
+}
+
 # SEQUENCER
 # A parameter sequencer_delay (signoff sim ... --at sequencer_delay=1.31n) replaces the d_cosim
 # delay, for runs at the ends of the sequencer's delay range.
@@ -24,11 +32,11 @@ if {[info exists env(SIGNOFF_SEQUENCER_DELAY)]} {
 }
 
 # TRANSISTOR CONVERSION
-set deck [file join $folder convert_late.sp]
+set deck [file join $folder $body.sp]
 characterise::write_deck $deck "spazc conversions with the sequencer behind kit cells" \
     [list [dict get $setting header] [dict get $setting netlist] $root/cells/spazc.spice $kit_cells \
          $sequencer $root/benches/sequencer_kit.inc \
-         $root/benches/supply.inc $root/benches/convert_late.inc]
+         $root/benches/supply.inc $root/benches/$body.inc]
 characterise::ngspice $deck
 
 # CONTROL DELAY
@@ -50,14 +58,15 @@ if {$clock_rise eq ""} {
 }
 
 # CODES
-set table [measure::read_table [file join $folder convert_late.dat]]
+set table [measure::read_table [file join $folder $body.dat]]
 set conversions [measure::conversions $table $vdd]
-if {[llength $conversions] != 3} {
-    error "expected three conversions, found [llength $conversions]"
+set expected [dict get {convert_late 3 convert_band 7} $body]
+if {[llength $conversions] != $expected} {
+    error "expected $expected conversions, found [llength $conversions]"
 }
 foreach conversion $conversions {
     lassign $conversion vin code ovr
-    puts [format "vin %+.3f V  code %4d  ovr %d" $vin $code $ovr]
+    puts [format "vin %+.4f V  code %4d  ovr %d" $vin $code $ovr]
 }
 puts [format "control_delay_ns = %.3f" [expr {($ma_rise - $clock_rise) * 1e9}]]
 puts [format "code_error_lsb = %.3f" [measure::code_error_lsb $conversions]]
