@@ -62,7 +62,7 @@ xloadn xn 0 cap_cmim w=10.3u l=10.3u
 .ic v(xdut.topl)=0 v(xdut.bottoml)=0 v(xdut.topp)=0 v(xdut.bottomp)=0 v(xdut.topn)=0
 + v(xdut.bottomn)=0
 
-.save v(outp) v(outn) v(xp) v(xn) v(vtop) v(vrefp) v(lk) v(lkb) v(so) v(xdut.sobd) v(xdut.gl) v(xdut.gop) v(xdut.topl)
+.save v(outp) v(outn) v(xp) v(xn) v(vtop) v(vrefp) v(lk) v(lkb) v(so) v(xdut.sobd) v(xdut.passn) v(xdut.gl) v(xdut.gop) v(xdut.topl)
 + v(xdut.topp) v(xdut.topn) @n.xdut.xmlp.nsg13_lv_nmos[ids] @n.xdut.xmln.nsg13_lv_nmos[ids]
 .csparam vsupply={vdd}
 .csparam tsamplec={tsample}
@@ -110,10 +110,14 @@ echo "out_switch_close_ns = $&outclose"
 
 * BOOST LIFT
 * sobd gates the PMOS that lifts each out boost capacitor's bottom plate to out. It must fall
-* after the boost has reached the switch gates and before the ramp starts.
+* after the N side's pass gate has fallen, since XMOXN1 pulls that gate down only while the plate
+* lies a threshold below so (timed to 0.1 V), and before the ramp starts.
 meas tran tsobd when v(xdut.sobd)=$&half fall=1 from=$&tsamplec > /dev/null
+meas tran tpass when v(xdut.passn)=0.1 fall=1 from=$&tsamplec > /dev/null
 let liftdelay = (tsobd - tso)*1e9
+let passlow = (tpass - tso)*1e9
 echo "lift_delay_ns = $&liftdelay"
+echo "pass_low_ns = $&passlow"
 
 * PRESET THROUGH THE LOCK
 let presetend = trampc

@@ -57,26 +57,33 @@ XMODP1 gop vdd guardp vss sg13_lv_nmos w=3u l=0.13u ng=1     ; cascode, 1.33 V g
 XMODP2 guardp sob vss vss sg13_lv_nmos w=3u l=0.13u ng=1     ; holds the gate against the off switches' overlap as out swings
 XMOTP1 bottomp gop outp vss sg13_lv_nmos w=1u l=0.13u ng=1   ; puts out on the bottom plate
 XMOTP3 bottomp sobd outp vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; carries out above gop less a threshold, where XMOTP1 stops, so the boost rides on out over its whole range
-XMOTP2 gop passp topp topp sg13_lv_pmos w=2u l=0.13u ng=1    ; 90 % of the boost 2.1 ns after so at ss_cold, well before the ramp
+XMOTP2 gop passp topp topp sg13_lv_pmos w=2u l=0.13u ng=1    ; 90 % of the boost 2.3 ns after so at ss_cold, well before the ramp
 XMOXP1 passp so bottomp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; turns XMOTP2 on with only the boost across its oxide
 XMOXP2 passp gop topp topp sg13_lv_pmos w=0.5u l=0.13u ng=1  ; holds XMOTP2 off while so is low
 
 * BOOST PMOS GATE
-* XMOTP3 and XMOTN3 may lift a bottom plate only once XMOXP1 or XMOXN1 has turned XMOTP2 or XMOTN2
-* on. That NMOS pulls the pass gate down only to the bottom plate and only while the plate lies a
-* threshold below so; lifted at once to an out near vdd, the plate leaves the pass gate high, the
-* boosted gate is never joined to the capacitor, and the capacitor drains into the plate (code 640
-* to 768 for +0.55 V after a conversion of -0.55 V). Nor may the lift come late: outn sits at vdd
-* from the preset, 1 ns after so rises, until the ramp starts 3.5 to 5 ns after so, and above gon
-* less a threshold only the PMOS carries the plate. sobd = !(so & sdr), with sdr an RC copy of so,
-* falls 2.0 to 4.9 ns after so rises (ff_hot to ss_cold, converter runs), set by rppd and cap_cmim
-* rather than by a long transistor, which took 14 ns at ss_cold, and rises 0.06 to 1.06 ns after so
-* falls.
+* XMOTP3 and XMOTN3 may lift a bottom plate only once XMOXP1 or XMOXN1 has pulled the pass gate of
+* XMOTP2 or XMOTN2 down. That NMOS pulls the pass gate down only to the bottom plate and only while
+* the plate lies a threshold below so; lifted at once to an out near vdd, the plate leaves the pass
+* gate high, the boosted gate is never joined to the capacitor, and the capacitor drains into the
+* plate (code 640 to 768 for +0.55 V after a conversion of -0.55 V). Nor may the lift come late:
+* outn sits at vdd from the preset, 1.0 to 1.7 ns after so rises, and above gon less a threshold
+* only the PMOS carries the plate, so until the lift the N-side Cs groups stay off outn and then
+* take their charge from it as the ramp starts, which pulls out's common mode down and with it moves
+* the sub-ADC thresholds. sobd = !(so & sdf), with sdf an RC copy of so squared by two inverters,
+* falls 1.6 to 3.3 ns after so rises in the converter (ff_hot to ss_cold), 1.3 to 2.6 ns after the
+* pass gate and 1.8 to 2.3 ns before the ramp starts. The RC is set by rppd and cap_cmim rather than
+* by a long transistor, which took 14 ns at ss_cold, and a small capacitor behind a large resistor
+* keeps it from slowing so.
 XRSD so sdr vss rppd w=0.5u l=19u                           ; 10 kohm
-XCSD sdr vss cap_cmim w=14.1u l=14.1u                      ; 300 fF, 3 ns with XRSD
+XCSD sdr vss cap_cmim w=8.5u l=8.5u                        ; 110 fF, 1.1 ns with XRSD
+XMSB1N sdi sdr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; squares sdr where it passes about half the supply
+XMSB1P sdi sdr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      ; twice the NMOS, trips near half the supply
+XMSB2N sdf sdi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; minimum, one NAND input of load
+XMSB2P sdf sdi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      ; twice the NMOS
 XMSD1 sobd so vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; pulls sobd up as so falls, turning both boost PMOS off
-XMSD2 sobd sdr vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    ; second input of the NAND, 0.5 um as XMSD1: sobd is already high when sdr falls
-XMSD3 sobd sdr sdn vss sg13_lv_nmos w=1u l=0.13u ng=1      ; falls once sdr passes its threshold, two 1 um PMOS gates of load
+XMSD2 sobd sdf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    ; second input of the NAND, 0.5 um as XMSD1: sobd is already high when sdf falls
+XMSD3 sobd sdf sdn vss sg13_lv_nmos w=1u l=0.13u ng=1      ; a sharp sdf edge, two 1 um PMOS gates of load
 XMSD4 sdn so vss vss sg13_lv_nmos w=1u l=0.13u ng=1        ; in series with XMSD3, equal to it
 
 XCBON topn bottomn cap_cmim w=18u l=18u                      ; mirror of XCBOP

@@ -340,10 +340,11 @@ proc characterise::analyse {path vdd} {
         lappend commons [dict get $record common]
         set rate [dict get $record rate]
         lappend reaches [expr {[dict get $record at_cross] + $rate * ([dict get $record start] + $deadline - [dict get $record cross])}]
-        lappend report [format "%s d %+d  held %+.4f V  out %+.4f V  error %+.2f mV  rate %.1f mV/ns  detector %.3f ns  lock %.3f ns" \
+        lappend report [format "%s d %+d  held %+.4f V  out %+.4f V  error %+.2f mV  rate %.1f mV/ns  detector %.3f ns  lock %.3f ns  common %+.1f mV" \
             $direction $d $before $after [expr {1000.0 * $error}] [expr {$rate * 1e-6}] \
             [expr {([dict get $record fire] - [dict get $record cross]) * 1e9}] \
-            [expr {([dict get $record open] - [dict get $record cross]) * 1e9}]]
+            [expr {([dict get $record open] - [dict get $record cross]) * 1e9}] \
+            [expr {1000.0 * ([dict get $record common] - $vdd / 2.0)}]]
     }
     set errors {}
     dict for {key values} $points {
