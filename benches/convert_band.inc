@@ -1,21 +1,9 @@
 * Seven conversions with the sequencer behind kit cells, as the body of the convert_band command's
 * run (scripts/convert_late.tcl convert_band), which includes the cells, the kit's cells, the
-* sequencer and the supplies. The zero code is taken from the second conversion of 0 V.
+* sequencer, the supplies and benches/macro_kit.inc. The zero code is taken from the second
+* conversion of 0 V.
 * The five inputs from +0.3995 to +0.4015 V decide d = +1, +1, 0 and leave a third residue just
 * above +0.25 V, where the upper sub-ADC threshold must still decide +1 at the slow, cold corner.
-
-* MACRO, CLOCK BUFFER AND SEQUENCER
-xclock clk_macro clk vdd 0 sg13g2_buf_2
-rpd pd_src pd 1k
-xadc inp inn vrefp vrefn vcm ibias clk_macro pd
-+ sample arm win en ma mb a_out a_p1 a_n1 a_p2 a_n2 b_out b_p1 b_n1 b_p2 b_n2
-+ clkb hi lo zc_done vdd 0 spazc
-xseq clkb pd hi lo zc_done sample arm win en ma mb a_out a_p1 a_n1 a_p2 a_n2 b_out b_p1 b_n1 b_p2 b_n2
-+ ready ovr code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vdd 0 spazc_sequencer_kit
-
-* POWER-DOWN
-* A DC start with pd high, released at 100 ns
-vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 
 * INPUT
 * 0 V, 0 V, then +0.3995 to +0.4015 V in 0.5 mV steps. Conversion n samples around 437.5 + 1000 n ns,

@@ -36,7 +36,7 @@ set deck [file join $folder $body.sp]
 characterise::write_deck $deck "spazc conversions with the sequencer behind kit cells" \
     [list [dict get $setting header] [dict get $setting netlist] $root/cells/spazc.spice $kit_cells \
          $sequencer $root/benches/sequencer_kit.inc \
-         $root/benches/supply.inc $root/benches/$body.inc]
+         $root/benches/supply.inc $root/benches/macro_kit.inc $root/benches/$body.inc]
 characterise::ngspice $deck
 
 # CONTROL DELAY
