@@ -119,14 +119,14 @@ overshoot: rtl layout
 # MODEL RECORDS
 # The sndr bench characterises the blocks at a corner and leaves the model's parameters in its run
 # folder. The sine trials run at the slow, hot corner; INL and DNL from a ramp histogram at tt,
-# ss_hot and ff_hot, kept in build/linearity/CORNER.dat.
+# ss_cold, ss_hot and ff_hot, kept in build/linearity/CORNER.dat.
 sndr-trials: rtl layout
 	$(SIGNOFF) sim $(CONFIG) sndr --corner ss_hot --out build/signoff/sndr_ss_hot
 	tclsh scripts/model_records.tcl trials build/signoff/sndr_ss_hot/spec/sndr/ss_hot/model.params
 
 linearity: rtl layout
 	mkdir -p build/linearity
-	for corner in tt ss_hot ff_hot; do \
+	for corner in tt ss_cold ss_hot ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) sndr --corner $$corner --out build/signoff/sndr_$$corner || exit 1; \
 	  echo "== $$corner"; \
 	  tclsh scripts/model_records.tcl linearity build/signoff/sndr_$$corner/spec/sndr/$$corner/model.params \
@@ -176,7 +176,7 @@ layout: gds build/extracted/spazc_core_merged.spice
 gds: build/gds/spazc_core.gds $(CORE_CELLS:%=build/lvs/%.spice)
 
 # Magic's extraction of the core, as signoff makes it, with the fingers of each transistor merged
-# into one device: ngspice then evaluates 181 transistors of the core instead of 353.
+# into one device: ngspice then evaluates 189 transistors of the core instead of 361.
 build/extracted/spazc_core_merged.spice: build/gds/spazc_core.gds $(CORE_CELLS:%=build/lvs/%.spice) \
 		scripts/merge_fingers.tcl
 	$(SIGNOFF) extract signoff/spazc_core.toml spazc_core

@@ -7,8 +7,8 @@ R16 come from the first cut's own simulations at tt and ss_cold, and R17 to R20 
 reading of the plan as revised after them. R21 to R26 come from the review of the drawn core (a
 clean-clone CI run, the offset waveforms, the netlists and the layout), and R27 to R29 from a
 reading of the plan for the model and the logic. R30 comes from a converter bench with the
-sequencer's controls behind kit cells, and R31 from a reading of the documents against the
-specification. Each finding below has the test or run that covers it.
+sequencer's controls behind kit cells, R31 from a reading of the documents against the
+specification, and R32 from a converter bench at ss_cold with inputs near +0.40 V. Each finding below has the test or run that covers it.
 Status "covered" means that the test or run exists and was run; the result is in the README's
 results table or in the record named.
 
@@ -66,7 +66,7 @@ results table or in the record named.
      - Deadline 57 ns, ramp at least 35 mV/ns at every corner.
      - Ramp rate from the ramp bench at every corner (``benches/records.toml``).
        ``signoff sim signoff/spazc.toml convert --corner ss_cold --at vdd=1.32``: codes within
-       0.44 LSB with ovr low, so every transfer crossed before its judging edge (doc/records.md).
+       0.56 LSB with ovr low, so every transfer crossed before its judging edge (doc/records.md).
        Covered.
    * - R7
      - After the lock, out slews three times faster until the ramp stops, which ate the
@@ -101,8 +101,8 @@ results table or in the record named.
      - A sine at -0.2 dBFS with a +40 mV offset clips.
      - moderate
      - Model sine at -1 dBFS.
-     - sndr bench at ss_hot: 57.74 dB in CI. ``make sndr-trials``: 58.08 and 58.43 dB at -0.5 and
-       -0.2 dBFS, neither clipped with the +10 mV offset there (doc/records.md). Covered.
+     - sndr bench at ss_hot: 57.49 dB in CI. ``make sndr-trials``: 58.24 and 58.40 dB at -0.5 and
+       -0.2 dBFS, neither clipped with the +8 mV offset there (doc/records.md). Covered.
    * - R12
      - First cut at ss_cold: the 2 um switch between the MDAC top plates and the detector measured
        81 kohm, so the detector saw each crossing 7 to 10 ns late (+294 mV of a 91 mV offset) and
@@ -111,8 +111,8 @@ results table or in the record named.
      - No switch between a summing node and the detector. Each bank drives its own input pair,
        and the tail is steered to the MDAC bank's pair.
      - Offset row at every corner in CI. The overshoot bench prints each transfer's error split
-       into crossing, detector, lock path and sampling terms. Covered: offset 4.2 to 13.7 mV
-       over the four corners on the extracted core (clean-clone CI of 60eae51).
+       into crossing, detector, lock path and sampling terms. Covered: offset 4.8 to 14.2 mV
+       over the four corners on the extracted core (clean-clone CI of 9a2e691).
    * - R13
      - The lock transmission gate at vcm measured 5.2 kohm and Cs to out 8.8 kohm at ss_cold, so
        the sampling bank's top plates sat 118 mV off vcm during the ramp.
@@ -120,17 +120,17 @@ results table or in the record named.
      - Lock NMOS to vtop with its gate boosted to about vtop + vdd. Cs to out through an NMOS
        whose gate is boosted by a fixed level above out.
      - ``make switches`` prints each switch's resistance at its node level at every corner.
-       Covered: lock 103 ohm at ss_cold and 44 ohm at ff_hot, Cs to out 259 to 521 ohm at ss_cold (doc/records.md).
+       Covered: lock 97 ohm at ss_cold and 44 ohm at ff_hot, Cs to out 237 to 501 ohm at ss_cold (doc/records.md).
        On the drawn core the Cs switch gates could not follow outn down from vdd; a PMOS now lifts
-       each boost capacitor's bottom plate to out once the boost has reached the gate, 2.0 to
-       4.9 ns after so by an RC delay (doc/failures.md).
+       each boost capacitor's bottom plate to out once the pass gate has fallen, 1.6 to 3.3 ns
+       after so by a squared RC delay, inside the preset (doc/failures.md).
    * - R14
      - The d = 0 switch to vcm measured 16.5 kohm at ss_cold, so the MDAC bottom plates sat 96 mV
        apart at the crossing of d = 0 transfers.
      - serious
      - d = 0 puts two Cs units on vrefp and two on vrefn. The switch to vcm is gone.
-     - convert and offset at every corner in CI. Covered: convert within 1.2 to 1.44 LSB at every
-       corner on the extracted core (clean-clone CI of 60eae51), once the out switch boost was
+     - convert and offset at every corner in CI. Covered: convert within 1.44 to 2.56 LSB at every
+       corner on the extracted core (clean-clone CI of 9a2e691), once the out switch boost was
        lifted in time at ss_cold (doc/failures.md).
    * - R15
      - The detector tail sat at 93 mV at ss, 1.08 V, -40 C and lost 20 % of its current.
@@ -143,9 +143,9 @@ results table or in the record named.
      - trap integration with KLU, fewer switching devices, a transfer clock for the timing logic
        that stops in the sample and idle clocks.
      - Cost a clock and CI time in the README. Open: about 9.6 s a clock at tt on the extracted
-       core (CI run of cf0208a), and 45 min 47 s (60eae51), 41 min 16 s (e717b3c) and 41 min 29 s
-       (5ada408) in clean-clone CI runs on 8 cores against 30 minutes, on the pending list as
-       ci-time.
+       core (CI run of cf0208a), and 45 min 47 s (60eae51), 41 min 16 s (e717b3c), 41 min 29 s
+       (5ada408) and 34 min 20 s (9a2e691) in clean-clone CI runs on 8 cores against 30 minutes,
+       on the pending list as ci-time.
    * - R17
      - Cs to out with a boost of vdd would put about 2.5 V on its gate with outn at vdd at ff_hot,
        and 1.6 V across the cascode of its pull-down.
@@ -183,8 +183,8 @@ results table or in the record named.
        so the lock and the ramp stop come at fixed times.
      - core_gain at every corner in ``signoff/spazc_core.toml``, bank_gain with 20 samples in
        ``signoff/spazc.toml``; gains of the old and the new deck at tt in doc/records.md. Covered: core_gain
-       1.99872 to 2.00086 at every corner, bank_gain 1.99929 to 2.00185 over 20 samples
-       (clean-clone CI run of 60eae51).
+       1.99888 to 2.00090 at every corner, bank_gain 1.99769 to 2.00179 over 20 samples
+       (clean-clone CI run of 9a2e691).
    * - R22
      - CI took 212 CPU-minutes of simulation before the model, about 110 minutes on a 2-core
        machine against the 120-minute stop, and the model's characterisation, the sndr bench and
@@ -194,7 +194,7 @@ results table or in the record named.
        inside the convert command, which starts the transistor conversion alongside it.
      - ``make sim-time`` after a clean-clone CI run, in the README with the split by bench.
        Missed:
-       the clean-clone CI run of 60eae51 took 45 min 47 s and 321 minutes of ngspice runs; on the
+       the clean-clone CI run of 9a2e691 took 34 min 20 s and 192 minutes of ngspice runs; on the
        pending list as ci-time.
    * - R23
      - pd asserted in the middle of a conversion at ss_cold, released 1 us later: right codes, then
@@ -221,10 +221,9 @@ results table or in the record named.
      - moderate
      - INL from the model's histogram tells whether the per-transfer error against level or the
        sub-ADC causes it.
-     - ``make linearity`` at tt, ss_hot and ff_hot, in doc/records.md. Covered: at ff_hot the
-       INL stays within -0.26 to +0.13 LSB over codes 47 to 100, and the convert error there is
-       1.44 LSB,
-       from the zero-input code's quantisation and the gains below 2.
+     - ``make linearity`` at tt, ss_cold, ss_hot and ff_hot, in doc/records.md. Covered: at ff_hot
+       the INL stays within -0.57 to -0.09 LSB over codes 47 to 100, and the convert error there is
+       1.44 LSB.
    * - R27
      - The planned fault "detector tail's power-down clamp left out" moves pd_current by 6 nA
        (1.026 against 1.022 uA), since the bias clamp already holds the reference at vss, so no
@@ -232,7 +231,7 @@ results table or in the record named.
      - serious
      - The planted fault is the vtop string's power-down cut left out (its gate tied to vss).
      - [[fault]] tests/faults/vtop_cut.patch on pd_current. Covered: the fault
-       run of CI gave 12.73 uA at ff_hot against 2, so pd_current fails.
+       run of CI gave 12.74 uA at ff_hot against 2, so pd_current fails.
    * - R28
      - The model's transfer r = G r - d Vr + e(r) ignores that Cf stays on out while Cs goes to
        the references, about 0.5 LSB at +-0.44 V with the ss_cold gains.
@@ -240,7 +239,7 @@ results table or in the record named.
      - r = G r - (G - 1) d Vr + e(r), with G measured for each direction.
      - rtl/spazc_model.sv and its tests (``make test-model``); model_agreement at every corner.
        Covered: the
-       model's tests pass and model_agreement is 1 to 2 LSB at every corner (CI of 60eae51).
+       model's tests pass and model_agreement is 1 to 2 LSB at every corner (CI of 9a2e691).
    * - R29
      - The locked figures logic.failures and logic.unknown_outputs name one bench, but the plan
        had the reset test as a bench of its own, which signoff would refuse.
@@ -259,6 +258,12 @@ results table or in the record named.
      - moderate
      - The README says so in the pd_current row and the pins table.
      - Documents only.
+   * - R32
+     - Out's common mode 67 to 98 mV below vcm at the strobes at ss_cold moved the upper sub-ADC
+       threshold past +0.25 V; +0.4005 V gave 1023.
+     - serious
+     - The boost lift comes within the preset.
+     - Row convert_band at ss_cold. Covered.
    * - S1
      - At vin = -0.5 V with a -20 mV residue error, residues pass -1.2 V and the summing node is
        already past the crossing when the ramp starts. No edge comes, zc_done stays low, and the

@@ -54,40 +54,43 @@ drivers and the sub-ADC, which are not drawn yet, as schematics. The core holds 
 detector, the ramp, the bias lines, the input switches, vtop and the reference decoupling. Model
 figures come from the real-number model with parameters that its bench measured on the same netlist
 at the same corner. "Run" names the command that made the figure, from the project's root; `make
-test` is the whole of CI, and the figures are those of its clean-clone run of 60eae51 described
+test` is the whole of CI, and the figures are those of its clean-clone run of 9a2e691 described
 under Simulation cost. The benches give the sequencer 0.77 ns from clkb to its outputs at every
 corner, a 0.45 ns clock tree and about a kit flop's clock-to-Q at ss_cold.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
 | convert_tt | 3 LSB | 1.44 LSB | tt | extracted core | `make test` |
-| convert | 3 LSB | 1.44 (tt), 1.2 (ss_cold), 1.44 (ss_hot), 1.44 (ff_hot) LSB | every corner | extracted core | `make test` |
+| convert | 3 LSB | 1.44 (tt), 2.56 (ss_cold), 1.44 (ss_hot), 1.44 (ff_hot) LSB | every corner | extracted core | `make test` |
 | convert_late | 3 LSB | 2.44 LSB, sequencer behind kit buffers, 1.04 ns from clkb to ma | ss_cold | extracted core | `make test` |
-| offset | 40 mV | 4.2 (tt), 10.8 (ss_cold), 9.2 (ss_hot), 13.7 (ff_hot) mV | every corner | extracted core | `make test` |
-| offset_mismatch | 40 mV | 0.2 to 6.9 mV at tt, 7.0 to 16.6 mV at ss_cold | tt, ss_cold, 10 samples | extracted core | `make test` |
-| bank_gain | 1.997 to 2.003 | 1.99929 to 2.00100 (A to B), 2.00023 to 2.00185 (B to A) | tt, 20 samples | extracted core alone | `make test` |
-| core_gain | 1.997 to 2.003 | A to B 1.99988 (tt), 1.99872 (ss_cold), 1.99997 (ss_hot), 1.99994 (ff_hot); B to A 2.00086, 1.99947, 2.00068, 2.00076 | every corner | extracted core alone | `make test` |
-| power | 0.45 mW | 0.376 mW | tt | extracted core | `make test` |
-| pd_current | 2 uA | 1.05 uA, vdd alone | ff_hot | extracted core | `make test` |
-| wakeup_error | 3 LSB | 1 (tt), 2 (ss_cold), 0 (ss_hot), 0 (ff_hot) LSB | every corner | extracted core | `make test` |
+| convert_band | 3 LSB | 2.62 LSB, +0.3995 to +0.4015 V, sequencer behind kit buffers | ss_cold | extracted core | `make test` |
+| offset | 40 mV | 4.8 (tt), 9.5 (ss_cold), 8.4 (ss_hot), 14.2 (ff_hot) mV | every corner | extracted core | `make test` |
+| offset_mismatch | 40 mV | 1.0 to 9.6 mV at tt, 1.3 to 15.2 mV at ss_cold | tt, ss_cold, 10 samples | extracted core | `make test` |
+| bank_gain | 1.997 to 2.003 | 1.99769 to 2.00139 (A to B), 1.99994 to 2.00179 (B to A) | tt, 20 samples | extracted core alone | `make test` |
+| core_gain | 1.997 to 2.003 | A to B 1.99987 (tt), 1.99888 (ss_cold), 1.99994 (ss_hot), 1.99991 (ff_hot); B to A 2.00090, 1.99974, 2.00072, 2.00080 | every corner | extracted core alone | `make test` |
+| power | 0.45 mW | 0.373 mW | tt | extracted core | `make test` |
+| pd_current | 2 uA | 1.06 uA, vdd alone | ff_hot | extracted core | `make test` |
+| wakeup_error | 3 LSB | 0 (tt), 1 (ss_cold), 0 (ss_hot), 0 (ff_hot) LSB | every corner | extracted core | `make test` |
 | wakeup_time | 2 us | 0.96 us at every corner | every corner | extracted core | `make test` |
 | ramp_loop_stability | 60 deg | 61.3 deg (ff_hot) to 76.3 deg, both ends of outn | every corner | ramp schematic | `make test` |
-| model_agreement | 2 LSB | 1 (tt), 2 (ss_cold), 1 (ss_hot), 2 (ff_hot) LSB | every corner | model against extracted core | `make test` |
-| model_sndr | 52 dB | 57.74 dB (SFDR 72.11 dB, ENOB 9.30), an estimate with noise from .noise and kT/C | ss_hot | model | `make test` |
-| model_sndr_stretch (stretch) | 56 dB | 57.74 dB, met | ss_hot | model | `make test` |
-| overshoot_variation (stretch) | 0.8 mV | 0.92 (tt), 1.59 (ss_cold), 1.42 (ss_hot), 1.57 (ff_hot) mV, not met | every corner | extracted core | `make test` |
+| model_agreement | 2 LSB | 1 (tt), 2 (ss_cold), 1 (ss_hot), 1 (ff_hot) LSB | every corner | model against extracted core | `make test` |
+| model_sndr | 52 dB | 57.49 dB (SFDR 68.36 dB, ENOB 9.26), an estimate with noise from .noise and kT/C | ss_hot | model | `make test` |
+| model_sndr_stretch (stretch) | 56 dB | 57.49 dB, met | ss_hot | model | `make test` |
+| overshoot_variation (stretch) | 0.8 mV | 0.91 (tt), 1.81 (ss_cold), 1.34 (ss_hot), 1.58 (ff_hot) mV, not met | every corner | extracted core | `make test` |
 | logic rows | | not built | | | |
 
-Codes of the convert run at tt: -0.44 V gives 55, -0.2 V 302, -0.05 V 456, 0 V 507, +0.13 V 640 and
-+0.44 V 958, all with ovr low, and the model gives 56, 302, 456, 507, 640 and 957. At ss_cold the
-transistors give 69, 314, 469, 519, 652 and 969 (model 69, 316, 470, 520, 651, 967), at ss_hot 69,
-315, 469, 521, 654 and 971 (model 69, 315, 469, 520, 653, 970), and at ff_hot 46, 292, 446, 498,
-631 and 948 (model 46, 292, 446, 497, 629, 948). The convert_late run converts 0 V, 0 V and -0.44 V
-to 522, 521 and 68, with the sequencer's controls behind kit buffers (doc/records.md, Sequencer
-delay). Inputs of -0.55 V and +0.55 V, converted one after the other, give code 0 and 1023 with
-ovr at every corner (range bench, rows range_low and range_high of the project). The planted faults
-are caught: a Cf unit left open drops model_sndr to 33.49 dB, the vtop string's cut left out raises
-pd_current to 12.73 uA, and the swapped array units fail LVS.
+Codes of the convert run at tt: -0.44 V gives 55, -0.2 V 301, -0.05 V 455, 0 V 507, +0.13 V 640 and
++0.44 V 957, all with ovr low, and the model gives 55, 301, 455, 506, 639 and 957. At ss_cold the
+transistors give 68, 315, 469, 521, 652 and 969 (model 69, 314, 468, 519, 653, 970), at ss_hot 68,
+315, 468, 520, 653 and 970 (model 69, 314, 468, 519, 652, 970), and at ff_hot 45, 292, 446, 497,
+630 and 948 (model 46, 292, 446, 497, 629, 948). The convert_late run converts 0 V, 0 V and -0.44 V
+to 521, 521 and 68, with the sequencer's controls behind kit buffers (doc/records.md, Sequencer
+delay), and the convert_band run 0 V, 0 V and +0.3995 to +0.4015 V in 0.5 mV steps to 521, 521,
+928, 928, 929, 929 and 930, inputs whose third residue lies just above +0.25 V. Inputs of -0.55 V
+and +0.55 V, converted one after the other, give code 0 and 1023 with ovr at every corner (range
+bench, rows range_low and range_high of the project). The planted faults are caught: a Cf unit left
+open drops model_sndr to 32.35 dB, the vtop string's cut left out raises pd_current to 12.74 uA,
+and the swapped array units fail LVS.
 
 ### Offset by term
 
@@ -100,18 +103,18 @@ five levels (`make test`, overshoot bench).
 
 | Corner | Crossing (mV) | Detector (ns, mV) | Lock path (ns, mV) | Sampling (mV) | Transfer error (mV) | Offset (mV) |
 |---|---|---|---|---|---|---|
-| tt | -61.2 | 1.23, +52.6 | 0.25, +7.7 | -0.9 | -1.9 | 4.2 |
-| ss_cold | -62.9 | 1.67, +67.7 | 0.40, +14.2 | -6.0 | +13.0 | 10.8 |
-| ss_hot | -62.0 | 1.58, +63.0 | 0.40, +13.5 | -3.0 | +11.6 | 9.2 |
-| ff_hot | -60.6 | 1.01, +45.5 | 0.18, +3.5 | +0.6 | -11.0 | 13.7 |
+| tt | -61.2 | 1.22, +52.0 | 0.25, +7.6 | -0.9 | -2.4 | 4.8 |
+| ss_cold | -62.9 | 1.65, +67.1 | 0.39, +14.2 | -5.6 | +12.8 | 9.5 |
+| ss_hot | -62.0 | 1.57, +62.5 | 0.40, +13.4 | -2.9 | +11.0 | 8.4 |
+| ff_hot | -60.6 | 1.00, +45.0 | 0.18, +3.7 | +0.4 | -11.5 | 14.2 |
 
 The compensation (23.7 fF a side stepped by Vr) sits between the slow corners, which are late by
 the detector's longer delay, and ff_hot. On the drawn core the detector takes 1.0 to 1.7 ns, 0.35
 to 0.5 ns more than on the schematic, from the wiring of its current comparison and preamp outputs
-(doc/records.md). Over the four corners the crossing term moves by 2.3 mV, the detector by 22.2 mV
-(0.66 ns), the lock path by 10.7 mV (0.22 ns) and the sampling by 6.6 mV. After the lock, out keeps
-moving until the ramp stops, so the sub-ADC sees out a few mV below the held residue (7.1 to
-11.7 mV at the worst of the five levels), inside the 20 mV of the plan. The offset is the magnitude
+(doc/records.md). Over the four corners the crossing term moves by 2.3 mV, the detector by 22.1 mV
+(0.65 ns), the lock path by 10.5 mV (0.21 ns) and the sampling by 6.0 mV. After the lock, out keeps
+moving until the ramp stops, so the sub-ADC sees out a few mV below the held residue (7.2 to
+10.3 mV at the worst of the five levels), inside the 20 mV of the plan. The offset is the magnitude
 that the offset bench prints.
 
 ## Model
@@ -191,7 +194,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make test` | sequencer test in Icarus, measurement, DFT and model tests, then `signoff run` on every configuration in `signoff/` |
 | `make convert` | the convert bench at tt: characterisation, transistor conversion of the six DC inputs and the model on them; prints the six codes of both (`CORNER=ss_cold` for another corner) |
 | `make sndr-trials` | the sndr bench at ss_hot, then the model on sines at -1, -0.5 and -0.2 dBFS with the parameters it measured |
-| `make linearity` | INL and DNL from a model histogram at tt, ss_hot and ff_hot (build/linearity/CORNER.dat) |
+| `make linearity` | INL and DNL from a model histogram at tt, ss_cold, ss_hot and ff_hot (build/linearity/CORNER.dat) |
 | `make sim-time` | CPU-minutes of simulation of the last `make test`, by bench, from the run folders |
 | `make zcd-delay`, `make zcd-trip` | detector delay and trip point at the recorded corners |
 | `make gain-nominal` | bank gain without mismatch |
@@ -212,13 +215,13 @@ are printed by CI from `signoff/pending`, each with its reason.
 
 ## Simulation cost
 
-The whole circuit has 439 MOS devices, 181 of them in the extracted core once Magic's fingers are
-merged back into one device each (353 as extracted). On the core of 136 merged and 273 extracted
+The whole circuit has 447 MOS devices, 189 of them in the extracted core once Magic's fingers are
+merged back into one device each (361 as extracted). On the core of 136 merged and 273 extracted
 devices, before the bias and the input switches moved in, the unmerged netlist cost about 30 % more
 time: offset at tt in 188 s against 134 s, run alone from the same deck, with the offset 1.3 mV
 apart through a different decision path. At tt a clock of 62.5 ns costs about 9.6 s of one core with
 the machine full (convert at tt, 97 clocks in 15.5 min in the clean-clone CI run of cf0208a). Device evaluation takes
-most of it, so the split by block follows the MOS count: the core 181 devices (41 %: banks 96,
+most of it, so the split by block follows the MOS count: the core 189 devices (42 %: banks 104,
 detector 20, ramp 20, bias 22, input switches 22, vtop string 1), the timing logic 120 (27 %), the
 drivers 80 (18 %), the comparators 58 (13 %). The timing logic gets its clock only in clocks 1 to 9,
 so its delay lines stand still in the sample and idle clocks.
@@ -238,27 +241,28 @@ at ss_cold and the overshoot run at tt the same way and moved the overshoot figu
 
 | Bench | Simulated time | Runs in CI | Time of one run in the CI run below |
 |---|---|---|---|
-| convert | 6.03 us (97 clocks) of transistor conversion, with the characterisation alongside: 2.94 us (47 clocks, three conversions), two threshold staircases, one .noise | 4 | 33 to 35 min of ngspice (20 to 21 min for the conversion, 12 to 14 for the characterisation, at once) |
-| convert_late | 3.15 us (50 clocks, the first 100 ns in power-down) | 1 | 10.0 min |
-| sndr | the characterisation alone, then the model | 1, and 1 for its fault | 7 min (6 min for the fault) |
-| offset | 0.95 us (15 clocks, to the last residue) | 24 | 2.4 to 5.0 min |
-| wakeup | 3.12 us (50 clocks, the first 100 ns in power-down) | 4 | 6.7 to 7.3 min |
-| range | 2.03 us (33 clocks) | 4 | 5.7 to 6.1 min |
-| power | 2.38 us (38 clocks) | 1 | 5.0 min |
-| overshoot | 1.0 us (16 clocks, no sequencer) | 4 | 1.2 to 1.4 min |
-| gain | 0.77 us (nine halves of 81 ns, core alone) | 20 + 4 | 0.3 to 0.4 min (samples), 1.9 min (corners, in `signoff/spazc_core.toml`) |
-| pdown, rampstab | 0.5 us in power-down; two AC runs | 1 and 1 for its fault, 4 | under 0.6 min |
+| convert | 6.03 us (97 clocks) of transistor conversion, with the characterisation alongside: 2.94 us (47 clocks, three conversions), two threshold staircases, one .noise | 4 | 17.6 to 18.6 min of ngspice (10.6 to 11.1 min for the conversion, 6.6 to 7.1 for the characterisation, at once) |
+| convert_late | 3.15 us (50 clocks, the first 100 ns in power-down) | 1 | 5.8 min |
+| convert_band | 7.15 us (114 clocks, the first 100 ns in power-down) | 1 | 13.3 min |
+| sndr | the characterisation alone, then the model | 1, and 1 for its fault | 4.1 min (4.6 min for the fault) |
+| offset | 0.95 us (15 clocks, to the last residue) | 24 | 1.4 to 2.8 min |
+| wakeup | 3.12 us (50 clocks, the first 100 ns in power-down) | 4 | 3.9 to 4.3 min |
+| range | 2.03 us (33 clocks) | 4 | 3.5 to 3.8 min |
+| power | 2.38 us (38 clocks) | 1 | 2.8 min |
+| overshoot | 1.0 us (16 clocks, no sequencer) | 4 | 0.7 to 0.8 min |
+| gain | 0.77 us (nine halves of 81 ns, core alone) | 20 + 4 | 0.2 to 0.3 min (samples), 1.1 min (corners, in `signoff/spazc_core.toml`) |
+| pdown, rampstab | 0.5 us in power-down; two AC runs | 1 and 1 for its fault, 4 | under 0.4 min |
 
-The whole of CI (`.ci/run` of 60eae51 on a clean clone beside the project, with an empty HOME)
-passed in 45 min 47 s on 8 cores: `signoff/spazc.toml` SIGNOFF OPEN with only the logic rows open,
-`signoff/spazc_core.toml` SIGNOFF PASS. `make sim-time` summed 321 minutes of ngspice runs from its
-run folders: convert 136, offset 85, wakeup 28, range 23, gain 14, convert_late 10, sndr 7, the
-faults 7, power 5, overshoot 5, the rest under 1. These are wall times of runs that shared the
-8 cores, so they overstate the CPU time. CI misses its 30 minutes on 8 cores and its 200
-CPU-minutes (on the pending list as ci-time), and on a 2-core machine the 321 minutes would come to
-up to 160, over CI's 120-minute stop. Two later clean-clone runs gave the same figures: e717b3c in
-41 min 16 s with 282 minutes of ngspice runs summed, and 5ada408 in 41 min 29 s with 280. The
-largest cost is the model's characterisation, which reads 27 transfers inside real conversions,
-because a bench-driven run of two transfers a level could not reach the detector's state inside a
-conversion (doc/failures.md). `signoff/spazc.toml` and `signoff/spazc_core.toml` run at once after
+The whole of CI (`.ci/run` of 9a2e691 on a clean clone beside the project, with an empty HOME)
+passed in 34 min 20 s on 8 cores: `signoff/spazc.toml` SIGNOFF OPEN with only the logic rows open,
+`signoff/spazc_core.toml` SIGNOFF PASS. `make sim-time` summed 192 minutes of ngspice runs from its
+run folders: convert 72, offset 45, wakeup 16, range 15, convert_band 13, gain 9 (both
+configurations), convert_late 6, the faults 5, sndr 4, overshoot 3, power 3, the rest under 1.
+These are wall times of runs that shared the 8 cores, so they overstate the CPU time. CI misses its
+30 minutes on 8 cores (on the pending list as ci-time); on a 2-core machine as fast as this one the
+192 minutes would come to about 96, under CI's 120-minute stop. On the machine of an earlier
+session the same benches without convert_band, on the bank before its lift was moved, summed 280
+minutes in 41 min 29 s (clean-clone run of 5ada408). The largest cost is the model's
+characterisation, which reads 27 transfers inside real conversions, because a bench-driven run of
+two transfers a level could not reach the detector's state inside a conversion (doc/failures.md). `signoff/spazc.toml` and `signoff/spazc_core.toml` run at once after
 the layout and its extraction; signoff starts the range runs last and the faults after every row.

@@ -266,9 +266,9 @@ At block level `make sampling` now prints the lift delay, which follows the out 
 by 0.7 to 1.2 ns at every corner.
 convert: 1.44 LSB at tt, 1.56 at ss_cold, 1.44 at ss_hot and 2.44 at ff_hot, and 0.44 LSB at ss,
 1.32 V, -40 C; range: code 0, and 1023 with ovr, at every corner (`make signoff`, and `signoff sim
-signoff/spazc.toml convert --corner ss_cold --at vdd=1.32`). Out's common mode at the ramp's stop is
-still 0.47 V at ss_cold against 0.54 V at vcm (0.55 V at tt), from the ramp's sink outrunning its
-source there.
+signoff/spazc.toml convert --corner ss_cold --at vdd=1.32`). Out's common mode at the ramp's stop was
+still 0.47 V at ss_cold against 0.54 V at vcm (0.55 V at tt); the cause, a lift still too late, is
+in section Sub-ADC threshold past the redundancy at ss_cold.
 
 ## Gear stalled too
 With the drawn core and the boost PMOS the range deck, already on gear, stopped at tt with
@@ -398,3 +398,38 @@ through the step where each comparator changed.
 ## Icarus stopped on the model's error tables
 With the error tables held as queues read by automatic functions, vvp stopped with a segmentation
 fault before its first conversion. Fix: the table functions are static and clear their queues.
+
+## Sub-ADC threshold past the redundancy at ss_cold
+convert_band at ss_cold (the sequencer behind kit cells; 0 V, 0 V, then +0.3995 to +0.4015 V in
+0.5 mV steps) gave 927, 927, 927, 1023 and 1023, the last two with ovr: 91.4 LSB against 3
+(`signoff sim signoff/spazc.toml convert_band --corner ss_cold`). Each of these conversions decides
+d = +1, +1, 0, and from +0.4005 V the third residue (0.256 V) was read as d = 0, so the fourth lay
+past 0.5 V and every later transfer doubled its excess. A copy of the deck with 0 V and +0.4005 V,
+with out, the strobe and the decisions saved (not kept), put out's common mode 67 to 98 mV below
+vcm at every strobe after the first transfer. Each StrongARM weighs its signal pair and its tap
+pair by their gm, so its threshold follows out's common mode: the sub-ADC alone at ss_cold, out
+driven through 300 ohm, trips at +128 mV with out at vcm, +193 mV 50 mV below it and +289 mV 100 mV
+below it (a bisection deck, not kept). Splitting the comparator's tail into a current-limited tail
+for each pair did not help: +190 to +260 mV at 50 mV below vcm (same deck).
+
+Why out sat low: out's common mode fell about 70 mV in the first 2 ns of each ramp and 20 mV at
+its stop. Current probes in a copy of the deck showed the ramp's source and sink both carrying
+35 uA and out's two sides ramping at 20.9 and 20.6 mV/ns, so the sink did not outrun its source,
+as section Boost lift late at ss_cold had first read it. The charge went into the sampling bank's
+N-side Cs group 1: sobd fell 4.9 ns after so, in the last ns of the preset, so while the preset
+held outn at vdd gon stood at 0.33 to 0.87 V, the out switches stayed off and the group stayed at
+vrefn (0.34 V). When the boost came, 1 ns into the ramp, the group took 143 fC from outn.
+
+Fix: sdr gets 10 kohm onto 110 fF instead of 300 fF, and two inverters square it before the NAND,
+so that the lift comes in the preset: 1.6 to 3.3 ns after so in the converter (ff_hot to ss_cold),
+1.3 to 2.6 ns after the N-side pass gate and 1.8 to 2.3 ns before the ramp, with the N-side group
+within 60 mV of outn as the ramp starts at ss_cold against 689 mV before (copies of the deck with
+bank A's boost nodes saved, at each corner). The first try, 5 kohm onto 300 fF behind the inverters,
+lifted 4.1 ns after so at ss_cold; out's common mode at the strobes came to 12 to 32 mV below vcm,
+convert_band to 2.62 LSB, but convert at ss_cold read 3.44 LSB (-0.44 V gave 66 against a zero
+code of 520). 2.5 kohm onto 300 fF loaded the so driver, and the P-side boost came later.
+With 10 kohm onto 110 fF, out's common mode at the strobes of the convert characterisation lies
+-33.8 to +22.3 mV from vcm at ss_cold and +7.5 to +47.1 mV at the other corners, the model's
+thresholds at its mean are +-127.5 mV at ss_cold (+-231.5 before), convert_band reads 928 to 930
+(2.62 LSB), convert 1.44 to 2.56 LSB, and range gives 0 and 1023 at every corner (clean-clone CI of
+9a2e691).

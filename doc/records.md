@@ -153,12 +153,12 @@ four groups and both sides give equal figures, so one of each is listed.
 | Corner | Lock at vtop (ohm) | Out switch at vcm - 0.3, vcm, vcm + 0.3 V (ohm) | To vrefp, PMOS (ohm) | To vrefn, NMOS (ohm) | Lock boost (V) | Out boost (V) |
 |---|---|---|---|---|---|---|
 | tt | 56 | 151, 185, 224 | 496 | 402 | 0.90 | 0.75 |
-| ss_cold | 103 | 259, 379, 521 | 787 | 703 | 0.81 | 0.71 |
+| ss_cold | 97 | 237, 366, 501 | 787 | 706 | 0.82 | 0.72 |
 | ss_hot | 94 | 195, 307, 394 | 744 | 621 | 0.81 | 0.70 |
 | ff_hot | 44 | 113, 129, 146 | 349 | 309 | 0.99 | 0.78 |
 
 The lock is 24 um wide, with its boost capacitor lifted from vcm, so the lock boost is its gate
-above vtop. It stays under 150 ohm at every corner, with the plate 8.3 mV from vtop at ss_cold. A
+above vtop. It stays under 150 ohm at every corner, with the plate 7.8 mV from vtop at ss_cold. A
 reference switch settles a group of 200 fF with a time constant of 0.16 ns at ss_cold.
 
 ## Bank sampling lag and lock
@@ -171,21 +171,24 @@ points on the free ramp give the level that the held charge stands for. The lag 
 that level on the ramp to lkb at vdd/2. The lock opening runs from lkb at vdd/2 to the lock
 channel resistance at ten times its value during the ramp.
 
-| Corner | Sampling lag (ns) | Lock opening (ns) | Lock closing (ns) | Out switch closing (ns) | Boost lift (ns) | Boost refill from empty (ns) | Lock current in the preset (mA) | Boost dip in the preset (mV) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.043 | 0.039 | 0.33 | 1.53 | 2.25 | 11.0 | 1.19 | 4.9 |
-| ss_cold | 0.105 | 0.046 | 0.49 | 2.30 | 3.28 | 20.4 | 1.06 | 3.7 |
-| ss_hot | 0.092 | 0.051 | 0.53 | 1.81 | 2.99 | 18.6 | 1.19 | 30.5 |
-| ff_hot | 0.026 | 0.034 | 0.26 | 0.98 | 1.68 | 7.0 | 1.19 | 1.7 |
+| Corner | Sampling lag (ns) | Lock opening (ns) | Lock closing (ns) | Out switch closing (ns) | N-side pass gate low (ns) | Boost lift (ns) | Boost refill from empty (ns) | Lock current in the preset (mA) | Boost dip in the preset (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.043 | 0.039 | 0.33 | 1.50 | 0.07 | 1.17 | 11.0 | 1.19 | 4.9 |
+| ss_cold | 0.105 | 0.046 | 0.49 | 2.31 | 0.14 | 1.74 | 20.4 | 1.06 | 2.7 |
+| ss_hot | 0.092 | 0.051 | 0.53 | 1.84 | 0.13 | 1.60 | 18.6 | 1.20 | 31.1 |
+| ff_hot | 0.026 | 0.034 | 0.26 | 0.98 | 0.05 | 0.89 | 7.0 | 1.19 | 1.7 |
 
 The lag changes by 0.079 ns over the corners, inside the 0.1 ns of the offset budget, and the lock
-opens within 0.051 ns at every corner. The closing times run to 90 % of the settled boost. The boost
-lift is sobd falling through vdd/2 after so rises: it must come after the out switch has closed,
-or the boost capacitor drains into its own bottom plate (doc/failures.md), and it does, by 0.7 to
-1.2 ns. In the converter on the drawn core it comes later, 2.0 to 4.9 ns after so. The
-boost holds through the preset, while the p-side plate moves up to 75 mV off vtop. The lag was
-run with out crossing vcm only. Away from vcm the out switch resistance changes by 110 to 140 ohm
-at ss_cold, in opposite directions on the p and n sides.
+opens within 0.051 ns at every corner. The closing times run to 90 % of the settled boost, and the
+pass gate is timed from so to 0.1 V. The boost lift is sobd falling through vdd/2 after so rises.
+It must come after the N side's pass gate has fallen, or the boost capacitor drains into its own
+bottom plate (doc/failures.md), and it does, by 0.84 to 1.60 ns; it comes 0.09 to 0.57 ns before
+the out switch has closed, which leaves the boost that the gate settles at unchanged. In the
+converter on the drawn core it comes 1.6 to 3.3 ns after so (ff_hot to ss_cold), inside the
+preset, 1.8 to 2.3 ns before the ramp starts (copies of the convert_band deck with bank A's boost
+nodes saved, not kept). The boost holds through the preset, while the p-side plate moves up to
+76 mV off vtop. The lag was run with out crossing vcm only. Away from vcm the out switch resistance
+changes by 110 to 140 ohm at ss_cold, in opposite directions on the p and n sides.
 
 ## Bank terminal voltages
 
@@ -193,7 +196,7 @@ at ss_cold, in opposite directions on the p and n sides.
 one of the next section. The bank samples,
 takes a preset edge through its locks, then serves as the MDAC for d = +1, -1 and 0, and is powered
 down, with out held at vss and at vdd in each state. A post script reads every node of the bank
-and prints the largest gate-source, gate-drain and drain-source voltage over its 48 MOS devices.
+and prints the largest gate-source, gate-drain and drain-source voltage over its 52 MOS devices.
 The held figures leave out the 1.5 ns after each control edge but keep the preset edges.
 
 | Figure | Held states and preset edges | Whole record |
@@ -209,9 +212,9 @@ floats between lkb (or sob) falling and the gate reaching the bottom-plate switc
 about -0.46 V for about 0.1 ns. That puts 1.66 to 1.73 V across the pass devices and the lifting
 PMOS XMOTP3 over the whole record (`make stress` on the bank as it stands). A control order
 in which lk rises before lkb falls would remove the dip. The boost lift's NAND (XMSD1 to XMSD4)
-reaches 1.34 to 1.37 V for about 0.05 ns at edges, where so overshoots vdd by 31 mV and sdn dips
-57 mV below vss (the run's stress.dat, read by a script that is not kept); the post script's
-maxima above do not name it because other devices are higher. A helper NMOS from the bottom plate to
+reaches 1.34 to 1.37 V for up to 0.04 ns at edges and the second inverter that squares its RC
+input (XMSB2N, XMSB2P) 1.38 V for up to 0.08 ns (the run's stress.dat, read by a script that is
+not kept); the post script's maxima above do not name them because other devices are higher. A helper NMOS from the bottom plate to
 vtop, gated by lk, was tried and removed, because it lifted the plate before the gate had charged
 and left the n-side out boost stuck off at ff_hot. The dip is not fixed yet.
 
@@ -269,17 +272,17 @@ at the true crossing of the MDAC top plates, at the detector edge, at the lock e
 sampling bank's plates, the residue held, and splits the error against twice the sampled level
 into those four steps. The crossing term holds the compensation step and the MDAC reference
 switches. Figures at the level nearest 0 V of residue, with the range over the five levels from
--0.4 to +0.4 V (clean-clone CI of 60eae51).
+-0.4 to +0.4 V (clean-clone CI of 9a2e691).
 
 | Corner | Crossing (mV) | Detector (mV) | Lock path (mV) | Sampling (mV) | Error (mV) | Error over the levels (mV) |
 |---|---|---|---|---|---|---|
-| tt | -61.21 | +52.55 | +7.71 | -0.94 | -1.89 | -2.63 to -1.71 |
-| ss_cold | -62.87 | +67.70 | +14.22 | -6.04 | +13.01 | +11.42 to +13.01 |
-| ss_hot | -62.01 | +63.02 | +13.53 | -2.97 | +11.57 | +10.15 to +11.57 |
-| ff_hot | -60.57 | +45.46 | +3.51 | +0.55 | -11.04 | -12.01 to -10.44 |
+| tt | -61.21 | +52.04 | +7.64 | -0.90 | -2.42 | -3.17 to -2.26 |
+| ss_cold | -62.86 | +67.08 | +14.19 | -5.59 | +12.82 | +11.01 to +12.82 |
+| ss_hot | -62.00 | +62.47 | +13.42 | -2.88 | +11.01 | +9.67 to +11.01 |
+| ff_hot | -60.56 | +44.96 | +3.67 | +0.40 | -11.53 | -12.55 to -10.97 |
 
-Over the corners the crossing term spreads by 2.3 mV, the detector by 22.2 mV, the lock path by
-10.7 mV and the sampling by 6.6 mV, so the detector and the lock path make most of the spread. The
+Over the corners the crossing term spreads by 2.3 mV, the detector by 22.1 mV, the lock path by
+10.5 mV and the sampling by 6.0 mV, so the detector and the lock path make most of the spread. The
 delays behind them are in the section Detector and ramp on the drawn core.
 
 ## Crossed corners
@@ -385,20 +388,21 @@ listed.
 | Budget | under 150 | under 150 | | change under 0.1 over corners | under 0.15 | |
 | ss_cold_hv | 43 | 40 | 148, 182, 221 | 0.039 | 0.038 | pass |
 | ff_hot_lv | 71 | 65 | 150, 179, 214 | 0.048 | 0.042 | pass |
-| ss_cold_bcs | 118 | 94 | 293, 445, 640 | 0.094 | 0.045 | pass |
+| ss_cold_bcs | 108 | 94 | 272, 426, 606 | 0.094 | 0.045 | pass |
 | ff_hot_wcs | 42 | 40 | 106, 120, 135 | 0.034 | 0.036 | pass |
 | sf_lv | 89 | 77 | 217, 291, 379 | 0.076 | 0.044 | pass |
 | sf_hv | 45 | 41 | 139, 166, 198 | 0.032 | 0.037 | pass |
 | fs_lv | 74 | 66 | 162, 202, 249 | 0.058 | 0.043 | pass |
 | fs_hv | 41 | 39 | 113, 131, 152 | 0.028 | 0.036 | pass |
 | sf_lv_cold | 97 | 81 | 244, 351, 478 | 0.085 | 0.042 | pass |
-| sf_lv_hot | 88 | 78 | 207, 268, 339 | 0.074 | 0.047 | pass |
+| sf_lv_hot | 88 | 78 | 207, 268, 339 | 0.074 | 0.046 | pass |
 | fs_lv_cold | 78 | 68 | 180, 231, 294 | 0.064 | 0.042 | pass |
 | fs_lv_hot | 74 | 68 | 161, 198, 239 | 0.059 | 0.046 | pass |
 
 Over the crossed and the locked corners together the sampling lag runs from 0.026 ns (ff_hot) to
-0.105 ns (ss_cold), a change of 0.079 ns. The out switch is highest at ss_cold_bcs, with 640 ohm at
-vcm + 0.3 V against 521 ohm at ss_cold.
+0.105 ns (ss_cold), a change of 0.079 ns. The out switch is highest at ss_cold_bcs, with 606 ohm at
+vcm + 0.3 V against 501 ohm at ss_cold. At every crossing the boost lift follows the N side's pass
+gate by 0.92 ns or more (lift 0.99 to 1.39 ns after so, pass gate 0.04 to 0.16 ns).
 
 ### Sub-ADC
 
@@ -422,19 +426,30 @@ overdrive past the threshold found.
 | fs_lv_cold | +125.5, -125.5 | 0.54 | 0 | 2.2 | pass |
 | fs_lv_hot | +125.5, -125.5 | 0.53 | 0 | 1.7 | pass |
 
-The comparators hold their budget at every crossing with their inputs at vcm. They do not with
-the inputs' common mode low: at ss_cold with 0.44 V on both inputs the thresholds are +-185.5 mV
-and 26 decisions are wrong (`signoff sim benches/records.toml subadc --corner ss_cold --at
-vcm=0.54,0.44,0.40`), and out's common mode at the ramp's stop is 0.47 V at ss_cold in the
-converter (a copy of the convert deck with out and the boost nodes saved, not kept). The mismatch
-spread of the thresholds was not run at any crossed corner.
+The comparators hold their budget at every crossing with their inputs at vcm. Each weighs its
+signal pair and its tap pair by their gm, so its thresholds follow the inputs' common mode: at
+ss_cold with 0.44 V on both inputs they are +-185.5 mV and 26 decisions are wrong (`signoff sim
+benches/records.toml subadc --corner ss_cold --at vcm=0.54,0.44,0.40`). At the ends of the common
+mode that out has at the strobes in the converter (section Model characterisation) the thresholds
+stay well inside the +-250 mV that a 1.5-bit stage corrects, with no wrong decision (`signoff sim
+benches/records.toml subadc --corner C --at vcm=V1,V2`):
+
+| Corner | Out's common mode (mV from vcm) | Thresholds (mV) | Decision (ns) |
+|---|---|---|---|
+| tt | +7.5, +22.6 | +-120.5, +-111.5 | 0.41 |
+| ss_cold | -33.8, +22.3 | +-165.5, +-105.5 | 0.79, 0.75 |
+| ss_hot | +8.5, +28.4 | +-119.5, +-107.5 | 0.70 |
+| ff_hot | +23.5, +47.1 | +-114.5, +-104.5 | 0.29 |
+
+The mismatch spread of the thresholds was not run at any crossed corner or away from vcm.
 
 ### Whole converter at ss, 1.32 V, -40 C
 
 `signoff sim signoff/spazc.toml convert --corner ss_cold --at vdd=1.32` (design review R6), on the
 extracted core with the blocks around it as schematics: the six inputs give 56, 302, 456, 507, 640
-and 958 with ovr low, within 0.44 LSB, so every transfer crossed before its judging edge. The model
-gives 56, 301, 455, 507, 639 and 956, 2 LSB at most from the transistors.
+and 957 with ovr low, within 0.56 LSB, so every transfer crossed before its judging edge. The model
+gives 56, 301, 455, 506, 639 and 956, 1 LSB at most from the transistors, with its thresholds at
++-136.5 mV.
 
 ## Sequencer delay
 
@@ -446,11 +461,11 @@ error that of -0.44 V against the second code of 0 V.
 
 | Corner | d_cosim delay | clkb to ma | Codes | Error |
 |---|---|---|---|---|
-| ff_hot | 1 ps | 0.155 ns | 498, 498, 46 | 1.44 LSB |
-| ff_hot | 0.1 ns | 0.25 ns | 498, 498, 46 | 1.44 LSB |
-| ss_cold | 0.1 ns | 0.37 ns | 522, 521, 68 | 2.44 LSB |
-| ss_cold | 0.77 ns (the bench's own) | 1.04 ns | 522, 521, 68 | 2.44 LSB |
-| ss_cold | 1.31 ns | 1.58 ns | 522, 521, 68 | 2.44 LSB |
+| ff_hot | 1 ps | 0.153 ns | 497, 497, 45 | 1.44 LSB |
+| ff_hot | 0.1 ns | 0.25 ns | 497, 497, 45 | 1.44 LSB |
+| ss_cold | 0.1 ns | 0.37 ns | 521, 521, 68 | 2.44 LSB |
+| ss_cold | 0.77 ns (the bench's own) | 1.04 ns | 521, 521, 68 | 2.44 LSB |
+| ss_cold | 1.31 ns | 1.58 ns | 521, 521, 68 | 2.44 LSB |
 
 `signoff sim benches/records.toml kit_flop --corner CORNER` clocks a kit sg13g2_dfrbp_1 and drives
 the timing logic's ma through a kit sg13g2_buf_1, with no clock tree: ma follows the clock by
@@ -495,8 +510,8 @@ decoupling capacitor (36 um a side) is drawn as two squares of 25.46 um, which L
 | DRC, kit KLayout deck, one thread | 0 errors | `signoff run signoff/spazc_core.toml` |
 | LVS | match | `signoff run signoff/spazc_core.toml` |
 | Planted fault (two unit capacitors swapped) | fails LVS | `signoff run signoff/spazc_core.toml` |
-| Area | 203,451 um2 | `signoff run signoff/spazc_core.toml` |
-| Extracted wiring capacitance, all nets | 3,259 fF | `signoff run signoff/spazc_core.toml` |
+| Area | 214,258 um2 | `signoff run signoff/spazc_core.toml` |
+| Extracted wiring capacitance, all nets | 3,381 fF | `signoff run signoff/spazc_core.toml` |
 
 ### Summing nodes and wire loads
 
@@ -559,19 +574,19 @@ reference decoupling inside it, and every control comes from a bench source thro
 bank samples +0.1 V and -0.1 V itself, its input switches opening 0.5 ns before its lock, and its
 charge is read before its transfer with its top plates within 0.3 mV of the lock level and its
 detector pair on. The sampling bank's lock opens 40 ns after the transfer starts and the ramp
-stops 0.2 ns later. Nine halves run, and the last two of each bank are read
-(`signoff sim signoff/spazc_core.toml gain --corner tt,ss_cold,ss_hot,ff_hot -j 3`).
+stops 0.2 ns later. Nine halves run, and the last two of each bank are read (`signoff run
+signoff/spazc_core.toml` in the clean-clone CI of 9a2e691).
 
 | Corner | A to B | B to A | Share A | Share B | Latest crossing (ns after the transfer starts) |
 |---|---|---|---|---|---|
-| tt | 1.99988 | 2.00086 | 0.317 | 0.312 | 34.3 |
-| ss_cold | 1.99872 | 1.99947 | 0.302 to 0.303 | 0.298 to 0.299 | 31.3 |
-| ss_hot | 1.99997 | 2.00068 | 0.282 | 0.277 | 33.4 |
-| ff_hot | 1.99994 | 2.00076 | 0.339 | 0.334 | 35.8 |
+| tt | 1.99987 | 2.00090 | 0.318 | 0.313 | 34.3 |
+| ss_cold | 1.99888 | 1.99974 | 0.303 to 0.304 | 0.299 to 0.300 | 31.3 |
+| ss_hot | 1.99994 | 2.00072 | 0.282 | 0.278 | 33.4 |
+| ff_hot | 1.99991 | 2.00080 | 0.340 | 0.335 | 35.8 |
 
-Over the 20 mismatch samples at tt (`signoff sim signoff/spazc.toml gain --corner tt -j 3`) bank
-A reads 1.99929 to 2.00100 and bank B 2.00023 to 2.00185, against the limit of 1.997 to 2.003.
-The latest crossing of a sample comes 34.9 ns after its transfer starts. No run stopped on
+Over the 20 mismatch samples at tt (the same CI run, `signoff/spazc.toml`) bank A reads 1.99769 to
+2.00139 and bank B 1.99994 to 2.00179, against the limit of 1.997 to 2.003.
+The latest crossing of a sample comes 36.2 ns after its transfer starts. No run stopped on
 "timestep too small".
 
 The old and the new deck at tt, each on the netlist that its configuration simulates:
@@ -601,16 +616,16 @@ and 30 s in signoff/spazc.toml; the 20 samples took 801 s of CPU (4 min 46 s on 
 
 ### Detector and ramp on the drawn core
 
-The overshoot bench on the extracted core (`make test`, clean-clone CI of 60eae51) gives
+The overshoot bench on the extracted core (`make test`, clean-clone CI of 9a2e691) gives
 the detector's delay from the true crossing to zc, the lock delay and the differential ramp rate
 inside the whole circuit, at the worst of its five residue levels:
 
 | Corner | Detector (ns) | Lock (ns) | Ramp (mV/ns) | Transfer error (mV) | Strobe shift (mV) |
 |---|---|---|---|---|---|
-| tt | 1.23 | 1.48 | 43.1 | -2.6 | -10.5 |
-| ss_cold | 1.67 | 2.06 | 41.2 | +13.0 | -7.1 |
-| ss_hot | 1.58 | 1.98 | 39.8 | +11.6 | -8.4 |
-| ff_hot | 1.01 | 1.19 | 45.1 | -12.0 | -11.7 |
+| tt | 1.22 | 1.47 | 43.0 | -3.2 | -10.3 |
+| ss_cold | 1.65 | 2.05 | 41.2 | +12.8 | -7.2 |
+| ss_hot | 1.57 | 1.97 | 39.7 | +11.0 | -8.3 |
+| ff_hot | 1.00 | 1.18 | 45.0 | -12.5 | -10.3 |
 
 The detector takes 0.35 to 0.5 ns more than on the schematic, from the wiring of its current
 comparison (compare 25 fF, mirror 15 fF, zc 5 fF) and of its preamp outputs (47 and 52 fF), over
@@ -625,29 +640,30 @@ delays.
 The convert bench measures the model's parameters at its corner from three conversions of +0.29,
 -0.36 and +0.07 V through the sequencer, on the extracted core, and then compares the model without
 noise against the transistor codes of its six inputs. The figures below come from
-the convert runs of the clean-clone CI of 60eae51.
+the convert runs of the clean-clone CI of 9a2e691.
 
-| Corner | gain_ab | gain_ba | Thresholds (mV) | Sample offset (mV) | Strobe shift (mV) | Detector noise at the residue (uV) | Errors, range (mV) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.99995 | 1.99871 | +-138.5 | -1.31 | -4.60 | 255 | -5.8 to -2.4 |
-| ss_cold | 1.99440 | 1.99868 | +-231.5 | -0.85 | -0.95 | 173 | +3.5 to +12.7 |
-| ss_hot | 1.99829 | 1.99898 | +-156.5 | -0.95 | -3.56 | 328 | +6.8 to +10.8 |
-| ff_hot | 1.99860 | 1.99983 | +-110.5 | -1.73 | -6.52 | 330 | -14.4 to -11.0 |
+| Corner | gain_ab | gain_ba | Thresholds (mV) | Sample offset (mV) | Strobe shift (mV) | Detector noise at the residue (uV) | Errors, range (mV) | Out's common mode at the strobes (mV from vcm) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.00366 | 2.00004 | +-116.5 | -1.30 | -6.32 | 255 | -5.7 to -2.2 | +7.5 to +22.6 |
+| ss_cold | 1.99654 | 1.99823 | +-127.5 | -0.87 | -3.63 | 173 | +4.7 to +10.6 | -33.8 to +22.3 |
+| ss_hot | 1.99773 | 1.99884 | +-114.5 | -0.94 | -4.97 | 328 | +6.2 to +9.3 | +8.5 to +28.4 |
+| ff_hot | 2.00180 | 2.00076 | +-109.5 | -1.73 | -6.55 | 330 | -14.6 to -11.6 | +23.5 to +47.1 |
 
-The gains come from every transfer of a direction, with an intercept for each d. At ss_cold
-gain_ab reads 1.9944 against 1.9987 from the gain bench, whose bank holds a charge set by the
-bench rather than by a conversion; the slope over the conversion's transfers also carries whatever
-in the detector and lock delays follows the level there, and the model's codes still follow the
-transistors' within 2 LSB. The sub-ADC thresholds are read at the common mode that out has at the
-strobe in these conversions, where they sit well outside the ideal +-125 mV. They stay inside the
-redundancy, since the ramp still reaches the largest level that they allow.
+The gains come from every transfer of a direction, with an intercept for each d. They differ from
+the gain bench's (1.99987 and 2.00090 at tt, 1.99888 and 1.99974 at ss_cold), whose bank holds a
+charge set by the bench rather than by a conversion; the slope over the conversion's transfers also
+carries whatever in the detector and lock delays follows the level there, and the model's codes
+still follow the transistors' within 2 LSB. The sub-ADC thresholds are read at the mean of out's
+common mode at the strobes of these conversions; the last column is its range over the 27
+transfers, from the report that the convert command prints. The comparators' thresholds at the
+ends of those ranges are in the section Sub-ADC under Crossed corners.
 
 | Corner | Transistor codes | Model codes | Largest difference (LSB) |
 |---|---|---|---|
-| tt | 55, 302, 456, 507, 640, 958 | 56, 302, 456, 507, 640, 957 | 1 |
-| ss_cold | 69, 314, 469, 519, 652, 969 | 69, 316, 470, 520, 651, 967 | 2 |
-| ss_hot | 69, 315, 469, 521, 654, 971 | 69, 315, 469, 520, 653, 970 | 1 |
-| ff_hot | 46, 292, 446, 498, 631, 948 | 46, 292, 446, 497, 629, 948 | 2 |
+| tt | 55, 301, 455, 507, 640, 957 | 55, 301, 455, 506, 639, 957 | 1 |
+| ss_cold | 68, 315, 469, 521, 652, 969 | 69, 314, 468, 519, 653, 970 | 2 |
+| ss_hot | 68, 315, 468, 520, 653, 970 | 69, 314, 468, 519, 652, 970 | 1 |
+| ff_hot | 45, 292, 446, 497, 630, 948 | 46, 292, 446, 497, 629, 948 | 1 |
 
 Before this form, a bench-driven transfer run of two transfers after each sample gave the model
 1 to 4 LSB above the transistors at ss_cold (Design failures, section Model above the transistors at
@@ -660,25 +676,35 @@ on a coherent sine of 67 cycles in 2048 samples:
 
 | Level | SNDR (dB) | SFDR (dB) | ENOB |
 |---|---|---|---|
-| -1 dBFS | 57.74 | 72.11 | 9.30 |
-| -0.5 dBFS | 58.08 | 71.51 | 9.36 |
-| -0.2 dBFS | 58.43 | 72.02 | 9.41 |
+| -1 dBFS | 57.49 | 68.36 | 9.26 |
+| -0.5 dBFS | 58.24 | 68.33 | 9.38 |
+| -0.2 dBFS | 58.40 | 69.49 | 9.41 |
 
-None of them clips: the offset at ss_hot is about +10 mV, and -0.2 dBFS leaves 11.3 mV below full
-scale. A larger offset of the same sign would clip the -0.2 dBFS sine first.
+None of them clips: the offset at ss_hot is about +8 mV, and -0.2 dBFS leaves 11.3 mV below full
+scale. A larger offset of the same sign would clip the -0.2 dBFS sine first. The same sndr bench
+at the other corners gives 57.70 dB at tt, 55.17 dB at ss_cold (SFDR 60.63 dB) and 56.45 dB at
+ff_hot on the -1 dBFS sine.
 
-`make linearity` ran the sndr bench at tt, ss_hot and ff_hot and then the model, with noise, on a
-slow ramp 6 % past both ends of the range, 16 samples a code:
+`make linearity` ran the sndr bench at tt, ss_cold, ss_hot and ff_hot and then the model, with
+noise, on a slow ramp 6 % past both ends of the range, 16 samples a code:
 
 | Corner | DNL (LSB) | INL (LSB) | Missing codes |
 |---|---|---|---|
-| tt | -0.44 to +0.56 | -0.59 to +0.94 | 0 |
-| ss_hot | -0.44 to +0.56 | -0.97 to +0.75 | 0 |
-| ff_hot | -0.44 to +0.50 | -0.61 to +1.06 | 0 |
+| tt | -0.37 to +0.57 | -0.67 to +1.13 | 0 |
+| ss_cold | -0.56 to +0.37 | -0.28 to +2.43 | 0 |
+| ss_hot | -0.44 to +0.56 | -0.70 to +0.96 | 0 |
+| ff_hot | -0.37 to +0.82 | -0.92 to +1.39 | 0 |
 
-At ff_hot the INL stays within -0.26 to +0.13 LSB over codes 47 to 100, so the codes that sat 2.1
-to 2.4 LSB low near negative full scale on the earlier core did not come from the per-transfer
-error against level or from the sub-ADC. On the present core the convert error at ff_hot is 1.44 LSB at -0.44 V,
-and the model gives the same code there (46). What is left is the zero-input code's own
-quantisation (the model puts 0 V at 497, the transistors at 498, up to 1 LSB either way) and the
-transfer gains a little below 2, which compress both ends by about 0.3 LSB.
+At ss_cold no code is missing and the DNL stays within +-0.6 LSB over the whole range, so the
+model's sweep finds no band where a residue leaves the range, with its thresholds at +-127.5 mV.
+Its INL rises to +2.43 LSB around code 342 (about -0.17 V), +1.4 LSB above its value at the
+zero-input code. The per-transfer errors at ss_cold spread over 5.9 mV with d and level (4.7 to
+10.6 mV, section Model characterisation) against 2.9 to 3.5 mV at the other corners, which is
+where such a bump can come from; the sweep was not split further. The model's thresholds are fixed
+at the mean of out's common mode, so the sweep does not show the thresholds moving from transfer
+to transfer, which the transistor rows convert and convert_band do.
+
+At ff_hot the INL stays within -0.57 to -0.09 LSB over codes 47 to 100, so the codes that sat 2.1
+to 2.4 LSB low near negative full scale on an earlier core did not come from the per-transfer error
+against level or from the sub-ADC. On the present core the convert error at ff_hot is 1.44 LSB,
+and the model gives 46 at -0.44 V where the transistors give 45.
