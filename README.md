@@ -258,9 +258,11 @@ passed in 34 min 20 s on 8 cores: `signoff/spazc.toml` SIGNOFF OPEN with only th
 `signoff/spazc_core.toml` SIGNOFF PASS. `make sim-time` summed 192 minutes of ngspice runs from its
 run folders: convert 72, offset 45, wakeup 16, range 15, convert_band 13, gain 9 (both
 configurations), convert_late 6, the faults 5, sndr 4, overshoot 3, power 3, the rest under 1.
-These are wall times of runs that shared the 8 cores, so they overstate the CPU time. CI misses its
-30 minutes on 8 cores (on the pending list as ci-time); on a 2-core machine as fast as this one the
-192 minutes would come to about 96, under CI's 120-minute stop. On the machine of an earlier
+These are wall times of runs that shared the 8 cores, so they overstate the CPU time. A second
+clean-clone run, of 12bfb9e, gave the same figures in 39 min 30 s with 233 minutes summed, and
+`time` put the whole of `.ci/run` at 192 CPU-minutes of user time. CI misses its 30 minutes on 8
+cores (on the pending list as ci-time); on a 2-core machine as fast as this one the 192 CPU-minutes
+would come to about 96 minutes, under CI's 120-minute stop. On the machine of an earlier
 session the same benches without convert_band, on the bank before its lift was moved, summed 280
 minutes in 41 min 29 s (clean-clone run of 5ada408). The largest cost is the model's
 characterisation, which reads 27 transfers inside real conversions, because a bench-driven run of
