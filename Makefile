@@ -101,7 +101,10 @@ zcd-trip:
 	$(SIGNOFF) sim $(RECORDS) zcd_trip --corner tt --samples 10
 
 switches:
-	for corner in tt ss_cold ss_hot ff_hot; do $(SIGNOFF) sim $(RECORDS) switches --corner $$corner; done
+	for corner in tt ss_cold ss_hot ff_hot; do \
+	  $(SIGNOFF) sim $(RECORDS) switches --corner $$corner || exit 1; \
+	  $(SIGNOFF) sim $(RECORDS) input_switch --corner $$corner || exit 1; \
+	done
 
 sampling:
 	for corner in tt ss_cold ss_hot ff_hot; do $(SIGNOFF) sim $(RECORDS) sampling --corner $$corner; done

@@ -5,7 +5,7 @@ XMI1 trkb trk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; minimum, drives two g
 XMI2 trkb trk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     ; minimum, twice the NMOS for equal edges
 
 * MAIN SWITCH
-XMS out gate in vss sg13_lv_nmos w=4u l=0.13u ng=2       ; about 60 ohm at vdd + vin, small next to the 1 kohm source
+XMS out gate in vss sg13_lv_nmos w=4u l=0.13u ng=2       ; 281 to 363 ohm over vcm +- 0.25 V at ss_cold, small next to the 1 kohm source
 
 * BOOTSTRAP CAPACITOR
 XCB top bottom cap_cmim w=11.5u l=11.5u                  ; 200 fF, ten times the gate load, so the boost is 0.9 vdd
