@@ -8,7 +8,8 @@ reading of the plan as revised after them. R21 to R26 come from the review of th
 clean-clone CI run, the offset waveforms, the netlists and the layout), and R27 to R29 from a
 reading of the plan for the model and the logic. R30 comes from a converter bench with the
 sequencer's controls behind kit cells, R31 from a reading of the documents against the
-specification, and R32 from a converter bench at ss_cold with inputs near +0.40 V. Each finding below has the test or run that covers it.
+specification, and R32 from a converter bench at ss_cold with inputs near +0.40 V. Each finding
+below has the test or run that covers it.
 Status "covered" means that the test or run exists and was run; the result is in the README's
 results table or in the record named.
 
@@ -120,7 +121,8 @@ results table or in the record named.
      - Lock NMOS to vtop with its gate boosted to about vtop + vdd. Cs to out through an NMOS
        whose gate is boosted by a fixed level above out.
      - ``make switches`` prints each switch's resistance at its node level at every corner.
-       Covered: lock 97 ohm at ss_cold and 44 ohm at ff_hot, Cs to out 237 to 501 ohm at ss_cold (doc/records.md).
+       Covered: lock 97 ohm at ss_cold and 44 ohm at ff_hot, Cs to out 237 to 501 ohm and the
+       input switch 281 to 363 ohm at ss_cold (doc/records.md).
        On the drawn core the Cs switch gates could not follow outn down from vdd; a PMOS now lifts
        each boost capacitor's bottom plate to out once the pass gate has fallen, 1.6 to 3.3 ns
        after so by a squared RC delay, inside the preset (doc/failures.md).

@@ -199,7 +199,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make zcd-delay`, `make zcd-trip` | detector delay and trip point at the recorded corners |
 | `make gain-nominal` | bank gain without mismatch |
 | `make overshoot` | per-transfer error split by event against the residue level |
-| `make switches`, `make sampling` | bank switch resistances, sampling lag and lock timing at the locked corners |
+| `make switches`, `make sampling` | bank and input switch resistances, sampling lag and lock timing at the locked corners |
 | `make stress` | largest terminal voltages of the bank, the ramp and the input switches at ff_hot |
 | `make -k -j2 crossed` | each block's shortest benches at the crossed corners |
 | `make layout` | draws the core in Magic (build/gds/spazc_core.gds, never committed), extracts it with `signoff extract` and merges each transistor's fingers (build/extracted/spazc_core_merged.spice, which `signoff/spazc.toml` simulates) |
@@ -262,9 +262,10 @@ These are wall times of runs that shared the 8 cores, so they overstate the CPU 
 clean-clone run, of 12bfb9e, gave the same figures in 39 min 30 s with 233 minutes summed, and
 `time` put the whole of `.ci/run` at 192 CPU-minutes of user time. CI misses its 30 minutes on 8
 cores (on the pending list as ci-time); on a 2-core machine as fast as this one the 192 CPU-minutes
-would come to about 96 minutes, under CI's 120-minute stop. On the machine of an earlier
-session the same benches without convert_band, on the bank before its lift was moved, summed 280
-minutes in 41 min 29 s (clean-clone run of 5ada408). The largest cost is the model's
-characterisation, which reads 27 transfers inside real conversions, because a bench-driven run of
-two transfers a level could not reach the detector's state inside a conversion (doc/failures.md). `signoff/spazc.toml` and `signoff/spazc_core.toml` run at once after
+would come to about 96 minutes, under CI's 120-minute stop. On the machine of an earlier session
+the same benches without convert_band, on the bank before its lift was moved, summed 280 minutes in
+41 min 29 s (clean-clone run of 5ada408). The model adds the characterisation inside convert (6.6
+to 7.1 min a corner), which reads 27 transfers inside real conversions, because a bench-driven run
+of two transfers a level could not reach the detector's state inside a conversion
+(doc/failures.md). `signoff/spazc.toml` and `signoff/spazc_core.toml` run at once after
 the layout and its extraction; signoff starts the range runs last and the faults after every row.

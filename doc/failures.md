@@ -418,7 +418,8 @@ its stop. Current probes in a copy of the deck showed the ramp's source and sink
 as section Boost lift late at ss_cold had first read it. The charge went into the sampling bank's
 N-side Cs group 1: sobd fell 4.9 ns after so, in the last ns of the preset, so while the preset
 held outn at vdd gon stood at 0.33 to 0.89 V, the out switches stayed off and the group stayed
-near vrefn (0.33 to 0.35 V). When the boost came, 1 ns into the ramp, the group took 143 fC from outn.
+near vrefn (0.33 to 0.35 V). When the boost came, 1 ns into the ramp, the group took 143 fC from
+outn.
 
 Fix: sdr gets 10 kohm onto 110 fF instead of 300 fF, and two inverters square it before the NAND,
 so that the lift comes in the preset: 1.6 to 3.3 ns after so in the converter (ff_hot to ss_cold),

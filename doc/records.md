@@ -2,7 +2,8 @@
 
 These runs are longer sweeps of single blocks, kept out of CI. They use `benches/records.toml`,
 which has the locked corners, sf and fs at 1.2 V and 27 C, and the crossed corners of the last
-section. All figures are from the schematic.
+section. Block figures are from the schematic; the sections that run the whole converter say so
+and run it on the extracted core.
 
 ## Detector trip point
 
@@ -161,6 +162,21 @@ The lock is 24 um wide, with its boost capacitor lifted from vcm, so the lock bo
 above vtop. It stays under 150 ohm at every corner, with the plate 7.8 mV from vtop at ss_cold. A
 reference switch settles a group of 200 fF with a time constant of 0.16 ns at ss_cold.
 
+The input switch (spazc_boot, XMS) runs on its own bench, `signoff sim benches/records.toml
+input_switch --corner C` (also in `make switches`): it holds 45 ns to charge its bootstrap
+capacitor, then tracks an input at vcm - 0.25, vcm and vcm + 0.25 V into 0.8 pF, and a 20 uA step
+from out gives its resistance. The boost is the gate above out.
+
+| Corner | Input switch at vcm - 0.25, vcm, vcm + 0.25 V (ohm) | Boost (V) |
+|---|---|---|
+| tt | 217, 235, 256 | 1.06 to 1.08 |
+| ss_cold | 281, 319, 363 | 0.97 to 0.98 |
+| ss_hot | 306, 339, 375 | 0.97 to 0.98 |
+| ff_hot | 205, 216, 228 | 1.14 to 1.16 |
+
+At ss_cold the switch and the 1 kohm source settle 0.8 pF with a time constant of about 1.1 ns,
+well inside the sample clock.
+
 ## Bank sampling lag and lock
 
 `make sampling`, that is `signoff sim benches/records.toml sampling --corner C`. The boost
@@ -214,7 +230,8 @@ PMOS XMOTP3 over the whole record (`make stress` on the bank as it stands). A co
 in which lk rises before lkb falls would remove the dip. The boost lift's NAND (XMSD1 to XMSD4)
 reaches 1.34 to 1.37 V for up to 0.04 ns at edges and the second inverter that squares its RC
 input (XMSB2N, XMSB2P) 1.38 V for up to 0.08 ns (the run's stress.dat, read by a script that is
-not kept); the post script's maxima above do not name them because other devices are higher. A helper NMOS from the bottom plate to
+not kept); the post script's maxima above do not name them because other devices are higher. A
+helper NMOS from the bottom plate to
 vtop, gated by lk, was tried and removed, because it lifted the plate before the gate had charged
 and left the n-side out boost stuck off at ff_hot. The dip is not fixed yet.
 
@@ -432,7 +449,7 @@ ss_cold with 0.44 V on both inputs they are +-185.5 mV and 26 decisions are wron
 benches/records.toml subadc --corner ss_cold --at vcm=0.54,0.44,0.40`). At the ends of the common
 mode that out has at the strobes in the converter (section Model characterisation) the thresholds
 stay well inside the +-250 mV that a 1.5-bit stage corrects, with no wrong decision (`signoff sim
-benches/records.toml subadc --corner C --at vcm=V1,V2`):
+benches/records.toml subadc --corner C --at vcm=V1,V2`, on the sub-ADC's schematic):
 
 | Corner | Out's common mode (mV from vcm) | Thresholds (mV) | Decision (ns) |
 |---|---|---|---|
