@@ -6,7 +6,7 @@ VVP     := build/spazc_seq.vvp
 
 .PHONY: all layout gds layout-png rtl test test-rtl test-measure test-stress signoff convert zcd-delay zcd-trip gain-nominal \
 	sndr-trials linearity sim-time \
-	overshoot switches sampling stress crossed clean
+	overshoot switches sampling stress crossed ends clean
 
 all: rtl
 
@@ -108,6 +108,19 @@ switches:
 
 sampling:
 	for corner in tt ss_cold ss_hot ff_hot; do $(SIGNOFF) sim $(RECORDS) sampling --corner $$corner; done
+
+# Both ends of the input range at every corner: convert_negative and its mirror, eight runs at once.
+ENDS := $(foreach corner,tt ss_cold ss_hot ff_hot,convert_negative.$(corner) convert_positive.$(corner))
+ends: rtl layout
+	rm -rf build/ends && mkdir -p build/ends
+	for run in $(ENDS); do \
+	  $(SIGNOFF) sim benches/ends.toml $${run%.*} --corner $${run#*.} --out build/ends/$$run \
+	    > build/ends/$$run.log 2>&1 & \
+	done; wait
+	for run in $(ENDS); do \
+	  grep -q code_error_lsb build/ends/$$run.log || { cat build/ends/$$run.log; exit 1; }; \
+	  echo $$run; grep -h '^vin\|^code_error' build/ends/$$run/spec/*/*/command.log; \
+	done
 
 stress:
 	$(SIGNOFF) sim $(RECORDS) stress --corner ff_hot

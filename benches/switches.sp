@@ -24,9 +24,12 @@ ccm vcm 0 2p
 ctop vtop 0 2p
 
 * OUT AT THREE LEVELS
-voutpsrc outpsrc 0 pwl(0 {low} 12n {low} 12.2n {vcmv} 22n {vcmv} 22.2n {high})
+* As in the converter, the preset holds outp at vss and outn at vdd while so forms the boosts
+* (from 0.7 ns, after an operating point at the low level),
+* so the N side's boost is formed with its out at vdd; out then moves to each level in turn.
+voutpsrc outpsrc 0 pwl(0 {low} 0.5n {low} 0.7n 0 5n 0 5.2n {low} 12n {low} 12.2n {vcmv} 22n {vcmv} 22.2n {high})
 routp outpsrc outp 50
-voutnsrc outnsrc 0 pwl(0 {low} 12n {low} 12.2n {vcmv} 22n {vcmv} 22.2n {high})
+voutnsrc outnsrc 0 pwl(0 {low} 0.5n {low} 0.7n {vdd} 5n {vdd} 5.2n {low} 12n {low} 12.2n {vcmv} 22n {vcmv} 22.2n {high})
 routn outnsrc outn 50
 
 * CONTROLS
@@ -59,15 +62,16 @@ xloadp xp 0 cap_cmim w=10.3u l=10.3u
 xloadn xn 0 cap_cmim w=10.3u l=10.3u
 
 * CURRENT STEPS
-* Out switches at 6 ns into each out level, the locks at 16 ns, the references at 38 and 47 ns.
-* The reference steps wait 4 ns, since a bottom plate takes about 3 ns to slew 0.5 V at ss_cold.
-ibp1 0 xdut.bp1 pwl(0 0 6n 0 6.1n {iout} 10n {iout} 10.1n 0 16n 0 16.1n {iout} 20n {iout} 20.1n 0
+* Out switches at 8 ns, 16 ns and 26 ns, 2.8 ns after the preset and 3.8 ns into the other out
+* levels, the locks at 16 ns, the references at 38 and 47 ns. The reference steps wait 4 ns,
+* since a bottom plate takes about 3 ns to slew 0.5 V at ss_cold.
+ibp1 0 xdut.bp1 pwl(0 0 8n 0 8.1n {iout} 11.9n {iout} 12n 0 16n 0 16.1n {iout} 20n {iout} 20.1n 0
 + 26n 0 26.1n {iout} 30n {iout} 30.1n 0 38n 0 38.1n {iref} 42n {iref} 42.1n 0 47n 0 47.1n {iref})
-ibp2 0 xdut.bp2 pwl(0 0 6n 0 6.1n {iout} 10n {iout} 10.1n 0 16n 0 16.1n {iout} 20n {iout} 20.1n 0
+ibp2 0 xdut.bp2 pwl(0 0 8n 0 8.1n {iout} 11.9n {iout} 12n 0 16n 0 16.1n {iout} 20n {iout} 20.1n 0
 + 26n 0 26.1n {iout} 30n {iout} 30.1n 0 38n 0 38.1n {iref} 42n {iref} 42.1n 0 47n 0 47.1n {iref})
-ibn1 0 xdut.bn1 pwl(0 0 6n 0 6.1n {iout} 10n {iout} 10.1n 0 16n 0 16.1n {iout} 20n {iout} 20.1n 0
+ibn1 0 xdut.bn1 pwl(0 0 8n 0 8.1n {iout} 11.9n {iout} 12n 0 16n 0 16.1n {iout} 20n {iout} 20.1n 0
 + 26n 0 26.1n {iout} 30n {iout} 30.1n 0 38n 0 38.1n {iref} 42n {iref} 42.1n 0 47n 0 47.1n {iref})
-ibn2 0 xdut.bn2 pwl(0 0 6n 0 6.1n {iout} 10n {iout} 10.1n 0 16n 0 16.1n {iout} 20n {iout} 20.1n 0
+ibn2 0 xdut.bn2 pwl(0 0 8n 0 8.1n {iout} 11.9n {iout} 12n 0 16n 0 16.1n {iout} 20n {iout} 20.1n 0
 + 26n 0 26.1n {iout} 30n {iout} 30.1n 0 38n 0 38.1n {iref} 42n {iref} 42.1n 0 47n 0 47.1n {iref})
 ixp 0 xp pwl(0 0 16n 0 16.1n {ilock} 20n {ilock} 20.1n 0)
 ixn 0 xn pwl(0 0 16n 0 16.1n {ilock} 20n {ilock} 20.1n 0)
@@ -92,8 +96,8 @@ let vln = v(xn) - v(vtop)
 * OUT SWITCHES AT THREE LEVELS
 set levels = ( low mid high )
 foreach k 1 2 3
-  let before = ($k - 1)*10n + 5.9n
-  let after = ($k - 1)*10n + 9.9n
+  let before = ($k - 1)*10n + 5.9n + 2n*($k = 1)
+  let after = ($k - 1)*10n + 9.9n + 2n*($k = 1)
   foreach node bp1 bp2 bn1 bn2
     meas tran va find v{$node} at=$&before > /dev/null
     meas tran vb find v{$node} at=$&after > /dev/null
@@ -104,6 +108,10 @@ foreach k 1 2 3
   meas tran op find v(outp) at=$&after > /dev/null
   let boost = gp - op
   echo "out_boost_{$levels[$k]}_v = $&boost"
+  meas tran gn find v(xdut.gon) at=$&after > /dev/null
+  meas tran on find v(outn) at=$&after > /dev/null
+  let boost = gn - on
+  echo "out_boost_n_{$levels[$k]}_v = $&boost"
 end
 
 * LOCKS

@@ -32,7 +32,7 @@ XMCCNP ccn cc vrefp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    ; mirror of XMCCPP
 XMCCNN ccn cc vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; mirror of XMCCPN
 
 * BOTTOM PLATES TO OUT
-XMOP1 bp1 gop outp vss sg13_lv_nmos w=14u l=0.13u ng=4   ; 260 to 510 ohm at ss_cold over vcm +- 0.3 V, lag spread 0.05 ns
+XMOP1 bp1 gop outp vss sg13_lv_nmos w=14u l=0.13u ng=4   ; 190 to 310 ohm at ss_cold over vcm +- 0.3 V, N side 200 to 340, schematic
 XMOP2 bp2 gop outp vss sg13_lv_nmos w=14u l=0.13u ng=4   ; equal to XMOP1
 XMON1 bn1 gon outn vss sg13_lv_nmos w=14u l=0.13u ng=4   ; mirror of XMOP1
 XMON2 bn2 gon outn vss sg13_lv_nmos w=14u l=0.13u ng=4   ; mirror of XMOP1
@@ -49,9 +49,12 @@ XMR2NP bn2 r2nb vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=2   ; group 2, d = -1 or 
 
 * OUT SWITCH BOOSTS
 * Each side boosts by vrefp times the capacitive ratio above its own out. A boost of vdd would
-* put the gate near 2.5 V while out sits at vdd in the preset.
-XCBOP topp bottomp cap_cmim w=18u l=18u                      ; 490 fF, boost of 0.9 vrefp at ss_cold over two 14 um gates
-XMOCP1 topp gop vrefp topp sg13_lv_pmos w=1u l=0.13u ng=1    ; refills from empty within 21 ns at ss_cold, bulk on the boosted node
+* put the gate near 2.5 V while out sits at vdd in the preset. The N side forms its boost with
+* outn at vdd and then works near vcm + 0.25 V when a residue ends near negative full scale, with
+* the body effect at its largest, so the capacitor is the widest square that the kit's generator
+* draws (30 um), and the wiring of the drawn core still takes part of the boost.
+XCBOP topp bottomp cap_cmim w=30u l=30u                      ; 1.36 pF, boost of 0.95 to 0.97 vrefp at ss_cold over two 14 um gates, schematic
+XMOCP1 topp gop vrefp topp sg13_lv_pmos w=1u l=0.13u ng=1    ; refills from empty in 56 ns at ss_cold, within the transfer with the switches off, bulk on the boosted node
 XMOCP2 bottomp sob vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; same charge path to vss
 XMODP1 gop vdd guardp vss sg13_lv_nmos w=3u l=0.13u ng=1     ; cascode, 1.33 V gate to drain while a preset edge pulls gop 10 mV below vss
 XMODP2 guardp sob vss vss sg13_lv_nmos w=3u l=0.13u ng=1     ; holds the gate against the off switches' overlap as out swings
@@ -86,7 +89,7 @@ XMSD2 sobd sdf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    ; second input of the
 XMSD3 sobd sdf sdn vss sg13_lv_nmos w=1u l=0.13u ng=1      ; a sharp sdf edge, two 1 um PMOS gates of load
 XMSD4 sdn so vss vss sg13_lv_nmos w=1u l=0.13u ng=1        ; in series with XMSD3, equal to it
 
-XCBON topn bottomn cap_cmim w=18u l=18u                      ; mirror of XCBOP
+XCBON topn bottomn cap_cmim w=30u l=30u                      ; mirror of XCBOP
 XMOCN1 topn gon vrefp topn sg13_lv_pmos w=1u l=0.13u ng=1    ; mirror of XMOCP1
 XMOCN2 bottomn sob vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; mirror of XMOCP2
 XMODN1 gon vdd guardn vss sg13_lv_nmos w=3u l=0.13u ng=1     ; mirror of XMODP1

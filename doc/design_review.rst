@@ -266,6 +266,12 @@ results table or in the record named.
      - serious
      - The boost lift comes within the preset.
      - Row convert_band at ss_cold. Covered.
+   * - R33
+     - Codes of -0.46 to -0.49 V erred 6.24 LSB at ss_cold: N-side out switches, boosted
+       with outn at vdd, lagged near vcm + 0.2 V.
+     - serious
+     - Out boost capacitors of 1.36 pF.
+     - Row convert_negative at ss_cold; make ends. Covered.
    * - S1
      - At vin = -0.5 V with a -20 mV residue error, residues pass -1.2 V and the summing node is
        already past the crossing when the ramp starts. No edge comes, zc_done stays low, and the

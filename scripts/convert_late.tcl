@@ -8,9 +8,9 @@ set root $characterise::root
 set kit_cells [characterise::kit_cells]
 
 # The body of the run: convert_late (0 V, 0 V, -0.44 V) unless another is named, such as
-# convert_band (0 V, 0 V and five inputs near +0.40 V) or convert_negative (0 V, 0 V and four
-# inputs from -0.46 to -0.49 V). Its deck is benches/NAME.inc and it writes
-# NAME.dat.
+# convert_band (0 V, 0 V and five inputs near +0.40 V), convert_negative (0 V, 0 V and four
+# inputs from -0.46 to -0.49 V) or its mirror convert_positive. Its deck is benches/NAME.inc and
+# it writes NAME.dat.
 set body [expr {$argc > 0 ? [lindex $argv 0] : "convert_late"}]
 if {![file exists $root/benches/$body.inc]} {
     error "no bench body benches/$body.inc"
@@ -61,7 +61,7 @@ if {$clock_rise eq ""} {
 # CODES
 set table [measure::read_table [file join $folder $body.dat]]
 set conversions [measure::conversions $table $vdd]
-set expected [dict get {convert_late 3 convert_band 7 convert_negative 6} $body]
+set expected [dict get {convert_late 3 convert_band 7 convert_negative 6 convert_positive 6} $body]
 if {[llength $conversions] != $expected} {
     error "expected $expected conversions, found [llength $conversions]"
 }

@@ -201,6 +201,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make overshoot` | per-transfer error split by event against the residue level |
 | `make switches`, `make sampling` | bank and input switch resistances, sampling lag and lock timing at the locked corners |
 | `make stress` | largest terminal voltages of the bank, the ramp and the input switches at ff_hot |
+| `make ends` | the whole macro near both ends of the input range (convert_negative and its mirror convert_positive) at the locked corners, eight runs at once |
 | `make -k -j2 crossed` | each block's shortest benches at the crossed corners |
 | `make layout` | draws the core in Magic (build/gds/spazc_core.gds, never committed), extracts it with `signoff extract` and merges each transistor's fingers (build/extracted/spazc_core_merged.spice, which `signoff/spazc.toml` simulates) |
 | `make gds` | the drawn core and the cells that LVS compares it with, without the extraction |

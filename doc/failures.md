@@ -434,3 +434,34 @@ With 10 kohm onto 110 fF, out's common mode at the strobes of the convert charac
 thresholds at its mean are +-127.5 mV at ss_cold (+-231.5 before), convert_band reads 928 to 930
 (2.62 LSB), convert 1.44 to 2.56 LSB, and range gives 0 and 1023 at every corner (clean-clone CI of
 9a2e691).
+
+## Out switch boost too low near negative full scale at ss_cold
+convert_negative at ss_cold (the sequencer behind kit cells; 0 V, 0 V, then -0.46 to -0.49 V in
+10 mV steps) gave 521, 521, 46, 35, 24 and 13: 6.24 LSB against 3 (`signoff sim
+signoff/spazc.toml convert_negative --corner ss_cold`, on the bank with 490 fF out boost
+capacitors). Every residue stayed inside +-0.5 V and every decision was right within the
+redundancy. A copy of the characterisation deck with both banks' bottom plates, boost nodes and out
+saved (not kept) split each transfer's error: transfers that end near -0.45 V lost 5 to 7 mV against
+those that end near 0 V, 3.5 mV of it in the charge that the receiving bank held and the rest at
+the lock and in a slower ramp. In the drawn core the receiving bank's N-side out switches had only
+0.58 to 0.61 V of boost (gate above the boost capacitor's bottom plate), the P side 0.64 to 0.67 V,
+against 0.70 to 0.78 V on the switches bench: the N side forms its boost while the preset holds outn
+at vdd, and the extracted gate and boost wiring (34 to 40 fF on each of gop, gon, topp and topn)
+shares its charge. When a residue ends far below vcm, outn crosses near vcm + 0.2 V, where the body
+effect is largest; a 14 um switch with 0.6 V of boost measured 2.5 kohm there at ss_cold against
+0.3 to 0.5 kohm with 0.7 V (a DC deck, not kept). The N-side Cs bottom plates lagged outn by
+13.6 to 16.6 mV at the lock, and outn's ramp slowed from 27.7 to 18.5 mV/ns as they attached, so
+crossings early in the ramp came at a lower slope and overshot less. The switches bench formed every
+boost with out at vcm - 0.3 V, so it showed neither the N side's loss nor the difference between
+the sides; it now forms the boosts at the preset's levels, as the converter does, and prints both.
+
+Fix: XCBOP and XCBON from 490 fF (18 um) to 1.36 pF (30 um, the widest square that the kit's
+generator draws). On the switches bench at ss_cold the boost rose from 0.69 to 0.72 V to 0.75 to
+0.76 V and the N-side switch from 321 to 668 ohm to 203 to 337 ohm over vcm +- 0.3 V. convert_negative
+at ss_cold reads 524, 524, 51, 40, 30 and 20, 2.72 LSB; its mirror, +0.46 to +0.49 V, reads 995,
+1005, 1015 and 1023 with ovr (the last clipped, within 0.5 LSB before it), convert_late 1.44 LSB and
+convert_band 1.00 LSB (`signoff sim` of each at ss_cold, and `make ends`). Near both ends, at every
+corner, no code that is not clipped errs by more than 2.72 LSB (doc/records.md, Both ends of the input range).
+The larger capacitor refills from empty in 56 ns at ss_cold against 20 ns, inside the next transfer, in
+which its out switches are off, and the bank's largest switching stress at ff_hot rose from 1.727
+to 1.736 V (XMOTP3) and from 1.707 to 1.718 V (XMOTN1) (`make stress`).

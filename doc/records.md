@@ -148,18 +148,20 @@ within 0.04 mV of its rail.
 `make switches`, that is `signoff sim benches/records.toml switches --corner C` for each corner.
 The bank starts powered down, so every boost is charged from the operating point. Each switch then
 carries a small current step (20 uA, 80 uA for a lock) at its real node level, and the resistance
-is the voltage step across it over the current. The out switch boost is its gate above out. The
-four groups and both sides give equal figures, so one of each is listed.
+is the voltage step across it over the current. The out switch boost is its gate above out. As
+in the converter, the preset holds outp at vss and outn at vdd while so forms the out boosts, and
+out then steps to each level, so the P and N sides differ; the four groups give equal figures, so
+one group of each side is listed.
 
-| Corner | Lock at vtop (ohm) | Out switch at vcm - 0.3, vcm, vcm + 0.3 V (ohm) | To vrefp, PMOS (ohm) | To vrefn, NMOS (ohm) | Lock boost (V) | Out boost (V) |
-|---|---|---|---|---|---|---|
-| tt | 56 | 151, 185, 224 | 496 | 402 | 0.90 | 0.75 |
-| ss_cold | 97 | 237, 366, 501 | 787 | 706 | 0.82 | 0.72 |
-| ss_hot | 94 | 195, 307, 394 | 744 | 621 | 0.81 | 0.70 |
-| ff_hot | 44 | 113, 129, 146 | 349 | 309 | 0.99 | 0.78 |
+| Corner | Lock at vtop (ohm) | Out switch P side at vcm - 0.3, vcm, vcm + 0.3 V (ohm) | N side (ohm) | To vrefp, PMOS (ohm) | To vrefn, NMOS (ohm) | Lock boost (V) | Out boost P, N (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 57 | 114, 134, 155 | 120, 143, 166 | 496 | 402 | 0.90 | 0.81, 0.80 |
+| ss_cold | 99 | 188, 243, 306 | 203, 265, 337 | 786 | 706 | 0.82 | 0.76, 0.75 |
+| ss_hot | 95 | 171, 212, 254 | 181, 226, 274 | 744 | 622 | 0.81 | 0.76, 0.75 |
+| ff_hot | 44 | 90, 99, 109 | 94, 104, 115 | 349 | 309 | 0.98 | 0.86, 0.85 |
 
 The lock is 24 um wide, with its boost capacitor lifted from vcm, so the lock boost is its gate
-above vtop. It stays under 150 ohm at every corner, with the plate 7.8 mV from vtop at ss_cold. A
+above vtop. It stays under 150 ohm at every corner, with the plate 7.9 mV from vtop at ss_cold. A
 reference switch settles a group of 200 fF with a time constant of 0.16 ns at ss_cold.
 
 The input switch (spazc_boot, XMS) runs on its own bench, `signoff sim benches/records.toml
@@ -189,22 +191,25 @@ channel resistance at ten times its value during the ramp.
 
 | Corner | Sampling lag (ns) | Lock opening (ns) | Lock closing (ns) | Out switch closing (ns) | N-side pass gate low (ns) | Boost lift (ns) | Boost refill from empty (ns) | Lock current in the preset (mA) | Boost dip in the preset (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.043 | 0.039 | 0.33 | 1.50 | 0.07 | 1.17 | 11.0 | 1.19 | 4.9 |
-| ss_cold | 0.105 | 0.046 | 0.49 | 2.31 | 0.14 | 1.74 | 20.4 | 1.06 | 2.7 |
-| ss_hot | 0.092 | 0.051 | 0.53 | 1.84 | 0.13 | 1.60 | 18.6 | 1.20 | 31.1 |
-| ff_hot | 0.026 | 0.034 | 0.26 | 0.98 | 0.05 | 0.89 | 7.0 | 1.19 | 1.7 |
+| tt | 0.039 | 0.039 | 0.33 | 1.34 | 0.07 | 1.17 | 30.3 | 1.19 | 3.4 |
+| ss_cold | 0.094 | 0.046 | 0.49 | 2.11 | 0.14 | 1.74 | 56.1 | 1.16 | 16.6 |
+| ss_hot | 0.084 | 0.051 | 0.54 | 1.78 | 0.13 | 1.60 | 51.3 | 1.17 | 39.7 |
+| ff_hot | 0.024 | 0.034 | 0.26 | 0.86 | 0.05 | 0.89 | 19.1 | 1.20 | 1.4 |
 
-The lag changes by 0.079 ns over the corners, inside the 0.1 ns of the offset budget, and the lock
+The lag changes by 0.070 ns over the corners, inside the 0.1 ns of the offset budget, and the lock
 opens within 0.051 ns at every corner. The closing times run to 90 % of the settled boost, and the
 pass gate is timed from so to 0.1 V. The boost lift is sobd falling through vdd/2 after so rises.
 It must come after the N side's pass gate has fallen, or the boost capacitor drains into its own
-bottom plate (doc/failures.md), and it does, by 0.84 to 1.60 ns; it comes 0.09 to 0.57 ns before
-the out switch has closed, which leaves the boost that the gate settles at unchanged. In the
+bottom plate (doc/failures.md), and it does, by 0.84 to 1.60 ns; it comes 0.17 to 0.37 ns before
+the out switch has closed, and 0.03 ns after it at ff_hot, which leaves the boost that the gate
+settles at unchanged. A boost capacitor refills from empty within the 62.5 ns of the next transfer, in which its out
+switches are off. In the
 converter on the drawn core it comes 1.6 to 3.3 ns after so (ff_hot to ss_cold), inside the
 preset, 1.8 to 2.3 ns before the ramp starts (copies of the convert_band deck with bank A's boost
 nodes saved, not kept). The boost holds through the preset, while the p-side plate moves up to
 76 mV off vtop. The lag was run with out crossing vcm only. Away from vcm the out switch resistance
-changes by 110 to 140 ohm at ss_cold, in opposite directions on the p and n sides.
+changes by 55 to 72 ohm at ss_cold (section Bank switches), in opposite directions on the p and
+n sides.
 
 ## Bank terminal voltages
 
@@ -218,14 +223,14 @@ The held figures leave out the 1.5 ns after each control edge but keep the prese
 | Figure | Held states and preset edges | Whole record |
 |---|---|---|
 | Gate-source (V) | 1.325 (XMODP1) | 1.664 (XMLX1) |
-| Gate-drain (V) | 1.330 (XMODP1) | 1.727 (XMOTP3) |
-| Drain-source (V) | 1.321 (XMOTP1) | 1.707 (XMOTN1) |
+| Gate-drain (V) | 1.330 (XMODP1) | 1.736 (XMOTP3) |
+| Drain-source (V) | 1.321 (XMSD1) | 1.718 (XMOTN1) |
 
 While held, the worst case is the cascode of the out switch pull-down. A preset edge couples
 through the overlap of the off switches and pulls its drain 10 mV below vss for a few 100 ps.
 The whole record is not within 1.32 V. When a boost switches on, the bottom plate of its capacitor
 floats between lkb (or sob) falling and the gate reaching the bottom-plate switch, and it dips to
-about -0.46 V for about 0.1 ns. That puts 1.66 to 1.73 V across the pass devices and the lifting
+about -0.46 V for about 0.1 ns. That puts 1.66 to 1.74 V across the pass devices and the lifting
 PMOS XMOTP3 over the whole record (`make stress` on the bank as it stands). A control order
 in which lk rises before lkb falls would remove the dip. The boost lift's NAND (XMSD1 to XMSD4)
 reaches 1.34 to 1.37 V for up to 0.04 ns at edges and the second inverter that squares its RC
@@ -310,7 +315,8 @@ each block's short benches once at each of them. They are corners of `benches/re
 `signoff sim benches/records.toml BENCH --corner C -j 1 --out build/signoff/BENCH_C`, and its
 figures are kept in `build/crossed/BENCH/C.log`. Every figure is from the schematic, without
 mismatch, and from the cells as they stand: every bench of `make crossed` was run again after the
-detector's second stage was widened and the bank's boost lift changed. The locked corners are not
+detector's second stage was widened and the bank's boost lift changed, and switches and sampling,
+the only ones that hold the bank, again after its out boost capacitors grew. The locked corners are not
 repeated here, and their figures are in the sections above.
 
 | Corner | Process | Supply (V) | Temperature (C) | rppd and cap_cmim |
@@ -397,29 +403,29 @@ ff_hot_wcs. The ZCD deadline holds at 1.32 V on slow parts: the whole converter 
 ### Bank
 
 Benches switches and sampling. The lock is read with a current step at vtop and again as the
-channel resistance during the ramp. Both sides and the four groups give equal figures, so one is
-listed.
+channel resistance during the ramp. Both sides of the lock and the four groups give equal figures,
+so one is listed; the out switch is listed for each side, its boost formed at the preset's levels.
 
-| Corner | Lock at vtop (ohm) | Lock during the ramp (ohm) | Out switch at vcm - 0.3, vcm, vcm + 0.3 V (ohm) | Sampling lag (ns) | Lock opening (ns) | Result |
-|---|---|---|---|---|---|---|
-| Budget | under 150 | under 150 | | change under 0.1 over corners | under 0.15 | |
-| ss_cold_hv | 43 | 40 | 148, 182, 221 | 0.039 | 0.038 | pass |
-| ff_hot_lv | 71 | 65 | 150, 179, 214 | 0.048 | 0.042 | pass |
-| ss_cold_bcs | 108 | 94 | 272, 426, 606 | 0.094 | 0.045 | pass |
-| ff_hot_wcs | 42 | 40 | 106, 120, 135 | 0.034 | 0.036 | pass |
-| sf_lv | 89 | 77 | 217, 291, 379 | 0.076 | 0.044 | pass |
-| sf_hv | 45 | 41 | 139, 166, 198 | 0.032 | 0.037 | pass |
-| fs_lv | 74 | 66 | 162, 202, 249 | 0.058 | 0.043 | pass |
-| fs_hv | 41 | 39 | 113, 131, 152 | 0.028 | 0.036 | pass |
-| sf_lv_cold | 97 | 81 | 244, 351, 478 | 0.085 | 0.042 | pass |
-| sf_lv_hot | 88 | 78 | 207, 268, 339 | 0.074 | 0.046 | pass |
-| fs_lv_cold | 78 | 68 | 180, 231, 294 | 0.064 | 0.042 | pass |
-| fs_lv_hot | 74 | 68 | 161, 198, 239 | 0.059 | 0.046 | pass |
+| Corner | Lock at vtop (ohm) | Lock during the ramp (ohm) | Out switch P side at vcm - 0.3, vcm, vcm + 0.3 V (ohm) | N side (ohm) | Sampling lag (ns) | Lock opening (ns) | Result |
+|---|---|---|---|---|---|---|---|
+| Budget | under 150 | under 150 | | | change under 0.1 over corners | under 0.15 | |
+| ss_cold_hv | 43 | 40 | 112, 133, 155 | 118, 142, 166 | 0.034 | 0.038 | pass |
+| ff_hot_lv | 72 | 65 | 117, 135, 154 | 123, 142, 164 | 0.044 | 0.042 | pass |
+| ss_cold_bcs | 111 | 94 | 198, 253, 321 | 217, 281, 362 | 0.080 | 0.045 | pass |
+| ff_hot_wcs | 42 | 40 | 87, 97, 107 | 90, 101, 111 | 0.032 | 0.036 | pass |
+| sf_lv | 91 | 77 | 157, 194, 236 | 169, 210, 257 | 0.068 | 0.044 | pass |
+| sf_hv | 45 | 41 | 104, 120, 137 | 110, 128, 147 | 0.029 | 0.037 | pass |
+| fs_lv | 75 | 66 | 124, 148, 174 | 131, 158, 187 | 0.054 | 0.043 | pass |
+| fs_hv | 41 | 39 | 89, 101, 113 | 93, 106, 119 | 0.026 | 0.036 | pass |
+| sf_lv_cold | 99 | 81 | 172, 218, 272 | 186, 239, 301 | 0.074 | 0.042 | pass |
+| sf_lv_hot | 89 | 78 | 155, 187, 222 | 164, 200, 240 | 0.067 | 0.046 | pass |
+| fs_lv_cold | 80 | 68 | 131, 161, 194 | 140, 173, 210 | 0.058 | 0.042 | pass |
+| fs_lv_hot | 75 | 68 | 126, 148, 171 | 132, 156, 181 | 0.055 | 0.046 | pass |
 
-Over the crossed and the locked corners together the sampling lag runs from 0.026 ns (ff_hot) to
-0.105 ns (ss_cold), a change of 0.079 ns. The out switch is highest at ss_cold_bcs, with 606 ohm at
-vcm + 0.3 V against 501 ohm at ss_cold. At every crossing the boost lift follows the N side's pass
-gate by 0.92 ns or more (lift 0.99 to 1.39 ns after so, pass gate 0.04 to 0.16 ns).
+Over the crossed and the locked corners together the sampling lag runs from 0.024 ns (ff_hot) to
+0.094 ns (ss_cold), a change of 0.070 ns. The out switch is highest at ss_cold_bcs, with 362 ohm on
+the N side at vcm + 0.3 V against 337 ohm at ss_cold. At every crossing the boost lift follows the
+N side's pass gate by 0.92 ns or more (lift 0.99 to 1.39 ns after so, pass gate 0.04 to 0.15 ns).
 
 ### Sub-ADC
 
@@ -493,6 +499,27 @@ the timing logic's ma through a kit sg13g2_buf_1, with no clock tree: ma follows
 the timing logic, gives the time from clkb at half the supply to the latch's clock falling below
 0.3 V, where its input pull-down is off: 0.032 ns at tt, 0.050 at ss_cold, 0.049 at ss_hot and
 0.023 ns at ff_hot. A control that reaches its pin later than that is taken as the new role.
+
+## Both ends of the input range
+
+`make ends`, that is `signoff sim benches/ends.toml BODY --corner C` for convert_negative and
+convert_positive at each locked corner, eight runs at once. benches/ends.toml is the converter's
+own configuration with the mirror body convert_positive added and a shunt of 1e10 ohm on every
+node, without which the operating point in power-down failed at tt and ss_hot; at ss_cold the codes
+are the same with and without it. Each run is the whole macro on the extracted core with the
+sequencer behind kit cells, as the row convert_negative: 0 V, 0 V, then four inputs, judged against
+the second code of 0 V. A code of 0, or of 1023 with ovr, is clipped by the offset.
+
+| Corner | Zero code | -0.46, -0.47, -0.48, -0.49 V | Error (LSB) | +0.46, +0.47, +0.48, +0.49 V | Error (LSB) |
+|---|---|---|---|---|---|
+| tt | 507 | 34, 24, 14, 3 | -1.96, -1.72, -1.48, -2.24 | 978, 988, 998, 1009 | -0.04, -0.28, -0.52, +0.24 |
+| ss_cold | 524 | 51, 40, 30, 20 | -1.96, -2.72, -2.48, -2.24 | 995, 1005, 1015, 1023 (ovr) | -0.04, -0.28, -0.52, clipped |
+| ss_hot | 521 | 48, 38, 28, 17 | -1.96, -1.72, -1.48, -2.24 | 992, 1002, 1012, 1022 | -0.04, -0.28, -0.52, -0.76 |
+| ff_hot | 497 | 24, 14, 3, 0 | -1.96, -1.72, -2.48, clipped | 968, 978, 989, 999 | -0.04, -0.28, +0.48, +0.24 |
+
+No code that is not clipped errs by more than 2.72 LSB. The negative end sits 1.5 to 2.7 LSB low
+at every corner and the positive end within 0.8 LSB, so about 2 mV at the input is still lost
+near negative full scale; the transfers that lose it were not traced after the repair.
 
 ## Core layout
 
