@@ -121,7 +121,7 @@ results table or in the record named.
      - Lock NMOS to vtop with its gate boosted to about vtop + vdd. Cs to out through an NMOS
        whose gate is boosted by a fixed level above out.
      - ``make switches`` prints each switch's resistance at its node level at every corner.
-       Covered: lock 97 ohm at ss_cold and 44 ohm at ff_hot, Cs to out 237 to 501 ohm and the
+       Covered: lock 99 ohm at ss_cold and 44 ohm at ff_hot, Cs to out 188 to 337 ohm and the
        input switch 281 to 363 ohm at ss_cold (doc/records.md).
        On the drawn core the Cs switch gates could not follow outn down from vdd; a PMOS now lifts
        each boost capacitor's bottom plate to out once the pass gate has fallen, 1.6 to 3.3 ns

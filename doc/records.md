@@ -470,9 +470,9 @@ The mismatch spread of the thresholds was not run at any crossed corner or away 
 
 `signoff sim signoff/spazc.toml convert --corner ss_cold --at vdd=1.32` (design review R6), on the
 extracted core with the blocks around it as schematics: the six inputs give 56, 302, 456, 507, 640
-and 957 with ovr low, within 0.56 LSB, so every transfer crossed before its judging edge. The model
-gives 56, 301, 455, 506, 639 and 956, 1 LSB at most from the transistors, with its thresholds at
-+-136.5 mV.
+and 958 with ovr low, within 0.44 LSB, so every transfer crossed before its judging edge. The model
+gives 56, 302, 455, 507, 639 and 957, 1 LSB at most from the transistors, with its thresholds at
++-135.5 mV.
 
 ## Sequencer delay
 
@@ -484,11 +484,11 @@ error that of -0.44 V against the second code of 0 V.
 
 | Corner | d_cosim delay | clkb to ma | Codes | Error |
 |---|---|---|---|---|
-| ff_hot | 1 ps | 0.153 ns | 497, 497, 45 | 1.44 LSB |
-| ff_hot | 0.1 ns | 0.25 ns | 497, 497, 45 | 1.44 LSB |
-| ss_cold | 0.1 ns | 0.37 ns | 521, 521, 68 | 2.44 LSB |
-| ss_cold | 0.77 ns (the bench's own) | 1.04 ns | 521, 521, 68 | 2.44 LSB |
-| ss_cold | 1.31 ns | 1.58 ns | 521, 521, 68 | 2.44 LSB |
+| ff_hot | 1 ps | 0.155 ns | 497, 497, 45 | 1.44 LSB |
+| ff_hot | 0.1 ns | 0.254 ns | 497, 497, 45 | 1.44 LSB |
+| ss_cold | 0.1 ns | 0.367 ns | 525, 524, 72 | 1.44 LSB |
+| ss_cold | 0.77 ns (the bench's own) | 1.037 ns | 525, 524, 72 | 1.44 LSB |
+| ss_cold | 1.31 ns | 1.58 ns | 525, 524, 72 | 1.44 LSB |
 
 `signoff sim benches/records.toml kit_flop --corner CORNER` clocks a kit sg13g2_dfrbp_1 and drives
 the timing logic's ma through a kit sg13g2_buf_1, with no clock tree: ma follows the clock by
