@@ -120,11 +120,11 @@ XMLX1 passl lk bottoml vss sg13_lv_nmos w=1u l=0.13u ng=1    ; outweighs XMLX2 a
 XMLX2 passl gl topl topl sg13_lv_pmos w=0.5u l=0.13u ng=1    ; holds XMLT2 off while lk is low
 
 * WIRE LOADS
-XCWXP xp vss cparasitic c=80f   ; wire load, 75 to 84 fF in the drawn core
-XCWXN xn vss cparasitic c=80f   ; wire load, 75 to 84 fF in the drawn core
-XCWBP1 bp1 vss cparasitic c=75f ; wire load, 61 to 89 fF in the drawn core
-XCWBP2 bp2 vss cparasitic c=75f ; wire load, 61 to 89 fF in the drawn core
-XCWBN1 bn1 vss cparasitic c=75f ; wire load, 61 to 89 fF in the drawn core
-XCWBN2 bn2 vss cparasitic c=75f ; wire load, 61 to 89 fF in the drawn core
+XCWXP xp vss cparasitic c=80f   ; wire load, 82 to 91 fF in the drawn core
+XCWXN xn vss cparasitic c=80f   ; wire load, 82 to 91 fF in the drawn core
+XCWBP1 bp1 vss cparasitic c=75f ; wire load, 65 to 94 fF in the drawn core
+XCWBP2 bp2 vss cparasitic c=75f ; wire load, 65 to 94 fF in the drawn core
+XCWBN1 bn1 vss cparasitic c=75f ; wire load, 65 to 94 fF in the drawn core
+XCWBN2 bn2 vss cparasitic c=75f ; wire load, 65 to 94 fF in the drawn core
 
 .ends spazc_bank

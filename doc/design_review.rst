@@ -75,8 +75,8 @@ results table or in the record named.
      - moderate
      - Ramp stop in parallel with the lock, lock-to-stop under 0.2 ns.
      - The overshoot bench prints, at every corner in CI, out at the sub-ADC strobe against the
-       held residue for residues from -0.4 to +0.4 V: 1.2 to 11.7 mV below it over the four
-       corners on the extracted core (clean-clone CI of 5ada408), inside the 20 mV budget.
+       held residue for residues from -0.4 to +0.4 V: 2.9 to 9.8 mV below it over the four
+       corners on the extracted core (clean-clone CI of 53bd978), inside the 20 mV budget.
        Covered. The ramp stop itself misses its 0.2 ns at the slow corners (pending as
        ramp-budgets).
    * - R8
@@ -102,8 +102,8 @@ results table or in the record named.
      - A sine at -0.2 dBFS with a +40 mV offset clips.
      - moderate
      - Model sine at -1 dBFS.
-     - sndr bench at ss_hot: 57.49 dB in CI. ``make sndr-trials``: 58.24 and 58.40 dB at -0.5 and
-       -0.2 dBFS, neither clipped with the +8 mV offset there (doc/records.md). Covered.
+     - sndr bench at ss_hot: 57.80 dB in CI. ``make sndr-trials``: 58.30 and 58.61 dB at -0.5 and
+       -0.2 dBFS, neither clipped with the +9 mV offset there (doc/records.md). Covered.
    * - R12
      - First cut at ss_cold: the 2 um switch between the MDAC top plates and the detector measured
        81 kohm, so the detector saw each crossing 7 to 10 ns late (+294 mV of a 91 mV offset) and
@@ -112,8 +112,8 @@ results table or in the record named.
      - No switch between a summing node and the detector. Each bank drives its own input pair,
        and the tail is steered to the MDAC bank's pair.
      - Offset row at every corner in CI. The overshoot bench prints each transfer's error split
-       into crossing, detector, lock path and sampling terms. Covered: offset 4.8 to 14.2 mV
-       over the four corners on the extracted core (clean-clone CI of 9a2e691).
+       into crossing, detector, lock path and sampling terms. Covered: offset 4.8 to 14.7 mV
+       over the four corners on the extracted core (clean-clone CI of 53bd978).
    * - R13
      - The lock transmission gate at vcm measured 5.2 kohm and Cs to out 8.8 kohm at ss_cold, so
        the sampling bank's top plates sat 118 mV off vcm during the ramp.
@@ -131,8 +131,8 @@ results table or in the record named.
        apart at the crossing of d = 0 transfers.
      - serious
      - d = 0 puts two Cs units on vrefp and two on vrefn. The switch to vcm is gone.
-     - convert and offset at every corner in CI. Covered: convert within 1.44 to 2.56 LSB at every
-       corner on the extracted core (clean-clone CI of 9a2e691), once the out switch boost was
+     - convert and offset at every corner in CI. Covered: convert within 1.44 LSB at every
+       corner on the extracted core (clean-clone CI of 53bd978), once the out switch boost was
        lifted in time at ss_cold (doc/failures.md).
    * - R15
      - The detector tail sat at 93 mV at ss, 1.08 V, -40 C and lost 20 % of its current.
@@ -146,8 +146,8 @@ results table or in the record named.
        that stops in the sample and idle clocks.
      - Cost a clock and CI time in the README. Open: about 9.6 s a clock at tt on the extracted
        core (CI run of cf0208a), and 45 min 47 s (60eae51), 41 min 16 s (e717b3c), 41 min 29 s
-       (5ada408), 34 min 20 s (9a2e691) and 39 min 30 s (12bfb9e) in clean-clone CI runs on 8
-       cores against 30 minutes, on the pending list as ci-time.
+       (5ada408), 34 min 20 s (9a2e691), 39 min 30 s (12bfb9e) and 46 min 59 s (53bd978) in
+       clean-clone CI runs on 8 cores against 30 minutes, on the pending list as ci-time.
    * - R17
      - Cs to out with a boost of vdd would put about 2.5 V on its gate with outn at vdd at ff_hot,
        and 1.6 V across the cascode of its pull-down.
@@ -185,8 +185,8 @@ results table or in the record named.
        so the lock and the ramp stop come at fixed times.
      - core_gain at every corner in ``signoff/spazc_core.toml``, bank_gain with 20 samples in
        ``signoff/spazc.toml``; gains of the old and the new deck at tt in doc/records.md. Covered: core_gain
-       1.99888 to 2.00090 at every corner, bank_gain 1.99769 to 2.00179 over 20 samples
-       (clean-clone CI run of 9a2e691).
+       1.99942 to 2.00089 at every corner, bank_gain 1.99884 to 2.00209 over 20 samples
+       (clean-clone CI run of 53bd978).
    * - R22
      - CI took 212 CPU-minutes of simulation before the model, about 110 minutes on a 2-core
        machine against the 120-minute stop, and the model's characterisation, the sndr bench and
@@ -196,7 +196,7 @@ results table or in the record named.
        inside the convert command, which starts the transistor conversion alongside it.
      - ``make sim-time`` after a clean-clone CI run, in the README with the split by bench.
        Missed:
-       the clean-clone CI run of 9a2e691 took 34 min 20 s and 192 minutes of ngspice runs; on the
+       the clean-clone CI run of 53bd978 took 46 min 59 s and 221 CPU-minutes of user time; on the
        pending list as ci-time.
    * - R23
      - pd asserted in the middle of a conversion at ss_cold, released 1 us later: right codes, then
@@ -241,7 +241,7 @@ results table or in the record named.
      - r = G r - (G - 1) d Vr + e(r), with G measured for each direction.
      - rtl/spazc_model.sv and its tests (``make test-model``); model_agreement at every corner.
        Covered: the
-       model's tests pass and model_agreement is 1 to 2 LSB at every corner (CI of 9a2e691).
+       model's tests pass and model_agreement is 1 to 2 LSB at every corner (CI of 53bd978).
    * - R29
      - The locked figures logic.failures and logic.unknown_outputs name one bench, but the plan
        had the reset test as a bench of its own, which signoff would refuse.

@@ -54,42 +54,46 @@ drivers and the sub-ADC, which are not drawn yet, as schematics. The core holds 
 detector, the ramp, the bias lines, the input switches, vtop and the reference decoupling. Model
 figures come from the real-number model with parameters that its bench measured on the same netlist
 at the same corner. "Run" names the command that made the figure, from the project's root; `make
-test` is the whole of CI, and the figures are those of its clean-clone run of 9a2e691 described
+test` is the whole of CI, and the figures are those of its clean-clone run of 53bd978 described
 under Simulation cost. The benches give the sequencer 0.77 ns from clkb to its outputs at every
 corner, a 0.45 ns clock tree and about a kit flop's clock-to-Q at ss_cold.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
 | convert_tt | 3 LSB | 1.44 LSB | tt | extracted core | `make test` |
-| convert | 3 LSB | 1.44 (tt), 2.56 (ss_cold), 1.44 (ss_hot), 1.44 (ff_hot) LSB | every corner | extracted core | `make test` |
-| convert_late | 3 LSB | 2.44 LSB, sequencer behind kit buffers, 1.04 ns from clkb to ma | ss_cold | extracted core | `make test` |
-| convert_band | 3 LSB | 2.62 LSB, +0.3995 to +0.4015 V, sequencer behind kit buffers | ss_cold | extracted core | `make test` |
-| offset | 40 mV | 4.8 (tt), 9.5 (ss_cold), 8.4 (ss_hot), 14.2 (ff_hot) mV | every corner | extracted core | `make test` |
-| offset_mismatch | 40 mV | 1.0 to 9.6 mV at tt, 1.3 to 15.2 mV at ss_cold | tt, ss_cold, 10 samples | extracted core | `make test` |
-| bank_gain | 1.997 to 2.003 | 1.99769 to 2.00139 (A to B), 1.99994 to 2.00179 (B to A) | tt, 20 samples | extracted core alone | `make test` |
-| core_gain | 1.997 to 2.003 | A to B 1.99987 (tt), 1.99888 (ss_cold), 1.99994 (ss_hot), 1.99991 (ff_hot); B to A 2.00090, 1.99974, 2.00072, 2.00080 | every corner | extracted core alone | `make test` |
-| power | 0.45 mW | 0.373 mW | tt | extracted core | `make test` |
+| convert | 3 LSB | 1.44 (tt), 1.44 (ss_cold), 1.44 (ss_hot), 1.44 (ff_hot) LSB | every corner | extracted core | `make test` |
+| convert_late | 3 LSB | 1.44 LSB, sequencer behind kit buffers, 1.04 ns from clkb to ma | ss_cold | extracted core | `make test` |
+| convert_band | 3 LSB | 1.00 LSB, +0.3995 to +0.4015 V, sequencer behind kit buffers | ss_cold | extracted core | `make test` |
+| convert_negative | 3 LSB | 2.72 LSB, -0.46 to -0.49 V, sequencer behind kit buffers | ss_cold | extracted core | `make test` |
+| offset | 40 mV | 4.8 (tt), 12.8 (ss_cold), 9.2 (ss_hot), 14.7 (ff_hot) mV | every corner | extracted core | `make test` |
+| offset_mismatch | 40 mV | 1.7 to 11.6 mV at tt, 6.1 to 20.8 mV at ss_cold | tt, ss_cold, 10 samples | extracted core | `make test` |
+| bank_gain | 1.997 to 2.003 | 1.99884 to 2.00065 (A to B), 1.99987 to 2.00209 (B to A) | tt, 20 samples | extracted core alone | `make test` |
+| core_gain | 1.997 to 2.003 | A to B 1.99984 (tt), 1.99942 (ss_cold), 1.99991 (ss_hot), 1.99989 (ff_hot); B to A 2.00089, 2.00066, 2.00070, 2.00080 | every corner | extracted core alone | `make test` |
+| power | 0.45 mW | 0.372 mW | tt | extracted core | `make test` |
 | pd_current | 2 uA | 1.06 uA, vdd alone | ff_hot | extracted core | `make test` |
 | wakeup_error | 3 LSB | 0 (tt), 1 (ss_cold), 0 (ss_hot), 0 (ff_hot) LSB | every corner | extracted core | `make test` |
 | wakeup_time | 2 us | 0.96 us at every corner | every corner | extracted core | `make test` |
 | ramp_loop_stability | 60 deg | 61.3 deg (ff_hot) to 76.3 deg, both ends of outn | every corner | ramp schematic | `make test` |
-| model_agreement | 2 LSB | 1 (tt), 2 (ss_cold), 1 (ss_hot), 1 (ff_hot) LSB | every corner | model against extracted core | `make test` |
-| model_sndr | 52 dB | 57.49 dB (SFDR 68.36 dB, ENOB 9.26), an estimate with noise from .noise and kT/C | ss_hot | model | `make test` |
-| model_sndr_stretch (stretch) | 56 dB | 57.49 dB, met | ss_hot | model | `make test` |
-| overshoot_variation (stretch) | 0.8 mV | 0.91 (tt), 1.81 (ss_cold), 1.34 (ss_hot), 1.58 (ff_hot) mV, not met | every corner | extracted core | `make test` |
+| model_agreement | 2 LSB | 1 (tt), 2 (ss_cold), 1 (ss_hot), 2 (ff_hot) LSB | every corner | model against extracted core | `make test` |
+| model_sndr | 52 dB | 57.80 dB (SFDR 71.23 dB, ENOB 9.31), an estimate with noise from .noise and kT/C | ss_hot | model | `make test` |
+| model_sndr_stretch (stretch) | 56 dB | 57.80 dB, met | ss_hot | model | `make test` |
+| overshoot_variation (stretch) | 0.8 mV | 0.70 (tt), 1.69 (ss_cold), 0.95 (ss_hot), 1.61 (ff_hot) mV, not met | every corner | extracted core | `make test` |
 | logic rows | | not built | | | |
 
 Codes of the convert run at tt: -0.44 V gives 55, -0.2 V 301, -0.05 V 455, 0 V 507, +0.13 V 640 and
-+0.44 V 957, all with ovr low, and the model gives 55, 301, 455, 506, 639 and 957. At ss_cold the
-transistors give 68, 315, 469, 521, 652 and 969 (model 69, 314, 468, 519, 653, 970), at ss_hot 68,
-315, 468, 520, 653 and 970 (model 69, 314, 468, 519, 652, 970), and at ff_hot 45, 292, 446, 497,
-630 and 948 (model 46, 292, 446, 497, 629, 948). The convert_late run converts 0 V, 0 V and -0.44 V
-to 521, 521 and 68, with the sequencer's controls behind kit buffers (doc/records.md, Sequencer
-delay), and the convert_band run 0 V, 0 V and +0.3995 to +0.4015 V in 0.5 mV steps to 521, 521,
-928, 928, 929, 929 and 930, inputs whose third residue lies just above +0.25 V. Inputs of -0.55 V
++0.44 V 957, all with ovr low, and the model gives 55, 302, 455, 506, 639 and 957. At ss_cold the
+transistors give 72, 318, 472, 524, 657 and 974 (model 71, 318, 471, 522, 655, 973), at ss_hot 69,
+315, 469, 521, 654 and 971 (model 69, 315, 469, 520, 653, 971), and at ff_hot 45, 291, 445, 497,
+630 and 947 (model 45, 291, 445, 496, 628, 947). The convert_late run converts 0 V, 0 V and -0.44 V
+to 525, 524 and 72, with the sequencer's controls behind kit buffers (doc/records.md, Sequencer
+delay), the convert_band run 0 V, 0 V and +0.3995 to +0.4015 V in 0.5 mV steps to 525, 524,
+933, 933, 934, 934 and 935, inputs whose third residue lies just above +0.25 V, and the
+convert_negative run 0 V, 0 V and -0.46 to -0.49 V in 10 mV steps to 525, 524, 51, 40, 30 and 20.
+Near both ends of the range at every corner no code that the offset does not clip errs by more
+than 2.72 LSB (`make ends`, doc/records.md, Both ends of the input range). Inputs of -0.55 V
 and +0.55 V, converted one after the other, give code 0 and 1023 with ovr at every corner (range
 bench, rows range_low and range_high of the project). The planted faults are caught: a Cf unit left
-open drops model_sndr to 32.35 dB, the vtop string's cut left out raises pd_current to 12.74 uA,
+open drops model_sndr to 32.29 dB, the vtop string's cut left out raises pd_current to 12.74 uA,
 and the swapped array units fail LVS.
 
 ### Offset by term
@@ -103,18 +107,18 @@ five levels (`make test`, overshoot bench).
 
 | Corner | Crossing (mV) | Detector (ns, mV) | Lock path (ns, mV) | Sampling (mV) | Transfer error (mV) | Offset (mV) |
 |---|---|---|---|---|---|---|
-| tt | -61.2 | 1.22, +52.0 | 0.25, +7.6 | -0.9 | -2.4 | 4.8 |
-| ss_cold | -62.9 | 1.65, +67.1 | 0.39, +14.2 | -5.6 | +12.8 | 9.5 |
-| ss_hot | -62.0 | 1.57, +62.5 | 0.40, +13.4 | -2.9 | +11.0 | 8.4 |
-| ff_hot | -60.6 | 1.00, +45.0 | 0.18, +3.7 | +0.4 | -11.5 | 14.2 |
+| tt | -61.2 | 1.21, +51.2 | 0.25, +7.7 | -0.2 | -2.5 | 4.8 |
+| ss_cold | -62.8 | 1.64, +66.0 | 0.40, +14.1 | -3.8 | +13.5 | 12.8 |
+| ss_hot | -62.0 | 1.56, +61.6 | 0.40, +13.4 | -1.7 | +11.2 | 9.2 |
+| ff_hot | -60.6 | 0.99, +44.2 | 0.18, +3.7 | +0.7 | -12.0 | 14.7 |
 
 The compensation (23.7 fF a side stepped by Vr) sits between the slow corners, which are late by
 the detector's longer delay, and ff_hot. On the drawn core the detector takes 1.0 to 1.7 ns, 0.35
 to 0.5 ns more than on the schematic, from the wiring of its current comparison and preamp outputs
-(doc/records.md). Over the four corners the crossing term moves by 2.3 mV, the detector by 22.1 mV
-(0.65 ns), the lock path by 10.5 mV (0.21 ns) and the sampling by 6.0 mV. After the lock, out keeps
-moving until the ramp stops, so the sub-ADC sees out a few mV below the held residue (7.2 to
-10.3 mV at the worst of the five levels), inside the 20 mV of the plan. The offset is the magnitude
+(doc/records.md). Over the four corners the crossing term moves by 2.2 mV, the detector by 21.8 mV
+(0.65 ns), the lock path by 10.3 mV (0.22 ns) and the sampling by 4.4 mV. After the lock, out keeps
+moving until the ramp stops, so the sub-ADC sees out a few mV below the held residue (8.3 to
+9.8 mV at the worst of the five levels), inside the 20 mV of the plan. The offset is the magnitude
 that the offset bench prints.
 
 ## Model
@@ -242,31 +246,33 @@ at ss_cold and the overshoot run at tt the same way and moved the overshoot figu
 
 | Bench | Simulated time | Runs in CI | Time of one run in the CI run below |
 |---|---|---|---|
-| convert | 6.03 us (97 clocks) of transistor conversion, with the characterisation alongside: 2.94 us (47 clocks, three conversions), two threshold staircases, one .noise | 4 | 17.6 to 18.6 min of ngspice (10.6 to 11.1 min for the conversion, 6.6 to 7.1 for the characterisation, at once) |
-| convert_late | 3.15 us (50 clocks, the first 100 ns in power-down) | 1 | 5.8 min |
-| convert_band | 7.15 us (114 clocks, the first 100 ns in power-down) | 1 | 13.3 min |
-| sndr | the characterisation alone, then the model | 1, and 1 for its fault | 4.1 min (4.6 min for the fault) |
-| offset | 0.95 us (15 clocks, to the last residue) | 24 | 1.4 to 2.8 min |
-| wakeup | 3.12 us (50 clocks, the first 100 ns in power-down) | 4 | 3.9 to 4.3 min |
-| range | 2.03 us (33 clocks) | 4 | 3.5 to 3.8 min |
-| power | 2.38 us (38 clocks) | 1 | 2.8 min |
-| overshoot | 1.0 us (16 clocks, no sequencer) | 4 | 0.7 to 0.8 min |
-| gain | 0.77 us (nine halves of 81 ns, core alone) | 20 + 4 | 0.2 to 0.3 min (samples), 1.1 min (corners, in `signoff/spazc_core.toml`) |
-| pdown, rampstab | 0.5 us in power-down; two AC runs | 1 and 1 for its fault, 4 | under 0.4 min |
+| convert | 6.03 us (97 clocks) of transistor conversion, with the characterisation alongside: 2.94 us (47 clocks, three conversions), two threshold staircases, one .noise | 4 | 24.4 to 25.7 min of ngspice (14.7 to 15.7 min for the conversion, 9.1 to 9.6 for the characterisation, at once) |
+| convert_late | 3.15 us (50 clocks, the first 100 ns in power-down) | 1 | 7.5 min |
+| convert_band | 7.15 us (114 clocks, the first 100 ns in power-down) | 1 | 18.2 min |
+| convert_negative | 6.15 us (98 clocks, the first 100 ns in power-down) | 1 | 15.2 min |
+| sndr | the characterisation alone, then the model | 1, and 1 for its fault | 5.2 min (6.6 min for the fault) |
+| offset | 0.95 us (15 clocks, to the last residue) | 24 | 1.9 to 3.5 min |
+| wakeup | 3.12 us (50 clocks, the first 100 ns in power-down) | 4 | 5.0 to 5.2 min |
+| range | 2.03 us (33 clocks) | 4 | 4.3 to 4.9 min |
+| power | 2.38 us (38 clocks) | 1 | 3.7 min |
+| overshoot | 1.0 us (16 clocks, no sequencer) | 4 | 0.9 to 1.0 min |
+| gain | 0.77 us (nine halves of 81 ns, core alone) | 20 + 4 | 0.25 to 0.33 min (samples), 1.3 to 1.4 min (corners, in `signoff/spazc_core.toml`) |
+| pdown, rampstab | 0.5 us in power-down; two AC runs | 1 and 1 for its fault, 4 | under 0.5 min |
 
-The whole of CI (`.ci/run` of 9a2e691 on a clean clone beside the project, with an empty HOME)
-passed in 34 min 20 s on 8 cores: `signoff/spazc.toml` SIGNOFF OPEN with only the logic rows open,
-`signoff/spazc_core.toml` SIGNOFF PASS. `make sim-time` summed 192 minutes of ngspice runs from its
-run folders: convert 72, offset 45, wakeup 16, range 15, convert_band 13, gain 9 (both
-configurations), convert_late 6, the faults 5, sndr 4, overshoot 3, power 3, the rest under 1.
-These are wall times of runs that shared the 8 cores, so they overstate the CPU time. A second
-clean-clone run, of 12bfb9e, gave the same figures in 39 min 30 s with 233 minutes summed, and
-`time` put the whole of `.ci/run` at 192 CPU-minutes of user time. CI misses its 30 minutes on 8
-cores (on the pending list as ci-time); on a 2-core machine as fast as this one the 192 CPU-minutes
-would come to about 96 minutes, under CI's 120-minute stop. On the machine of an earlier session
-the same benches without convert_band, on the bank before its lift was moved, summed 280 minutes in
-41 min 29 s (clean-clone run of 5ada408). The model adds the characterisation inside convert (6.6
-to 7.1 min a corner), which reads 27 transfers inside real conversions, because a bench-driven run
-of two transfers a level could not reach the detector's state inside a conversion
+The whole of CI (`.ci/run` of 53bd978 on a clean clone beside the project, with an empty HOME)
+passed in 46 min 59 s on 8 cores: `signoff/spazc.toml` SIGNOFF OPEN with only the rows of the
+pending list open, `signoff/spazc_core.toml` SIGNOFF PASS. `time` put the whole of `.ci/run` at
+221 CPU-minutes of user time, and `make sim-time` summed 274 minutes of ngspice runs from its run
+folders: convert 101, offset 63, wakeup 20, convert_band 18, range 18, convert_negative 15, gain 11
+(both configurations), convert_late 8, the faults 7, sndr 5, overshoot 4, power 4, the rest under 1.
+These are wall times of runs that shared the 8 cores, so they overstate the CPU time; one ngspice
+run of `make linearity` shared the machine with the first 12 minutes of this CI run. CI misses its
+30 minutes on 8 cores and its 200 CPU-minutes (on the pending list as ci-time); on a 2-core machine
+as fast as this one the 221 CPU-minutes would come to about 110 minutes, under CI's 120-minute stop
+with little to spare. The earlier clean-clone runs of 9a2e691 and 12bfb9e, without
+convert_negative, took 34 min 20 s and 39 min 30 s, the second with 192 CPU-minutes of user time.
+The model adds the characterisation inside convert (9.1 to 9.6 min a corner), which reads 27
+transfers inside real conversions, because a bench-driven run of two transfers a level could not
+reach the detector's state inside a conversion
 (doc/failures.md). `signoff/spazc.toml` and `signoff/spazc_core.toml` run at once after
 the layout and its extraction; signoff starts the range runs last and the faults after every row.

@@ -294,17 +294,17 @@ at the true crossing of the MDAC top plates, at the detector edge, at the lock e
 sampling bank's plates, the residue held, and splits the error against twice the sampled level
 into those four steps. The crossing term holds the compensation step and the MDAC reference
 switches. Figures at the level nearest 0 V of residue, with the range over the five levels from
--0.4 to +0.4 V (clean-clone CI of 9a2e691).
+-0.4 to +0.4 V (clean-clone CI of 53bd978).
 
 | Corner | Crossing (mV) | Detector (mV) | Lock path (mV) | Sampling (mV) | Error (mV) | Error over the levels (mV) |
 |---|---|---|---|---|---|---|
-| tt | -61.21 | +52.04 | +7.64 | -0.90 | -2.42 | -3.17 to -2.26 |
-| ss_cold | -62.86 | +67.08 | +14.19 | -5.59 | +12.82 | +11.01 to +12.82 |
-| ss_hot | -62.00 | +62.47 | +13.42 | -2.88 | +11.01 | +9.67 to +11.01 |
-| ff_hot | -60.56 | +44.96 | +3.67 | +0.40 | -11.53 | -12.55 to -10.97 |
+| tt | -61.19 | +51.21 | +7.69 | -0.21 | -2.50 | -2.96 to -2.27 |
+| ss_cold | -62.80 | +66.02 | +14.05 | -3.76 | +13.50 | +12.33 to +14.02 |
+| ss_hot | -61.98 | +61.56 | +13.40 | -1.74 | +11.24 | +10.31 to +11.25 |
+| ff_hot | -60.56 | +44.20 | +3.71 | +0.68 | -11.98 | -12.92 to -11.31 |
 
-Over the corners the crossing term spreads by 2.3 mV, the detector by 22.1 mV, the lock path by
-10.5 mV and the sampling by 6.0 mV, so the detector and the lock path make most of the spread. The
+Over the corners the crossing term spreads by 2.2 mV, the detector by 21.8 mV, the lock path by
+10.3 mV and the sampling by 4.4 mV, so the detector and the lock path make most of the spread. The
 delays behind them are in the section Detector and ramp on the drawn core.
 
 ## Crossed corners
@@ -459,10 +459,10 @@ benches/records.toml subadc --corner C --at vcm=V1,V2`, on the sub-ADC's schemat
 
 | Corner | Out's common mode (mV from vcm) | Thresholds (mV) | Decision (ns) |
 |---|---|---|---|
-| tt | +7.5, +22.6 | +-120.5, +-111.5 | 0.41 |
-| ss_cold | -33.8, +22.3 | +-165.5, +-105.5 | 0.79, 0.75 |
-| ss_hot | +8.5, +28.4 | +-119.5, +-107.5 | 0.70 |
-| ff_hot | +23.5, +47.1 | +-114.5, +-104.5 | 0.29 |
+| tt | +8.8, +22.5 | +-119.5, +-111.5 | 0.41 |
+| ss_cold | -31.8, -5.7 | +-162.5, +-131.5 | 0.78, 0.75 |
+| ss_hot | +14.0, +28.9 | +-116.5, +-107.5 | 0.69 |
+| ff_hot | +23.0, +45.2 | +-114.5, +-105.5 | 0.29 |
 
 The mismatch spread of the thresholds was not run at any crossed corner or away from vcm.
 
@@ -554,8 +554,8 @@ decoupling capacitor (36 um a side) is drawn as two squares of 25.46 um, which L
 | DRC, kit KLayout deck, one thread | 0 errors | `signoff run signoff/spazc_core.toml` |
 | LVS | match | `signoff run signoff/spazc_core.toml` |
 | Planted fault (two unit capacitors swapped) | fails LVS | `signoff run signoff/spazc_core.toml` |
-| Area | 214,258 um2 | `signoff run signoff/spazc_core.toml` |
-| Extracted wiring capacitance, all nets | 3,381 fF | `signoff run signoff/spazc_core.toml` |
+| Area | 233,590 um2 | `signoff run signoff/spazc_core.toml` |
+| Extracted wiring capacitance, all nets | 3,548 fF | `signoff run signoff/spazc_core.toml` |
 
 ### Summing nodes and wire loads
 
@@ -565,10 +565,10 @@ from the core as it stands.
 
 | Net | Wiring (fF) | To vss (fF) | To the other summing nodes (fF) | To out (fF) |
 |---|---|---|---|---|
-| xap | 89.2 | 50.5 | 16.2 | 4.1 |
-| xan | 85.4 | 41.6 | 21.7 | 4.1 |
-| xbp | 80.0 | 42.3 | 15.6 | 4.1 |
-| xbn | 86.2 | 42.3 | 22.1 | 4.0 |
+| xap | 90.7 | 51.9 | 16.2 | 4.1 |
+| xan | 86.8 | 42.9 | 21.7 | 4.1 |
+| xbp | 81.5 | 43.6 | 15.6 | 4.1 |
+| xbn | 87.7 | 43.7 | 22.1 | 4.0 |
 
 The coupling to out is about what each side's Cs units have to their own bottom plates (4.1 to
 4.4 fF), so it acts as a slightly larger unit for Cf and Cs alike, and the ratio of Cs to Cf
@@ -578,9 +578,9 @@ while it is the MDAC. On the extracted core k is 0.28 to 0.34 at every corner (s
 extracted core), so Cp is 0.22 to 0.27 pF a side, at the 0.25 pF of the plan, against k of 0.13 on
 the schematic at tt.
 
-The wire loads elsewhere are larger than the schematic estimates. Each out carries 191 to 200 fF of
-wiring with the input switches drawn in (20 fF estimated), and each Cs bottom plate group 61 to 89
-fF (5 fF estimated). The lock boost gate carries 28 fF and the out switch boost gates 35 to 41 fF.
+The wire loads elsewhere are larger than the schematic estimates. Each out carries 192 to 200 fF of
+wiring with the input switches drawn in (20 fF estimated), and each Cs bottom plate group 65 to 94
+fF (5 fF estimated). The lock boost gate carries 32 fF and the out switch boost gates 36 to 40 fF.
 The sampling bank's bottom plates hang on out during a transfer, so we estimate that the ramp sees
 about 0.3 pF more per side. In the gain bench of that time, at tt, the differential ramp rate
 between 385 and 400 ns fell from 42.5 mV/ns on the schematic to 33.9 mV/ns on the extracted core
@@ -619,18 +619,18 @@ bank samples +0.1 V and -0.1 V itself, its input switches opening 0.5 ns before 
 charge is read before its transfer with its top plates within 0.3 mV of the lock level and its
 detector pair on. The sampling bank's lock opens 40 ns after the transfer starts and the ramp
 stops 0.2 ns later. Nine halves run, and the last two of each bank are read (`signoff run
-signoff/spazc_core.toml` in the clean-clone CI of 9a2e691).
+signoff/spazc_core.toml` in the clean-clone CI of 53bd978).
 
 | Corner | A to B | B to A | Share A | Share B | Latest crossing (ns after the transfer starts) |
 |---|---|---|---|---|---|
-| tt | 1.99987 | 2.00090 | 0.318 | 0.313 | 34.3 |
-| ss_cold | 1.99888 | 1.99974 | 0.303 to 0.304 | 0.299 to 0.300 | 31.3 |
-| ss_hot | 1.99994 | 2.00072 | 0.282 | 0.278 | 33.4 |
-| ff_hot | 1.99991 | 2.00080 | 0.340 | 0.335 | 35.8 |
+| tt | 1.99984 | 2.00089 | 0.318 | 0.314 | 34.7 |
+| ss_cold | 1.99942 | 2.00066 | 0.304 to 0.305 | 0.301 | 32.5 |
+| ss_hot | 1.99991 | 2.00070 | 0.283 | 0.279 | 34.1 |
+| ff_hot | 1.99989 | 2.00080 | 0.341 | 0.336 | 36.1 |
 
-Over the 20 mismatch samples at tt (the same CI run, `signoff/spazc.toml`) bank A reads 1.99769 to
-2.00139 and bank B 1.99994 to 2.00179, against the limit of 1.997 to 2.003.
-The latest crossing of a sample comes 36.2 ns after its transfer starts. No run stopped on
+Over the 20 mismatch samples at tt (the same CI run, `signoff/spazc.toml`) bank A reads 1.99884 to
+2.00065 and bank B 1.99987 to 2.00209, against the limit of 1.997 to 2.003.
+The latest crossing of a sample comes 35.9 ns after its transfer starts. No run stopped on
 "timestep too small".
 
 The old and the new deck at tt, each on the netlist that its configuration simulates:
@@ -660,16 +660,16 @@ and 30 s in signoff/spazc.toml; the 20 samples took 801 s of CPU (4 min 46 s on 
 
 ### Detector and ramp on the drawn core
 
-The overshoot bench on the extracted core (`make test`, clean-clone CI of 9a2e691) gives
+The overshoot bench on the extracted core (`make test`, clean-clone CI of 53bd978) gives
 the detector's delay from the true crossing to zc, the lock delay and the differential ramp rate
 inside the whole circuit, at the worst of its five residue levels:
 
 | Corner | Detector (ns) | Lock (ns) | Ramp (mV/ns) | Transfer error (mV) | Strobe shift (mV) |
 |---|---|---|---|---|---|
-| tt | 1.22 | 1.47 | 43.0 | -3.2 | -10.3 |
-| ss_cold | 1.65 | 2.05 | 41.2 | +12.8 | -7.2 |
-| ss_hot | 1.57 | 1.97 | 39.7 | +11.0 | -8.3 |
-| ff_hot | 1.00 | 1.18 | 45.0 | -12.5 | -10.3 |
+| tt | 1.21 | 1.47 | 42.6 | -3.0 | -9.8 |
+| ss_cold | 1.64 | 2.04 | 40.9 | +14.0 | -8.4 |
+| ss_hot | 1.56 | 1.97 | 39.4 | +11.3 | -8.8 |
+| ff_hot | 0.99 | 1.17 | 44.5 | -12.9 | -8.3 |
 
 The detector takes 0.35 to 0.5 ns more than on the schematic, from the wiring of its current
 comparison (compare 25 fF, mirror 15 fF, zc 5 fF) and of its preamp outputs (47 and 52 fF), over
@@ -684,17 +684,17 @@ delays.
 The convert bench measures the model's parameters at its corner from three conversions of +0.29,
 -0.36 and +0.07 V through the sequencer, on the extracted core, and then compares the model without
 noise against the transistor codes of its six inputs. The figures below come from
-the convert runs of the clean-clone CI of 9a2e691.
+the convert runs of the clean-clone CI of 53bd978.
 
 | Corner | gain_ab | gain_ba | Thresholds (mV) | Sample offset (mV) | Strobe shift (mV) | Detector noise at the residue (uV) | Errors, range (mV) | Out's common mode at the strobes (mV from vcm) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.00366 | 2.00004 | +-116.5 | -1.30 | -6.32 | 255 | -5.7 to -2.2 | +7.5 to +22.6 |
-| ss_cold | 1.99654 | 1.99823 | +-127.5 | -0.87 | -3.63 | 173 | +4.7 to +10.6 | -33.8 to +22.3 |
-| ss_hot | 1.99773 | 1.99884 | +-114.5 | -0.94 | -4.97 | 328 | +6.2 to +9.3 | +8.5 to +28.4 |
-| ff_hot | 2.00180 | 2.00076 | +-109.5 | -1.73 | -6.55 | 330 | -14.6 to -11.6 | +23.5 to +47.1 |
+| tt | 2.00297 | 2.00022 | +-115.5 | -1.36 | -6.39 | 255 | -5.5 to -2.2 | +8.8 to +22.5 |
+| ss_cold | 1.99726 | 1.99868 | +-151.5 | -0.91 | -5.73 | 173 | +8.8 to +12.2 | -31.8 to -5.7 |
+| ss_hot | 1.99946 | 1.99904 | +-111.5 | -0.99 | -5.80 | 328 | +7.1 to +9.6 | +14.0 to +28.9 |
+| ff_hot | 1.99925 | 1.99968 | +-109.5 | -1.79 | -6.70 | 330 | -15.4 to -12.3 | +23.0 to +45.2 |
 
 The gains come from every transfer of a direction, with an intercept for each d. They differ from
-the gain bench's (1.99987 and 2.00090 at tt, 1.99888 and 1.99974 at ss_cold), whose bank holds a
+the gain bench's (1.99984 and 2.00089 at tt, 1.99942 and 2.00066 at ss_cold), whose bank holds a
 charge set by the bench rather than by a conversion; the slope over the conversion's transfers also
 carries whatever in the detector and lock delays follows the level there, and the model's codes
 still follow the transistors' within 2 LSB. The sub-ADC thresholds are read at the mean of out's
@@ -704,10 +704,10 @@ ends of those ranges are in the section Sub-ADC under Crossed corners.
 
 | Corner | Transistor codes | Model codes | Largest difference (LSB) |
 |---|---|---|---|
-| tt | 55, 301, 455, 507, 640, 957 | 55, 301, 455, 506, 639, 957 | 1 |
-| ss_cold | 68, 315, 469, 521, 652, 969 | 69, 314, 468, 519, 653, 970 | 2 |
-| ss_hot | 68, 315, 468, 520, 653, 970 | 69, 314, 468, 519, 652, 970 | 1 |
-| ff_hot | 45, 292, 446, 497, 630, 948 | 46, 292, 446, 497, 629, 948 | 1 |
+| tt | 55, 301, 455, 507, 640, 957 | 55, 302, 455, 506, 639, 957 | 1 |
+| ss_cold | 72, 318, 472, 524, 657, 974 | 71, 318, 471, 522, 655, 973 | 2 |
+| ss_hot | 69, 315, 469, 521, 654, 971 | 69, 315, 469, 520, 653, 971 | 1 |
+| ff_hot | 45, 291, 445, 497, 630, 947 | 45, 291, 445, 496, 628, 947 | 2 |
 
 Before this form, a bench-driven transfer run of two transfers after each sample gave the model
 1 to 4 LSB above the transistors at ss_cold (Design failures, section Model above the transistors at
@@ -720,13 +720,13 @@ on a coherent sine of 67 cycles in 2048 samples:
 
 | Level | SNDR (dB) | SFDR (dB) | ENOB |
 |---|---|---|---|
-| -1 dBFS | 57.49 | 68.36 | 9.26 |
-| -0.5 dBFS | 58.24 | 68.33 | 9.38 |
-| -0.2 dBFS | 58.40 | 69.49 | 9.41 |
+| -1 dBFS | 57.80 | 71.23 | 9.31 |
+| -0.5 dBFS | 58.30 | 69.84 | 9.39 |
+| -0.2 dBFS | 58.61 | 70.72 | 9.44 |
 
-None of them clips: the offset at ss_hot is about +8 mV, and -0.2 dBFS leaves 11.3 mV below full
+None of them clips: the offset at ss_hot is about +9 mV, and -0.2 dBFS leaves 11.4 mV below full
 scale. A larger offset of the same sign would clip the -0.2 dBFS sine first. The same sndr bench
-at the other corners gives 57.70 dB at tt, 55.17 dB at ss_cold (SFDR 60.63 dB) and 56.45 dB at
+at the other corners gives 58.03 dB at tt, 58.08 dB at ss_cold (SFDR 68.89 dB) and 57.22 dB at
 ff_hot on the -1 dBFS sine.
 
 `make linearity` ran the sndr bench at tt, ss_cold, ss_hot and ff_hot and then the model, with
@@ -734,21 +734,18 @@ noise, on a slow ramp 6 % past both ends of the range, 16 samples a code:
 
 | Corner | DNL (LSB) | INL (LSB) | Missing codes |
 |---|---|---|---|
-| tt | -0.37 to +0.57 | -0.67 to +1.13 | 0 |
-| ss_cold | -0.56 to +0.37 | -0.28 to +2.43 | 0 |
-| ss_hot | -0.44 to +0.56 | -0.70 to +0.96 | 0 |
-| ff_hot | -0.37 to +0.82 | -0.92 to +1.39 | 0 |
+| tt | -0.37 to +0.50 | -0.67 to +1.07 | 0 |
+| ss_cold | -0.31 to +0.75 | -1.12 to +0.67 | 0 |
+| ss_hot | -0.44 to +0.50 | -0.44 to +0.90 | 0 |
+| ff_hot | -0.44 to +0.56 | -0.62 to +1.11 | 0 |
 
-At ss_cold no code is missing and the DNL stays within +-0.6 LSB over the whole range, so the
-model's sweep finds no band where a residue leaves the range, with its thresholds at +-127.5 mV.
-Its INL rises to +2.43 LSB around code 342 (about -0.17 V), +1.4 LSB above its value at the
-zero-input code. The per-transfer errors at ss_cold spread over 5.9 mV with d and level (4.7 to
-10.6 mV, section Model characterisation) against 2.9 to 3.5 mV at the other corners, which is
-where such a bump can come from; the sweep was not split further. The model's thresholds are fixed
-at the mean of out's common mode, so the sweep does not show the thresholds moving from transfer
-to transfer, which the transistor rows convert and convert_band do.
+At ss_cold no code is missing and the DNL stays within -0.31 to +0.75 LSB over the whole range, so
+the model's sweep finds no band where a residue leaves the range, with its thresholds at
++-151.5 mV. The INL is taken against the line through the ends of the sweep, so an error that both
+ends share, such as the lower codes near negative full scale of section Both ends of the input
+range, does not show in it. The model's thresholds are fixed at the mean of out's common mode, so
+the sweep does not show the thresholds moving from transfer to transfer, which the transistor rows
+convert and convert_band do.
 
-At ff_hot the INL stays within -0.57 to -0.09 LSB over codes 47 to 100, so the codes that sat 2.1
-to 2.4 LSB low near negative full scale on an earlier core did not come from the per-transfer error
-against level or from the sub-ADC. On the present core the convert error at ff_hot is 1.44 LSB,
-and the model gives 46 at -0.44 V where the transistors give 45.
+At ff_hot the convert error is 1.44 LSB, and the model gives 45 at -0.44 V where the
+transistors give 45 (clean-clone CI of 53bd978).
