@@ -24,9 +24,9 @@ ccm vcm 0 2p
 ctop vtop 0 2p
 
 * OUT AT THREE LEVELS
-* As in the converter, the preset holds outp at vss and outn at vdd while so forms the boosts
-* (from 0.7 ns, after an operating point at the low level),
-* so the N side's boost is formed with its out at vdd; out then moves to each level in turn.
+* As in the converter, the preset holds outp at vss and outn at vdd (from 0.7 ns, after an
+* operating point at the low level) while so forms the boosts, so the N side's boost is formed
+* with its out at vdd; out then moves to each level in turn.
 voutpsrc outpsrc 0 pwl(0 {low} 0.5n {low} 0.7n 0 5n 0 5.2n {low} 12n {low} 12.2n {vcmv} 22n {vcmv} 22.2n {high})
 routp outpsrc outp 50
 voutnsrc outnsrc 0 pwl(0 {low} 0.5n {low} 0.7n {vdd} 5n {vdd} 5.2n {low} 12n {low} 12.2n {vcmv} 22n {vcmv} 22.2n {high})

@@ -53,7 +53,7 @@ XMR2NP bn2 r2nb vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=2   ; group 2, d = -1 or 
 * outn at vdd and then works near vcm + 0.25 V when a residue ends near negative full scale, with
 * the body effect at its largest, so the capacitor is the widest square that the kit's generator
 * draws (30 um), and the wiring of the drawn core still takes part of the boost.
-XCBOP topp bottomp cap_cmim w=30u l=30u                      ; 1.36 pF, boost of 0.95 to 0.97 vrefp at ss_cold over two 14 um gates, schematic
+XCBOP topp bottomp cap_cmim w=30u l=30u                      ; 1.36 pF, boost at ss_cold 0.95 to 0.97 vrefp over two 14 um gates on the schematic, 0.71 to 0.73 V drawn
 XMOCP1 topp gop vrefp topp sg13_lv_pmos w=1u l=0.13u ng=1    ; refills from empty in 56 ns at ss_cold, within the transfer with the switches off, bulk on the boosted node
 XMOCP2 bottomp sob vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; same charge path to vss
 XMODP1 gop vdd guardp vss sg13_lv_nmos w=3u l=0.13u ng=1     ; cascode, 1.33 V gate to drain while a preset edge pulls gop 10 mV below vss

@@ -12,8 +12,8 @@ Each bank drives its own input pair of the detector, and the detector's tail is 
 pair of the bank that is the MDAC, so no switch stands between a summing node and the detector.
 A sampling bank's top plates are locked to vtop, a tap 0.135 to 0.165 V above vcm, through NMOS
 switches whose gates are boosted to vcm + 0.88 vdd. The Cs bottom plates reach out through NMOS
-switches whose gates ride about 0.95 vrefp (0.75 V at ss_cold) above out, up to out at vdd, and d = 0 puts two
-Cs units on each reference. A
+switches whose gates ride about 0.95 vrefp (0.75 V at ss_cold on the schematic) above out, up to
+out at vdd, and d = 0 puts two Cs units on each reference. A
 compensation capacitor on each top plate steps by the reference, so the overshoot that the
 detector and lock delays leave is centred between the corners.
 

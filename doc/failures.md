@@ -446,7 +446,7 @@ those that end near 0 V, 3.5 mV of it in the charge that the receiving bank held
 the lock and in a slower ramp. In the drawn core the receiving bank's N-side out switches had only
 0.58 to 0.61 V of boost (gate above the boost capacitor's bottom plate), the P side 0.64 to 0.67 V,
 against 0.70 to 0.78 V on the switches bench: the N side forms its boost while the preset holds outn
-at vdd, and the extracted gate and boost wiring (34 to 40 fF on each of gop, gon, topp and topn)
+at vdd, and the extracted gate and boost wiring (26 to 38 fF on each of gop, gon, topp and topn)
 shares its charge. When a residue ends far below vcm, outn crosses near vcm + 0.2 V, where the body
 effect is largest; a 14 um switch with 0.6 V of boost measured 2.5 kohm there at ss_cold against
 0.3 to 0.5 kohm with 0.7 V (a DC deck, not kept). The N-side Cs bottom plates lagged outn by
@@ -457,11 +457,15 @@ the sides; it now forms the boosts at the preset's levels, as the converter does
 
 Fix: XCBOP and XCBON from 490 fF (18 um) to 1.36 pF (30 um, the widest square that the kit's
 generator draws). On the switches bench at ss_cold the boost rose from 0.69 to 0.72 V to 0.75 to
-0.76 V and the N-side switch from 321 to 668 ohm to 203 to 337 ohm over vcm +- 0.3 V. convert_negative
-at ss_cold reads 524, 524, 51, 40, 30 and 20, 2.72 LSB; its mirror, +0.46 to +0.49 V, reads 995,
-1005, 1015 and 1023 with ovr (the last clipped, within 0.5 LSB before it), convert_late 1.44 LSB and
-convert_band 1.00 LSB (`signoff sim` of each at ss_cold, and `make ends`). Near both ends, at every
-corner, no code that is not clipped errs by more than 2.72 LSB (doc/records.md, Both ends of the input range).
-The larger capacitor refills from empty in 56 ns at ss_cold against 20 ns, inside the next transfer, in
-which its out switches are off, and the bank's largest switching stress at ff_hot rose from 1.727
-to 1.736 V (XMOTP3) and from 1.707 to 1.718 V (XMOTN1) (`make stress`).
+0.76 V and the N-side switch from 321 to 668 ohm to 203 to 337 ohm over vcm +- 0.3 V. In the
+drawn core the receiving bank's boost now stands 0.71 to 0.73 V above the bottom plate on the N side
+and 0.72 to 0.73 V on the P side in the conversions of -0.46 to -0.49 V (a copy of the
+convert_negative deck of the clean-clone CI run of 53bd978 with both banks' boost nodes saved, not
+kept). convert_negative at ss_cold reads 525, 524, 51, 40, 30 and 20, 2.72 LSB; its mirror, +0.46 to
++0.49 V, reads 995, 1005, 1015 and 1023 with ovr (the last clipped, within 0.52 LSB before it),
+convert_late 1.44 LSB and convert_band 1.00 LSB (`signoff sim` of each at ss_cold, and `make
+ends`). Near both ends, at every corner, no code that is not clipped errs by more than 2.72 LSB
+(doc/records.md, Both ends of the input range). The larger capacitor refills from empty in 56 ns
+at ss_cold against 20 ns, inside the next transfer, in which its out switches are off, and the
+bank's largest switching stress at ff_hot rose from 1.727 to 1.736 V (XMOTP3) and from 1.707 to
+1.718 V (XMOTN1) (`make stress`).

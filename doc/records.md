@@ -161,7 +161,12 @@ one group of each side is listed.
 | ff_hot | 44 | 90, 99, 109 | 94, 104, 115 | 349 | 309 | 0.98 | 0.86, 0.85 |
 
 The lock is 24 um wide, with its boost capacitor lifted from vcm, so the lock boost is its gate
-above vtop. It stays under 150 ohm at every corner, with the plate 7.9 mV from vtop at ss_cold. A
+above vtop. It stays under 150 ohm at every corner, with the plate 7.9 mV from vtop at ss_cold.
+In the drawn core the out boost is lower than on this schematic bench, since the gate and boost
+wiring share its charge: 0.71 to 0.73 V on the N side and 0.72 to 0.73 V on the P side at ss_cold,
+over the middle of each transfer of the conversions of -0.46 to -0.49 V (a copy of the
+convert_negative deck of the clean-clone CI run of 53bd978 with both banks' boost nodes saved, not
+kept). A
 reference switch settles a group of 200 fF with a time constant of 0.16 ns at ss_cold.
 
 The input switch (spazc_boot, XMS) runs on its own bench, `signoff sim benches/records.toml
@@ -202,8 +207,8 @@ pass gate is timed from so to 0.1 V. The boost lift is sobd falling through vdd/
 It must come after the N side's pass gate has fallen, or the boost capacitor drains into its own
 bottom plate (doc/failures.md), and it does, by 0.84 to 1.60 ns; it comes 0.17 to 0.37 ns before
 the out switch has closed, and 0.03 ns after it at ff_hot, which leaves the boost that the gate
-settles at unchanged. A boost capacitor refills from empty within the 62.5 ns of the next transfer, in which its out
-switches are off. In the
+settles at unchanged. A boost capacitor refills from empty within the 62.5 ns of the next
+transfer, in which its out switches are off. In the
 converter on the drawn core it comes 1.6 to 3.3 ns after so (ff_hot to ss_cold), inside the
 preset, 1.8 to 2.3 ns before the ramp starts (copies of the convert_band deck with bank A's boost
 nodes saved, not kept). The boost holds through the preset, while the p-side plate moves up to
@@ -316,8 +321,8 @@ each block's short benches once at each of them. They are corners of `benches/re
 figures are kept in `build/crossed/BENCH/C.log`. Every figure is from the schematic, without
 mismatch, and from the cells as they stand: every bench of `make crossed` was run again after the
 detector's second stage was widened and the bank's boost lift changed, and switches and sampling,
-the only ones that hold the bank, again after its out boost capacitors grew. The locked corners are not
-repeated here, and their figures are in the sections above.
+the only ones that hold the bank, again after its out boost capacitors grew. The locked corners
+are not repeated here, and their figures are in the sections above.
 
 | Corner | Process | Supply (V) | Temperature (C) | rppd and cap_cmim |
 |---|---|---|---|---|
@@ -741,11 +746,8 @@ noise, on a slow ramp 6 % past both ends of the range, 16 samples a code:
 
 At ss_cold no code is missing and the DNL stays within -0.31 to +0.75 LSB over the whole range, so
 the model's sweep finds no band where a residue leaves the range, with its thresholds at
-+-151.5 mV. The INL is taken against the line through the ends of the sweep, so an error that both
-ends share, such as the lower codes near negative full scale of section Both ends of the input
-range, does not show in it. The model's thresholds are fixed at the mean of out's common mode, so
++-151.5 mV. The model's per-transfer errors come from the residues of three conversions, held
+within -0.36 to +0.32 V at ss_cold, so the sweep does not show the lower codes near negative full
+scale of section Both ends of the input range. The model's thresholds are fixed at the mean of out's common mode, so
 the sweep does not show the thresholds moving from transfer to transfer, which the transistor rows
 convert and convert_band do.
-
-At ff_hot the convert error is 1.44 LSB, and the model gives 45 at -0.44 V where the
-transistors give 45 (clean-clone CI of 53bd978).
