@@ -146,8 +146,9 @@ results table or in the record named.
        that stops in the sample and idle clocks.
      - Cost a clock and CI time in the README. Open: about 9.6 s a clock at tt on the extracted
        core (CI run of cf0208a), and 45 min 47 s (60eae51), 41 min 16 s (e717b3c), 41 min 29 s
-       (5ada408), 34 min 20 s (9a2e691), 39 min 30 s (12bfb9e) and 46 min 59 s (53bd978) in
-       clean-clone CI runs on 8 cores against 30 minutes, on the pending list as ci-time.
+       (5ada408), 34 min 20 s (9a2e691), 39 min 30 s (12bfb9e), 46 min 59 s (53bd978) and
+       63 min 8 s (0bbf7c4) in clean-clone CI runs on 8 cores against 30 minutes, on the pending
+       list as ci-time.
    * - R17
      - Cs to out with a boost of vdd would put about 2.5 V on its gate with outn at vdd at ff_hot,
        and 1.6 V across the cascode of its pull-down.

@@ -269,7 +269,10 @@ These are wall times of runs that shared the 8 cores, so they overstate the CPU 
 run of `make linearity` shared the machine with the first 12 minutes of this CI run. CI misses its
 30 minutes on 8 cores and its 200 CPU-minutes (on the pending list as ci-time); on a 2-core machine
 as fast as this one the 221 CPU-minutes would come to about 110 minutes, under CI's 120-minute stop
-with little to spare. The earlier clean-clone runs of 9a2e691 and 12bfb9e, without
+with little to spare. A second clean-clone run, of 0bbf7c4 (comments and documents changed only),
+gave the same figures with nothing else running in 63 min 8 s and 313 CPU-minutes of user time,
+each bench 20 to 70 % slower, so the machine's speed varies by that much; on a 2-core machine as
+slow as that, CI would take about 157 minutes and miss its 120-minute stop. The earlier clean-clone runs of 9a2e691 and 12bfb9e, without
 convert_negative, took 34 min 20 s and 39 min 30 s, the second with 192 CPU-minutes of user time.
 The model adds the characterisation inside convert (9.1 to 9.6 min a corner), which reads 27
 transfers inside real conversions, because a bench-driven run of two transfers a level could not
